@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------------
+# Makefile: MIMRO build, tests and sign-off
+# ----------------------------------------------------------------------------
+
+PDK_ROOT   ?= /opt/pdk
+PYTHON     ?= python3
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LIBERTY_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
+CELL_NETS  := $(CELLS:%=build/cells/%.spice)
+
+# xschem wants a writable ~/.xschem, so it gets a home of its own
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+
+.PHONY: all cells seq variants test signoff check clean
+
+all: cells seq variants
+
+# ----------------------------------------------------------------------------
+# Leaf cells, netlisted from xschem
+# ----------------------------------------------------------------------------
+
+cells: $(CELL_NETS)
+
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p build/cells $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory' \
+	    --rcfile $(XSCHEMRC) -o build/cells $<
+	@test -s $@
+
+# ----------------------------------------------------------------------------
+# Sequencer, synthesized to kit cells and written as SPICE
+# ----------------------------------------------------------------------------
+
+seq: build/seq/mimro_seq.spice
+
+build/seq/mimro_seq.v: rtl/mimro_seq.sv scripts/synth_seq.tcl
+	@mkdir -p build/seq
+	TMPDIR=/tmp LIBERTY=$(LIBERTY_TT) yosys -q -l build/seq/yosys.log -c scripts/synth_seq.tcl
+
+build/seq/mimro_seq.spice: build/seq/mimro_seq.v scripts/seq_netlist.py
+	$(PYTHON) scripts/seq_netlist.py --cells $(CELL_SPICE) build/seq/mimro_seq.v $@
+
+# ----------------------------------------------------------------------------
+# Bench variants of the top level
+# ----------------------------------------------------------------------------
+
+variants: build/bench/mimro_weak.spice build/bench/mimro_split.spice
+
+build/bench/mimro_weak.spice: circuits/make_mimro.py circuits/column.spice
+	$(PYTHON) circuits/make_mimro.py --weak $@
+
+build/bench/mimro_split.spice: circuits/make_mimro.py
+	$(PYTHON) circuits/make_mimro.py --split $@
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff lock
+	signoff run signoff/mimro.toml
+
+# The test command of the README
+check: test signoff
+
+clean:
+	rm -rf build

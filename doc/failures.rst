@@ -1,0 +1,84 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst: design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+==========================
+MIMRO design failure notes
+==========================
+
+Each note records a failure met while designing, its cause and the fix. The
+figures are from schematic runs of the named bench.
+
+1. Bit cell and column
+======================
+
+1.1 Write margin too small at fs, 0 C
+    With a 0.42/0.15 pull-up and a 0.42 um access device, the write margin by
+    wordline sweep at 1.1 V, fs, 0 C was 122 mV in a plain run, at the budget
+    before any mismatch. The cause was a pull-up nearly as strong as the access
+    device at low overdrive. A 1.0 um long pull-up and a 0.64 um access device
+    raised it to 344 mV (``write_margin``).
+
+1.2 Hold SNM spread too wide
+    With 0.42/0.15 pull-downs the hold SNM sigma at sf, 0 C was 32.8 mV, which
+    left mean minus 4 sigma at 167 mV. The small gate area set the threshold
+    mismatch. 0.6/0.3 pull-downs cut sigma to 10.6 mV (``hold_snm``, 30
+    samples).
+
+1.3 SNM script failed on a real sample
+    The first SNM measurement expected exactly three crossings of the two
+    curves. In one fs, 0 C sample a stable crossing fell just outside the range
+    that both curves share, because the curves are pinned at the rails, and the
+    script stopped. Each lobe is now the largest gap of each sign between the
+    curves in rotated coordinates.
+
+1.4 Error count printed empty
+    In ngspice's control language a ``<`` inside ``let`` is taken as output
+    redirection, so the column bench printed no error count. The comparisons
+    are written with ``lt`` and ``gt``.
+
+2. Replica timer
+================
+
+2.1 LV switch too narrow
+    With the transmission gate at 1.0/2.0 um, the extra LV loads lagged RRBL at
+    1.1 V, so adding loads barely delayed DONE (M = 8 to 10 moved DRWL to DONE
+    from 2.15 to 2.32 ns at ss, 1.1 V, 0 C). Widening it to 2.0/4.0 um gave
+    2.53 ns (``block_timer``).
+
+2.2 Replica ratio too thin
+    M/N of 1.5 in fast mode and 2.0 in low-voltage mode met the rule
+    M/N >= 1.3 I_mean/I_weak by only 5 % at ss, 1.62 V and 14 % at ss, 1.1 V,
+    0 C. They were raised to 1.75 and 2.5, which clear it by at least 22 % and
+    36 % over the corners (``block_timer``).
+
+2.3 SAE gate too slow
+    With 1.5 um series NMOS in the SAE gate, DONE to SAE was 0.203 ns at ss,
+    1.62 V, 70 C. Widening them to 2.5 um cut it to 0.179 ns against the
+    0.3 ns budget.
+
+2.4 Empty measurement window
+    The foot-rise window of the timer bench ran from DRWL to the weak cell's
+    switching and was empty at ff, 1.1 V, 70 C, so the run gave no value. The
+    window now runs from the end of the foot edge to DONE.
+
+3. Row decoder
+==============
+
+3.1 Read foot lagged RWL at 1.1 V
+    At ss, 1.1 V, 70 C the first foot-gate NOR, with 4 um series PMOS, left
+    RFOOT about 300 ps behind RWL, so a read started against a foot still near
+    VDD (479 mV taken at RWL's 90 % point). The series PMOS went to 8 um, which
+    cuts the lag to about 70 ps (``block_decoder``).
+
+3.2 Read foot too weak at tt
+    A 20 um foot NMOS let RFOOT rise 89 mV at tt, 1.8 V under 16 read currents
+    with the bitlines held at VDD. It is now 24 um (six fingers), giving 76.6 mV
+    at tt and 54 mV at ss, 1.62 V against the 100 mV budget.
+
+3.3 WLEN fell no sooner than a reset selects row 0
+    GO fall to WLEN fall was 156 ps while an address cleared by reset raised
+    PA0 and PB0 in 168 ps at tt, so a reset during a write could briefly select
+    row 0. The GO input PMOS of the WLEN gate went to 6 um and the WLEN driver
+    NMOS to 10 um. The fall is now 107 ps, 61 ps ahead of the decoded row 0 at
+    tt and 85 ps at ss, 1.62 V, 70 C.
