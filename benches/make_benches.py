@@ -312,18 +312,20 @@ def rbl_margin():
               f"v(xtop.xcol{bit}.xcell{row}.qb)={{{'0' if row == selected else 'vdd'}}}"
               for bit in range(BITS) for row in range(WORDS)]
     lines += [".ic " + " ".join(states[i:i + 4]) for i in range(0, len(states), 4)]
-    lines += ["", ".control", "save all", "op", "let supply = v(VDD)", "let half = supply / 2",
-              "dc vtrip 0 $&supply 0.005",
+    # Vectors belong to their analysis, so the trip point is carried over as a variable
+    lines += ["", ".control", "save all", "op", "let supply = v(VDD)", "set supply_value = $&supply",
+              "dc vtrip 0 $supply_value 0.005", "let half = v(VDD)[0] / 2",
               f"meas dc trip when v(xtrip.{SENSE_OUT})=$&half",
+              "set trip_value = $&trip",
               "destroy all",
               f"save v(VDD) v(xtop.RWL{selected}) v(xtop.SAE{BITS - 1}) "
               + " ".join(f"v(xtop.xcol{bit}.rbl)" for bit in range(BITS)),
-              f"tran 0.5n {stimulus.stop:.4f}n 0 10n",
+              f"tran 0.5n {stimulus.stop:.4f}n 0 10n", "let half = v(VDD)[0] / 2",
               f"meas tran t_open when v(xtop.RWL{selected})=$&half rise=1",
               f"meas tran t_close when v(xtop.SAE{BITS - 1})=$&half rise=1"]
     lines += [f"meas tran rbl{bit} min v(xtop.xcol{bit}.rbl) from=$&t_open to=$&t_close" for bit in range(BITS)]
     lines += ["let lows = vector(16)"] + [f"let lows[{bit}] = rbl{bit}" for bit in range(BITS)]
-    lines += ["let margin_mv = (vecmin(lows) - trip) * 1000", "let trip_mv = trip * 1000",
+    lines += ["let margin_mv = (vecmin(lows) - $trip_value) * 1000", "let trip_mv = $trip_value * 1000",
               "print margin_mv trip_mv", ".endc", ".end", ""]
     (HERE / "rbl_margin.sp").write_text("\n".join(lines))
 

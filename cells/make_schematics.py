@@ -81,6 +81,10 @@ def cell(layout, title, ports, devices, notes=()):
 
 # W and L are in um and written out as given. The shared column names the
 # diffusions (d, s) that a stack neighbour also uses, so they are sized half.
+#
+# Logic PMOS are 0.18 um long and 1.25 times wider than a 0.15 um device would
+# be. At ff, 70 C, 1.3 V a 0.15 um pfet_01v8 leaks 8 nA/um when off, which put
+# the standby current over its limit; at 0.18 um it leaks thirty times less.
 CELLS = {
     "bitcell8t": cell(
         layout="column",
@@ -106,33 +110,33 @@ CELLS = {
                ("inout", "VSS")],
         devices="""
 # name  model         W     L  nf  shared  D     G      S    B       x     y  note
-  M1    pfet_01v8  1.26  0.15   1  -       SN    RBL    VDD  VDD     0  -100  3x the nfet: trip above VDD/2; detector copies it
+  M1    pfet_01v8  1.57  0.18   1  -       SN    RBL    VDD  VDD     0  -100  3x the nfet: trip above VDD/2; detector copies it
   M2    nfet_01v8  0.42  0.15   1  -       SN    RBL    VSS  VSS     0   150  sense inverter nfet
-  M3    pfet_01v8  0.84  0.15   1  -       SAEB  SAE    VDD  VDD   250  -100  local clock inverter
+  M3    pfet_01v8  1.05  0.18   1  -       SAEB  SAE    VDD  VDD   250  -100  local clock inverter
   M4    nfet_01v8  0.42  0.15   1  -       SAEB  SAE    VSS  VSS   250   150  local clock inverter
-  M5    pfet_01v8  0.42  0.15   1  -       RST   RST_N  VDD  VDD   500  -100  reset inverter
+  M5    pfet_01v8  0.53  0.18   1  -       RST   RST_N  VDD  VDD   500  -100  reset inverter
   M6    nfet_01v8  0.42  0.15   1  -       RST   RST_N  VSS  VSS   500   150  reset inverter
   M7    nfet_01v8  0.42  0.15   1  -       SN    SAEB   M1   VSS   750  -100  master input gate, open while SAE low
-  M8    pfet_01v8  0.42  0.15   1  -       M1    SAE    SN   VDD   750   150  master input gate
-  M9    pfet_01v8  0.84  0.15   1  -       X1    RST    VDD  VDD  1000  -100  master NOR: reset forces M2 low
-  M10   pfet_01v8  0.84  0.15   1  -       M2    M1     X1   VDD  1000   150  master NOR, series pfets doubled
+  M8    pfet_01v8  0.53  0.18   1  -       M1    SAE    SN   VDD   750   150  master input gate
+  M9    pfet_01v8  1.05  0.18   1  -       X1    RST    VDD  VDD  1000  -100  master NOR: reset forces M2 low
+  M10   pfet_01v8  1.05  0.18   1  -       M2    M1     X1   VDD  1000   150  master NOR, series pfets doubled
   M11   nfet_01v8  0.42  0.15   1  -       M2    M1     VSS  VSS  1250  -100  master NOR
   M12   nfet_01v8  0.42  0.15   1  -       M2    RST    VSS  VSS  1250   150  master NOR
-  M13   pfet_01v8  0.42  0.15   1  -       MF    M2     VDD  VDD  1500  -100  master keeper inverter
+  M13   pfet_01v8  0.53  0.18   1  -       MF    M2     VDD  VDD  1500  -100  master keeper inverter
   M14   nfet_01v8  0.42  0.15   1  -       MF    M2     VSS  VSS  1500   150  master keeper inverter
   M15   nfet_01v8  0.42  0.15   1  -       MF    SAE    M1   VSS  1750  -100  master keeper gate, closed while SAE high
-  M16   pfet_01v8  0.42  0.15   1  -       M1    SAEB   MF   VDD  1750   150  master keeper gate
+  M16   pfet_01v8  0.53  0.18   1  -       M1    SAEB   MF   VDD  1750   150  master keeper gate
   M17   nfet_01v8  0.64  0.15   1  -       M2    SAE    S1   VSS  2000  -100  slave input gate, widened for SAE to Q
-  M18   pfet_01v8  0.64  0.15   1  -       S1    SAEB   M2   VDD  2000   150  slave input gate, widened for SAE to Q
-  M19   pfet_01v8  0.64  0.15   1  -       S2    S1     VDD  VDD  2250  -100  slave NAND: reset forces S2 high
-  M20   pfet_01v8  0.64  0.15   1  -       S2    RST_N  VDD  VDD  2250   150  slave NAND
+  M18   pfet_01v8  0.8   0.18   1  -       S1    SAEB   M2   VDD  2000   150  slave input gate, widened for SAE to Q
+  M19   pfet_01v8  0.8   0.18   1  -       S2    S1     VDD  VDD  2250  -100  slave NAND: reset forces S2 high
+  M20   pfet_01v8  0.8   0.18   1  -       S2    RST_N  VDD  VDD  2250   150  slave NAND
   M21   nfet_01v8  0.84  0.15   1  -       S2    S1     X2   VSS  2500  -100  slave NAND, series nfets doubled
   M22   nfet_01v8  0.84  0.15   1  -       X2    RST_N  VSS  VSS  2500   150  slave NAND, series nfets doubled
-  M23   pfet_01v8  0.42  0.15   1  -       SF    S2     VDD  VDD  2750  -100  slave keeper inverter
+  M23   pfet_01v8  0.53  0.18   1  -       SF    S2     VDD  VDD  2750  -100  slave keeper inverter
   M24   nfet_01v8  0.42  0.15   1  -       SF    S2     VSS  VSS  2750   150  slave keeper inverter
   M25   nfet_01v8  0.42  0.15   1  -       SF    SAEB   S1   VSS  3000  -100  slave keeper gate, closed while SAE low
-  M26   pfet_01v8  0.42  0.15   1  -       S1    SAE    SF   VDD  3000   150  slave keeper gate
-  M27   pfet_01v8  1.68  0.15   1  -       Q     S2     VDD  VDD  3250  -100  output: 12 fF within the SAE-to-Q budget
+  M26   pfet_01v8  0.53  0.18   1  -       S1    SAE    SF   VDD  3000   150  slave keeper gate
+  M27   pfet_01v8  2.1   0.18   1  -       Q     S2     VDD  VDD  3250  -100  output: 12 fF within the SAE-to-Q budget
   M28   nfet_01v8  0.84  0.15   1  -       Q     S2     VSS  VSS  3250   150  output inverter
 """),
 
@@ -142,9 +146,9 @@ CELLS = {
         ports=[("in", "D"), ("out", "WBL"), ("out", "WBLB"), ("inout", "VDD"), ("inout", "VSS")],
         devices="""
 # name  model         W     L  nf  shared  D     G     S    B      x     y  note
-  M1    pfet_01v8  1.26  0.15   1  -       WBLB  D     VDD  VDD    0  -100  16 access drains and 6 fF
+  M1    pfet_01v8  1.57  0.18   1  -       WBLB  D     VDD  VDD    0  -100  16 access drains and 6 fF
   M2    nfet_01v8  0.84  0.15   1  -       WBLB  D     VSS  VSS    0   150  pulls WBLB low against 16 cells
-  M3    pfet_01v8  1.26  0.15   1  -       WBL   WBLB  VDD  VDD  300  -100  16 access drains and 6 fF
+  M3    pfet_01v8  1.57  0.18   1  -       WBL   WBLB  VDD  VDD  300  -100  16 access drains and 6 fF
   M4    nfet_01v8  0.84  0.15   1  -       WBL   WBLB  VSS  VSS  300   150  pulls WBL low against 16 cells
 """),
 
@@ -195,8 +199,8 @@ CELLS = {
         devices="""
 # name  model         W     L  nf  shared  D        G     S        B      x    y  note
   M1    nfet_01v8   2.0  0.15   1  -       RRBL     LV    RRBL_LV  VSS    0    0  pass NMOS: low series R against the LV loads
-  M2    pfet_01v8   4.0  0.15   1  -       RRBL_LV  LV_N  RRBL     VDD    0  160  pass PMOS: carries the upper half of the swing at 1.1 V
-  M3    pfet_01v8  0.84  0.15   1  -       LV_N     LV    VDD      VDD  400    0  LV inverter, static
+  M2    pfet_01v8   5    0.18   1  -       RRBL_LV  LV_N  RRBL     VDD    0  160  pass PMOS: carries the upper half of the swing at 1.1 V
+  M3    pfet_01v8  1.05  0.18   1  -       LV_N     LV    VDD      VDD  400    0  LV inverter, static
   M4    nfet_01v8  0.42  0.15   1  -       LV_N     LV    VSS      VSS  400  160  minimum, static
 """),
 
@@ -206,11 +210,11 @@ CELLS = {
         ports=[("in", "RRBL"), ("out", "DONE"), ("inout", "VDD"), ("inout", "VSS")],
         devices="""
 # name  model         W     L  nf  shared  D       G       S    B      x    y  note
-  M1    pfet_01v8  1.26  0.15   1  -       TRIP    RRBL    VDD  VDD    0    0  same as the sense inverter: trip above VDD/2
+  M1    pfet_01v8  1.57  0.18   1  -       TRIP    RRBL    VDD  VDD    0    0  same as the sense inverter: trip above VDD/2
   M2    nfet_01v8  0.42  0.15   1  -       TRIP    RRBL    VSS  VSS    0  160  same as the sense inverter
-  M3    pfet_01v8  0.84  0.15   1  -       DONE_N  TRIP    VDD  VDD  400    0  small: light load on TRIP
+  M3    pfet_01v8  1.05  0.18   1  -       DONE_N  TRIP    VDD  VDD  400    0  small: light load on TRIP
   M4    nfet_01v8  0.84  0.15   1  -       DONE_N  TRIP    VSS  VSS  400  160  falling edge is the timed one
-  M5    pfet_01v8   2.0  0.15   1  -       DONE    DONE_N  VDD  VDD  800    0  drives SAE gate, sequencer flop, 10 fF wire
+  M5    pfet_01v8   2.5  0.18   1  -       DONE    DONE_N  VDD  VDD  800    0  drives SAE gate, sequencer flop, 10 fF wire
   M6    nfet_01v8   1.0  0.15   1  -       DONE    DONE_N  VSS  VSS  800  160  reset edge only
 """),
 
@@ -220,11 +224,11 @@ CELLS = {
         ports=[("in", "DONE"), ("in", "RD"), ("out", "SAE"), ("inout", "VDD"), ("inout", "VSS")],
         devices="""
 # name  model        W     L  nf  shared  D      G      S    B      x    y  note
-  M1    pfet_01v8  1.0  0.15   1  -       SAE_N  DONE   VDD  VDD    0    0  reset edge only
-  M2    pfet_01v8  1.0  0.15   1  -       SAE_N  RD     VDD  VDD  400    0  reset edge only
+  M1    pfet_01v8  1.25  0.18   1  -       SAE_N  DONE   VDD  VDD    0    0  reset edge only
+  M2    pfet_01v8  1.25  0.18   1  -       SAE_N  RD     VDD  VDD  400    0  reset edge only
   M3    nfet_01v8  2.5  0.15   1  s       SAE_N  DONE   X    VSS    0  160  DONE arrives last: top of the stack
   M4    nfet_01v8  2.5  0.15   1  d       X      RD     VSS  VSS    0  320  series pair, as M3
-  M5    pfet_01v8  4.0  0.15   1  -       SAE    SAE_N  VDD  VDD  800    0  16 flop clocks (32 fF) and 13 fF of wire
+  M5    pfet_01v8  5    0.18   1  -       SAE    SAE_N  VDD  VDD  800    0  16 flop clocks (32 fF) and 13 fF of wire
   M6    nfet_01v8  2.0  0.15   1  -       SAE    SAE_N  VSS  VSS  800  160  falling edge not timed
 """),
 
@@ -234,11 +238,11 @@ CELLS = {
         ports=[("in", "GO"), ("in", "DRWL"), ("out", "PCH_N"), ("inout", "VDD"), ("inout", "VSS")],
         devices="""
 # name  model        W     L  nf  shared  D      G     S    B      x    y  note
-  M1    pfet_01v8  1.5  0.15   1  d       Y      GO    VDD  VDD    0    0  series pair: only the precharge-on edge
-  M2    pfet_01v8  1.5  0.15   1  s       PCH    DRWL  Y    VDD    0  160  DRWL falls last: next to the output
+  M1    pfet_01v8  1.88  0.18   1  d       Y      GO    VDD  VDD    0    0  series pair: only the precharge-on edge
+  M2    pfet_01v8  1.88  0.18   1  s       PCH    DRWL  Y    VDD    0  160  DRWL falls last: next to the output
   M3    nfet_01v8  0.6  0.15   1  -       PCH    GO    VSS  VSS  400    0  precharge-off edge, light load
   M4    nfet_01v8  0.6  0.15   1  -       PCH    DRWL  VSS  VSS  400  160  as M3
-  M5    pfet_01v8  4.0  0.15   1  -       PCH_N  PCH   VDD  VDD  800    0  18 precharge gates and 13 fF of wire
+  M5    pfet_01v8  5    0.18   1  -       PCH_N  PCH   VDD  VDD  800    0  18 precharge gates and 13 fF of wire
   M6    nfet_01v8  2.0  0.15   1  -       PCH_N  PCH   VSS  VSS  800  160  precharge-on edge
 """),
 
@@ -251,61 +255,61 @@ CELLS = {
         devices="""
 # name  model      W     L  nf  shared  D     G     S     B       x     y  note
   M1    nfet_01v8  1  0.15   1  -       A0B   A0    VSS   VSS   200   100  2 NAND2 inputs + wire
-  M2    pfet_01v8  2  0.15   1  -       A0B   A0    VDD   VDD   620   100  2 NAND2 inputs + wire
+  M2    pfet_01v8  2.5  0.18   1  -       A0B   A0    VDD   VDD   620   100  2 NAND2 inputs + wire
   M3    nfet_01v8  1  0.15   1  -       A1B   A1    VSS   VSS  1040   100  2 NAND2 inputs + wire
-  M4    pfet_01v8  2  0.15   1  -       A1B   A1    VDD   VDD  1460   100  2 NAND2 inputs + wire
+  M4    pfet_01v8  2.5  0.18   1  -       A1B   A1    VDD   VDD  1460   100  2 NAND2 inputs + wire
   M5    nfet_01v8  2  0.15   1  s       PA0B  A0B   PA0N  VSS   200   360  drives output inverter
   M6    nfet_01v8  2  0.15   1  d       PA0N  A1B   VSS   VSS   620   360  drives output inverter
-  M7    pfet_01v8  2  0.15   1  -       PA0B  A0B   VDD   VDD  1040   360  drives output inverter
-  M8    pfet_01v8  2  0.15   1  -       PA0B  A1B   VDD   VDD  1460   360  drives output inverter
+  M7    pfet_01v8  2.5  0.18   1  -       PA0B  A0B   VDD   VDD  1040   360  drives output inverter
+  M8    pfet_01v8  2.5  0.18   1  -       PA0B  A1B   VDD   VDD  1460   360  drives output inverter
   M9    nfet_01v8  3  0.15   1  -       PA0   PA0B  VSS   VSS   200   620  4 row NAND3 inputs + 8 fF
-  M10   pfet_01v8  6  0.15   2  -       PA0   PA0B  VDD   VDD   620   620  4 row NAND3 inputs + 8 fF
+  M10   pfet_01v8  7.5  0.18   2  -       PA0   PA0B  VDD   VDD   620   620  4 row NAND3 inputs + 8 fF
   M11   nfet_01v8  2  0.15   1  s       PA1B  A0    PA1N  VSS  1040   620  drives output inverter
   M12   nfet_01v8  2  0.15   1  d       PA1N  A1B   VSS   VSS  1460   620  drives output inverter
-  M13   pfet_01v8  2  0.15   1  -       PA1B  A0    VDD   VDD   200   880  drives output inverter
-  M14   pfet_01v8  2  0.15   1  -       PA1B  A1B   VDD   VDD   620   880  drives output inverter
+  M13   pfet_01v8  2.5  0.18   1  -       PA1B  A0    VDD   VDD   200   880  drives output inverter
+  M14   pfet_01v8  2.5  0.18   1  -       PA1B  A1B   VDD   VDD   620   880  drives output inverter
   M15   nfet_01v8  3  0.15   1  -       PA1   PA1B  VSS   VSS  1040   880  4 row NAND3 inputs + 8 fF
-  M16   pfet_01v8  6  0.15   2  -       PA1   PA1B  VDD   VDD  1460   880  4 row NAND3 inputs + 8 fF
+  M16   pfet_01v8  7.5  0.18   2  -       PA1   PA1B  VDD   VDD  1460   880  4 row NAND3 inputs + 8 fF
   M17   nfet_01v8  2  0.15   1  s       PA2B  A0B   PA2N  VSS   200  1140  drives output inverter
   M18   nfet_01v8  2  0.15   1  d       PA2N  A1    VSS   VSS   620  1140  drives output inverter
-  M19   pfet_01v8  2  0.15   1  -       PA2B  A0B   VDD   VDD  1040  1140  drives output inverter
-  M20   pfet_01v8  2  0.15   1  -       PA2B  A1    VDD   VDD  1460  1140  drives output inverter
+  M19   pfet_01v8  2.5  0.18   1  -       PA2B  A0B   VDD   VDD  1040  1140  drives output inverter
+  M20   pfet_01v8  2.5  0.18   1  -       PA2B  A1    VDD   VDD  1460  1140  drives output inverter
   M21   nfet_01v8  3  0.15   1  -       PA2   PA2B  VSS   VSS   200  1400  4 row NAND3 inputs + 8 fF
-  M22   pfet_01v8  6  0.15   2  -       PA2   PA2B  VDD   VDD   620  1400  4 row NAND3 inputs + 8 fF
+  M22   pfet_01v8  7.5  0.18   2  -       PA2   PA2B  VDD   VDD   620  1400  4 row NAND3 inputs + 8 fF
   M23   nfet_01v8  2  0.15   1  s       PA3B  A0    PA3N  VSS  1040  1400  drives output inverter
   M24   nfet_01v8  2  0.15   1  d       PA3N  A1    VSS   VSS  1460  1400  drives output inverter
-  M25   pfet_01v8  2  0.15   1  -       PA3B  A0    VDD   VDD   200  1660  drives output inverter
-  M26   pfet_01v8  2  0.15   1  -       PA3B  A1    VDD   VDD   620  1660  drives output inverter
+  M25   pfet_01v8  2.5  0.18   1  -       PA3B  A0    VDD   VDD   200  1660  drives output inverter
+  M26   pfet_01v8  2.5  0.18   1  -       PA3B  A1    VDD   VDD   620  1660  drives output inverter
   M27   nfet_01v8  3  0.15   1  -       PA3   PA3B  VSS   VSS  1040  1660  4 row NAND3 inputs + 8 fF
-  M28   pfet_01v8  6  0.15   2  -       PA3   PA3B  VDD   VDD  1460  1660  4 row NAND3 inputs + 8 fF
+  M28   pfet_01v8  7.5  0.18   2  -       PA3   PA3B  VDD   VDD  1460  1660  4 row NAND3 inputs + 8 fF
   M29   nfet_01v8  1  0.15   1  -       A2B   A2    VSS   VSS   200  1920  2 NAND2 inputs + wire
-  M30   pfet_01v8  2  0.15   1  -       A2B   A2    VDD   VDD   620  1920  2 NAND2 inputs + wire
+  M30   pfet_01v8  2.5  0.18   1  -       A2B   A2    VDD   VDD   620  1920  2 NAND2 inputs + wire
   M31   nfet_01v8  1  0.15   1  -       A3B   A3    VSS   VSS  1040  1920  2 NAND2 inputs + wire
-  M32   pfet_01v8  2  0.15   1  -       A3B   A3    VDD   VDD  1460  1920  2 NAND2 inputs + wire
+  M32   pfet_01v8  2.5  0.18   1  -       A3B   A3    VDD   VDD  1460  1920  2 NAND2 inputs + wire
   M33   nfet_01v8  2  0.15   1  s       PB0B  A2B   PB0N  VSS   200  2180  drives output inverter
   M34   nfet_01v8  2  0.15   1  d       PB0N  A3B   VSS   VSS   620  2180  drives output inverter
-  M35   pfet_01v8  2  0.15   1  -       PB0B  A2B   VDD   VDD  1040  2180  drives output inverter
-  M36   pfet_01v8  2  0.15   1  -       PB0B  A3B   VDD   VDD  1460  2180  drives output inverter
+  M35   pfet_01v8  2.5  0.18   1  -       PB0B  A2B   VDD   VDD  1040  2180  drives output inverter
+  M36   pfet_01v8  2.5  0.18   1  -       PB0B  A3B   VDD   VDD  1460  2180  drives output inverter
   M37   nfet_01v8  3  0.15   1  -       PB0   PB0B  VSS   VSS   200  2440  4 row NAND3 inputs + 8 fF
-  M38   pfet_01v8  6  0.15   2  -       PB0   PB0B  VDD   VDD   620  2440  4 row NAND3 inputs + 8 fF
+  M38   pfet_01v8  7.5  0.18   2  -       PB0   PB0B  VDD   VDD   620  2440  4 row NAND3 inputs + 8 fF
   M39   nfet_01v8  2  0.15   1  s       PB1B  A2    PB1N  VSS  1040  2440  drives output inverter
   M40   nfet_01v8  2  0.15   1  d       PB1N  A3B   VSS   VSS  1460  2440  drives output inverter
-  M41   pfet_01v8  2  0.15   1  -       PB1B  A2    VDD   VDD   200  2700  drives output inverter
-  M42   pfet_01v8  2  0.15   1  -       PB1B  A3B   VDD   VDD   620  2700  drives output inverter
+  M41   pfet_01v8  2.5  0.18   1  -       PB1B  A2    VDD   VDD   200  2700  drives output inverter
+  M42   pfet_01v8  2.5  0.18   1  -       PB1B  A3B   VDD   VDD   620  2700  drives output inverter
   M43   nfet_01v8  3  0.15   1  -       PB1   PB1B  VSS   VSS  1040  2700  4 row NAND3 inputs + 8 fF
-  M44   pfet_01v8  6  0.15   2  -       PB1   PB1B  VDD   VDD  1460  2700  4 row NAND3 inputs + 8 fF
+  M44   pfet_01v8  7.5  0.18   2  -       PB1   PB1B  VDD   VDD  1460  2700  4 row NAND3 inputs + 8 fF
   M45   nfet_01v8  2  0.15   1  s       PB2B  A2B   PB2N  VSS   200  2960  drives output inverter
   M46   nfet_01v8  2  0.15   1  d       PB2N  A3    VSS   VSS   620  2960  drives output inverter
-  M47   pfet_01v8  2  0.15   1  -       PB2B  A2B   VDD   VDD  1040  2960  drives output inverter
-  M48   pfet_01v8  2  0.15   1  -       PB2B  A3    VDD   VDD  1460  2960  drives output inverter
+  M47   pfet_01v8  2.5  0.18   1  -       PB2B  A2B   VDD   VDD  1040  2960  drives output inverter
+  M48   pfet_01v8  2.5  0.18   1  -       PB2B  A3    VDD   VDD  1460  2960  drives output inverter
   M49   nfet_01v8  3  0.15   1  -       PB2   PB2B  VSS   VSS   200  3220  4 row NAND3 inputs + 8 fF
-  M50   pfet_01v8  6  0.15   2  -       PB2   PB2B  VDD   VDD   620  3220  4 row NAND3 inputs + 8 fF
+  M50   pfet_01v8  7.5  0.18   2  -       PB2   PB2B  VDD   VDD   620  3220  4 row NAND3 inputs + 8 fF
   M51   nfet_01v8  2  0.15   1  s       PB3B  A2    PB3N  VSS  1040  3220  drives output inverter
   M52   nfet_01v8  2  0.15   1  d       PB3N  A3    VSS   VSS  1460  3220  drives output inverter
-  M53   pfet_01v8  2  0.15   1  -       PB3B  A2    VDD   VDD   200  3480  drives output inverter
-  M54   pfet_01v8  2  0.15   1  -       PB3B  A3    VDD   VDD   620  3480  drives output inverter
+  M53   pfet_01v8  2.5  0.18   1  -       PB3B  A2    VDD   VDD   200  3480  drives output inverter
+  M54   pfet_01v8  2.5  0.18   1  -       PB3B  A3    VDD   VDD   620  3480  drives output inverter
   M55   nfet_01v8  3  0.15   1  -       PB3   PB3B  VSS   VSS  1040  3480  4 row NAND3 inputs + 8 fF
-  M56   pfet_01v8  6  0.15   2  -       PB3   PB3B  VDD   VDD  1460  3480  4 row NAND3 inputs + 8 fF
+  M56   pfet_01v8  7.5  0.18   2  -       PB3   PB3B  VDD   VDD  1460  3480  4 row NAND3 inputs + 8 fF
 """),
 
     "row_driver": cell(
@@ -322,27 +326,27 @@ CELLS = {
   M1    nfet_01v8     3  0.15   1  s       SELB   WLEN  N1   VSS   200   100  3-stack, drives 3 NOR inputs
   M2    nfet_01v8     3  0.15   1  ds      N1     PB    N2   VSS   620   100  3-stack
   M3    nfet_01v8     3  0.15   1  d       N2     PA    VSS  VSS  1040   100  3-stack
-  M4    pfet_01v8   1.5  0.15   1  -       SELB   PA    VDD  VDD  1460   100  deselect edge
-  M5    pfet_01v8   1.5  0.15   1  -       SELB   PB    VDD  VDD   200   360  deselect edge
-  M6    pfet_01v8   1.5  0.15   1  -       SELB   WLEN  VDD  VDD   620   360  deselect edge
+  M4    pfet_01v8   1.88  0.18   1  -       SELB   PA    VDD  VDD  1460   100  deselect edge
+  M5    pfet_01v8   1.88  0.18   1  -       SELB   PB    VDD  VDD   200   360  deselect edge
+  M6    pfet_01v8   1.88  0.18   1  -       SELB   WLEN  VDD  VDD   620   360  deselect edge
   M7    nfet_01v8  0.42  0.15   1  -       RDB    RD    VSS  VSS  1040   360  minimum, light RD load
-  M8    pfet_01v8  0.84  0.15   1  -       RDB    RD    VDD  VDD  1460   360  minimum, light RD load
+  M8    pfet_01v8  1.05  0.18   1  -       RDB    RD    VDD  VDD  1460   360  minimum, light RD load
   M9    nfet_01v8  0.42  0.15   1  -       WRB    WR    VSS  VSS   200   620  minimum, light WR load
-  M10   pfet_01v8  0.84  0.15   1  -       WRB    WR    VDD  VDD   620   620  minimum, light WR load
-  M11   pfet_01v8     3  0.15   1  d       R1     RDB   VDD  VDD  1040   620  16 lvt gates + 8 fF
-  M12   pfet_01v8     3  0.15   1  s       RWL    SELB  R1   VDD  1460   620  16 lvt gates + 8 fF
+  M10   pfet_01v8  1.05  0.18   1  -       WRB    WR    VDD  VDD   620   620  minimum, light WR load
+  M11   pfet_01v8     3.75  0.18   1  d       R1     RDB   VDD  VDD  1040   620  16 lvt gates + 8 fF
+  M12   pfet_01v8     3.75  0.18   1  s       RWL    SELB  R1   VDD  1460   620  16 lvt gates + 8 fF
   M13   nfet_01v8   0.7  0.15   1  -       RWL    SELB  VSS  VSS   200   880  RWL fall
   M14   nfet_01v8   0.7  0.15   1  -       RWL    RDB   VSS  VSS   620   880  RWL held low
-  M15   pfet_01v8     5  0.15   1  d       W1     WRB   VDD  VDD  1040   880  32 write gates + 8 fF
-  M16   pfet_01v8     5  0.15   1  s       WWL    SELB  W1   VDD  1460   880  32 write gates + 8 fF
+  M15   pfet_01v8     6.25  0.18   1  d       W1     WRB   VDD  VDD  1040   880  32 write gates + 8 fF
+  M16   pfet_01v8     6.25  0.18   1  s       WWL    SELB  W1   VDD  1460   880  32 write gates + 8 fF
   M17   nfet_01v8     1  0.15   1  -       WWL    SELB  VSS  VSS   200  1140  WWL fall ends the write
   M18   nfet_01v8     1  0.15   1  -       WWL    WRB   VSS  VSS   620  1140  WWL held low
-  M19   pfet_01v8     8  0.15   2  d       F1     RDB   VDD  VDD  1040  1140  foot gate, 26 um, keeps up with RWL at 1.1 V
-  M20   pfet_01v8     8  0.15   2  s       FG     SELB  F1   VDD  1460  1140  foot gate, 26 um, keeps up with RWL at 1.1 V
+  M19   pfet_01v8     10  0.18   2  d       F1     RDB   VDD  VDD  1040  1140  foot gate, 26 um, keeps up with RWL at 1.1 V
+  M20   pfet_01v8     10  0.18   2  s       FG     SELB  F1   VDD  1460  1140  foot gate, 26 um, keeps up with RWL at 1.1 V
   M21   nfet_01v8     1  0.15   1  -       FG     SELB  VSS  VSS   200  1400  foot release
   M22   nfet_01v8     1  0.15   1  -       FG     RDB   VSS  VSS   620  1400  foot gate held low
   M23   nfet_01v8    24  0.15   6  -       RFOOT  FG    VSS  VSS  1040  1400  16 read currents under 100 mV at ss
-  M24   pfet_01v8     2  0.15   1  -       RFOOT  FG    VDD  VDD  1460  1400  holds RFOOT at VDD
+  M24   pfet_01v8     2.5  0.18   1  -       RFOOT  FG    VDD  VDD  1460  1400  holds RFOOT at VDD
 """),
 
     "wlen_delay": cell(
@@ -355,25 +359,25 @@ CELLS = {
         devices="""
 # name  model       W     L  nf  shared  D     G    S    B       x     y  note
   M1    nfet_01v8   1  0.15   1  -       GOB   GO   VSS  VSS   200   100  copy of input inverter
-  M2    pfet_01v8   2  0.15   1  -       GOB   GO   VDD  VDD   620   100  copy of input inverter
+  M2    pfet_01v8   2.5  0.18   1  -       GOB   GO   VDD  VDD   620   100  copy of input inverter
   M3    nfet_01v8   2  0.15   1  -       VSS   GOB  VSS  VSS  1040   100  second NAND2 input load
-  M4    pfet_01v8   2  0.15   1  -       VDD   GOB  VDD  VDD  1460   100  second NAND2 input load
+  M4    pfet_01v8   2.5  0.18   1  -       VDD   GOB  VDD  VDD  1460   100  second NAND2 input load
   M5    nfet_01v8   2  0.15   1  s       GD1   VDD  C1   VSS   200   360  copy of NAND2, GOB at the foot
   M6    nfet_01v8   2  0.15   1  d       C1    GOB  VSS  VSS   620   360  copy of NAND2
-  M7    pfet_01v8   2  0.15   1  -       GD1   GOB  VDD  VDD  1040   360  copy of NAND2
-  M8    pfet_01v8   2  0.15   1  -       GD1   VDD  VDD  VDD  1460   360  copy of NAND2, off
+  M7    pfet_01v8   2.5  0.18   1  -       GD1   GOB  VDD  VDD  1040   360  copy of NAND2
+  M8    pfet_01v8   2.5  0.18   1  -       GD1   VDD  VDD  VDD  1460   360  copy of NAND2, off
   M9    nfet_01v8   3  0.15   1  -       GD2   GD1  VSS  VSS   200   620  copy of PA driver
-  M10   pfet_01v8   6  0.15   2  -       GD2   GD1  VDD  VDD   620   620  copy of PA driver
+  M10   pfet_01v8   7.5  0.18   2  -       GD2   GD1  VDD  VDD   620   620  copy of PA driver
   M11   nfet_01v8  12  0.15   2  -       VSS   GD2  VSS  VSS  1040   620  load of 4 row NAND3 inputs + wire
-  M12   pfet_01v8   8  0.15   2  -       VDD   GD2  VDD  VDD  1460   620  load of 4 row NAND3 inputs + wire
+  M12   pfet_01v8   10  0.18   2  -       VDD   GD2  VDD  VDD  1460   620  load of 4 row NAND3 inputs + wire
   M13   nfet_01v8   1  0.15   1  -       GD3   GD2  VSS  VSS   200   880  the extra gate
-  M14   pfet_01v8   2  0.15   1  -       GD3   GD2  VDD  VDD   620   880  the extra gate
+  M14   pfet_01v8   2.5  0.18   1  -       GD3   GD2  VDD  VDD   620   880  the extra gate
   M15   nfet_01v8   4  0.15   1  s       WLB   GD3  N1   VSS  1040   880  AND of GO and delayed GO
   M16   nfet_01v8   4  0.15   1  d       N1    GO   VSS  VSS  1460   880  AND of GO and delayed GO
-  M17   pfet_01v8   6  0.15   2  -       WLB   GO   VDD  VDD   200  1140  fast WLEN fall, ahead of a new address
-  M18   pfet_01v8   3  0.15   1  -       WLB   GD3  VDD  VDD   620  1140  AND of GO and delayed GO
+  M17   pfet_01v8   7.5  0.18   2  -       WLB   GO   VDD  VDD   200  1140  fast WLEN fall, ahead of a new address
+  M18   pfet_01v8   3.75  0.18   1  -       WLB   GD3  VDD  VDD   620  1140  AND of GO and delayed GO
   M19   nfet_01v8  10  0.15   2  -       WLEN  WLB  VSS  VSS  1040  1140  fast WLEN fall, 17 NAND3 inputs
-  M20   pfet_01v8  12  0.15   4  -       WLEN  WLB  VDD  VDD  1460  1140  17 row NAND3 inputs + wire
+  M20   pfet_01v8  15  0.18   4  -       WLEN  WLB  VDD  VDD  1460  1140  17 row NAND3 inputs + wire
 """),
 
     "dummy_cell": cell(

@@ -82,3 +82,30 @@ figures are from schematic runs of the named bench.
     row 0. The GO input PMOS of the WLEN gate went to 6 um and the WLEN driver
     NMOS to 10 um. The fall is now 107 ps, 61 ps ahead of the decoded row 0 at
     tt and 85 ps at ss, 1.62 V, 70 C.
+
+4. Whole macro
+==============
+
+4.1 Standby current over its limit
+    The first whole-macro standby run at ff, 70 C, 1.3 V drew 1.67 uA against
+    the 1.5 uA limit: 968 nA in the decoder, 578 nA in the columns, 67 nA in the
+    timer and 54 nA in the sequencer (``standby``, schematic). An off
+    pfet_01v8 of 0.15 um length leaks 8 nA/um there, and every NOR, NAND and
+    inverter with a low output leaves one such device across the supply (after
+    a write, the WWL NOR of every row has only one off PMOS). Every logic PMOS
+    of the own cells was made 0.18 um long and 1.25 times wider, which cuts its
+    leakage thirtyfold for about the same drive at ff. The bit cell's pull-ups
+    were already 1.0 um long.
+
+4.2 Measurements lost in control mode
+    Netlist ``.meas`` results were printed but were not vectors that the
+    ``.control`` section could use after ``run``, so the first pattern run
+    counted no errors. Every measurement that a figure rests on is made with
+    ``meas`` inside the ``.control`` section.
+
+4.3 Trip point lost between analyses
+    The read-bitline bench found its trip point in a DC sweep and then ran a
+    transient, but a vector belongs to its analysis, so the trip point and the
+    half-supply level were gone in the transient. The trip point is carried
+    over as a control variable, and the half-supply level is taken again in
+    each analysis.
