@@ -33,9 +33,10 @@ def checkerboard(row, inverse=False):
 class Stimulus:
     """Cycles of (kind, address, word); kind is 'write', 'read' or 'idle' (clock stopped)."""
 
-    def __init__(self, period_ns, edge_ns, lv, start_ns=None):
+    def __init__(self, period_ns, edge_ns, lv, start_ns=None, power_up=True):
         self.period = period_ns
         self.edge = edge_ns
+        self.ramp = 10 * edge_ns if power_up else 0.0
         self.lv = lv
         self.start = start_ns if start_ns is not None else period_ns
         self.cycles = []
@@ -52,12 +53,23 @@ class Stimulus:
 
     def wave(self, changes, initial):
         """PWL points for a logic signal, from (time_ns, level) changes."""
-        points, level = [(0.0, initial)], initial
+        points, level = [(0.0, 0), (self.ramp, initial)] if self.ramp else [(0.0, initial)], initial
         for time, new in sorted(changes):
             if new != level:
                 points += [(time, level), (time + self.edge, new)]
                 level = new
         return " ".join(f"{t:.4f}n {{{'vdd' if v else '0'}}}" for t, v in points)
+
+    def supply(self):
+        """The supply source: a ramp from 0 V, so the operating point is the unpowered circuit."""
+        if not self.ramp:
+            return "vdd VDD 0 {vdd}"
+        return f"vdd VDD 0 pwl(0 0 {self.ramp:.4f}n {{vdd}})"
+
+    @property
+    def awake(self):
+        """Time after reset has been released, in ns."""
+        return self.start / 2
 
     def pins(self):
         """{pin: PWL text} for every input of the macro."""
@@ -133,12 +145,6 @@ def macro(name="mimro", supplies="VDD"):
     return lines
 
 
-def nodesets(value=0):
-    """Start every cell from a known state, so the operating point finds no half-flipped latch."""
-    pairs = [f"v(xtop.xcol{bit}.xcell{row}.q)={value}" for bit in range(BITS) for row in range(WORDS)]
-    return [".nodeset " + " ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
-
-
 def pattern(name, period_ns, edge_ns, lv, max_step_ns, title):
     stimulus = Stimulus(period_ns, edge_ns, lv)
     for inverse in (False, True):
@@ -147,8 +153,8 @@ def pattern(name, period_ns, edge_ns, lv, max_step_ns, title):
         for row in ORDER:
             stimulus.add("read", row, checkerboard(row, inverse))
     lines = [title] + banner(f"{name}.sp", "checkerboard and inverse, whole macro")
-    lines += [".include circuits/mimro.spice", "", "vdd VDD 0 {vdd}", ""]
-    lines += drivers(stimulus) + [""] + macro() + [""] + nodesets() + [""]
+    lines += [".include circuits/mimro.spice", "", stimulus.supply(), ""]
+    lines += drivers(stimulus) + [""] + macro() + [""]
     lines += ["* Row masks, high while a row is read or written (measurement only)"]
     for kind in ("read", "write"):
         lines += [f"vmask{kind[0]}{row} mask{kind[0]}{row} 0 pwl({wave})" for row, wave in stimulus.masks(kind).items()]
@@ -158,7 +164,7 @@ def pattern(name, period_ns, edge_ns, lv, max_step_ns, title):
     saved = " ".join([f"v(Q{bit})" for bit in range(BITS)] + ["v(VDD)"]
                      + [f"v(xtop.{line}{row})" for row in range(WORDS) for line in ("wwl", "rwl")]
                      + [f"v(mask{kind}{row})" for row in range(WORDS) for kind in "rw"])
-    lines += [f"save {saved}", "run", "let half = v(VDD)[0] / 2", "let errors = 0"]
+    lines += [f"save {saved}", "run", "let half = vecmax(v(VDD)) / 2", "let errors = 0"]
 
     # Q sampled late in every cycle
     lines += [f"meas tran {check} find v(Q{bit}) at={at:.4f}n" for check, at, bit, _ in checks]
@@ -166,11 +172,11 @@ def pattern(name, period_ns, edge_ns, lv, max_step_ns, title):
         lines.append(f"let errors = errors + ({check} {'lt' if expected else 'gt'} half)")
 
     # A row line is idle outside its own accesses, and the other kind's line stays low within them
-    lines += ["let idle = vector(32)", "let wrong = vector(32)"]
+    lines += ["let idle = vector(32)", "let wrong = vector(32)", f"let awake = time gt {stimulus.awake * 1e-9:g}"]
     for row in range(WORDS):
         read, write = f"v(maskr{row}) / (2 * half)", f"v(maskw{row}) / (2 * half)"
         for index, line in enumerate(("wwl", "rwl")):
-            lines.append(f"let idle[{2 * row + index}] = vecmax(v(xtop.{line}{row}) * (1 - {read} - {write}))")
+            lines.append(f"let idle[{2 * row + index}] = vecmax(v(xtop.{line}{row}) * (1 - {read} - {write}) * awake)")
         lines.append(f"let wrong[{2 * row}] = vecmax(v(xtop.wwl{row}) * {read})")
         lines.append(f"let wrong[{2 * row + 1}] = vecmax(v(xtop.rwl{row}) * {write})")
     lines += ["let bit_errors = errors", "let deselected_wl_peak_mv = vecmax(idle) * 1000",
@@ -180,7 +186,7 @@ def pattern(name, period_ns, edge_ns, lv, max_step_ns, title):
 
 
 def control(saved, body, prints):
-    return [".control", f"save {' '.join(saved)}", "run", "let half = v(VDD)[0] / 2", *body,
+    return [".control", f"save {' '.join(saved)}", "run", "let half = vecmax(v(VDD)) / 2", *body,
             f"print {' '.join(prints)}", ".endc", ".end", ""]
 
 
@@ -194,11 +200,11 @@ def supply():
     start, stop = stimulus.rise(4), stimulus.rise(20)
     lines = ["MIMRO supply current, alternating reads and writes at 50 MHz"]
     lines += banner("supply.sp", "supply current and block shares")
-    lines += [".include circuits/mimro.spice", ".include build/bench/mimro_split.spice", "", "vdd VDD 0 {vdd}"]
+    lines += [".include circuits/mimro.spice", ".include build/bench/mimro_split.spice", "", stimulus.supply()]
     lines += ["* Each block's share through a 0 V source"]
     lines += [f"vdd_{block} VDD VDD_{block.upper()} 0" for block in blocks] + [""]
     lines += drivers(stimulus) + [""] + macro("mimro_split", " ".join(f"VDD_{b.upper()}" for b in blocks))
-    lines += [""] + nodesets() + ["", f".tran 0.02n {stimulus.stop:.4f}n 0 1n", ""]
+    lines += ["", f".tran 0.02n {stimulus.stop:.4f}n 0 1n", ""]
     body = [f"meas tran i_total avg i(vdd) from={start}n to={stop}n"]
     body += [f"meas tran i_{block} avg i(vdd_{block}) from={start}n to={stop}n" for block in blocks]
     body += ["let i_supply_ua = -i_total * 1e6"] + [f"let i_{block}_ua = i_{block} * 1e6" for block in blocks]
@@ -209,7 +215,7 @@ def supply():
 
 def standby():
     """Clock stopped after a write whose word is the complement of the other 15 rows, both polarities."""
-    stimulus, blocks = Stimulus(200.0, 0.5, 1), ("seq", "dec", "timer", "col")
+    stimulus, blocks = Stimulus(200.0, 0.5, 1, power_up=False), ("seq", "dec", "timer", "col")
     settle, window = 8, 5
     stimulus.add("write", 15, 0x0000)
     for _ in range(settle + window):
@@ -224,7 +230,7 @@ def standby():
     second = (stimulus.rise(begin + settle), stimulus.rise(begin + settle + window))
     lines = ["MIMRO standby current, clock stopped, low-voltage mode"]
     lines += banner("standby.sp", "standby current with the write bitlines against 15 rows")
-    lines += [".include circuits/mimro.spice", ".include build/bench/mimro_split.spice", "", "vdd VDD 0 {vdd}"]
+    lines += [".include circuits/mimro.spice", ".include build/bench/mimro_split.spice", "", stimulus.supply()]
     lines += [f"vdd_{block} VDD VDD_{block.upper()} 0" for block in blocks] + [""]
     lines += drivers(stimulus) + [""] + macro("mimro_split", " ".join(f"VDD_{b.upper()}" for b in blocks)) + [""]
     lines += ["* Rows 0 to 14 hold 0xFFFF and row 15 holds 0x0000 at the start"]
@@ -257,8 +263,8 @@ def access():
     lines = ["MIMRO read access, fast mode, weakest cell in the far row and column"]
     lines += banner("access_fast.sp", "read access and read timing margins")
     lines += [".include circuits/mimro.spice", ".include build/bench/mimro_weak.spice",
-              ".include benches/bitcell8t_weak.spice", "", "vdd VDD 0 {vdd}", ""]
-    lines += drivers(stimulus) + [""] + macro("mimro_weak") + [""] + nodesets() + [""]
+              ".include benches/bitcell8t_weak.spice", "", stimulus.supply(), ""]
+    lines += drivers(stimulus) + [""] + macro("mimro_weak") + [""]
     lines += [f".tran 0.01n {stimulus.stop:.4f}n 0 0.5n", ""]
 
     # Clock edge at 50 % to every Q bit at 50 %, both reads
@@ -297,13 +303,13 @@ def access():
 
 def rbl_margin():
     """One low-voltage read of a row storing 1 while the 15 other rows store 0, set by .ic."""
-    stimulus = Stimulus(200.0, 0.5, 1)
+    stimulus = Stimulus(200.0, 0.5, 1, power_up=False)
     selected = WORDS - 1
     stimulus.add("read", selected, 0xFFFF)
     start = stimulus.rise(0)
     lines = ["MIMRO read-bitline margin, low-voltage mode, 15 discharging neighbours"]
     lines += banner("rbl_margin.sp", "read-bitline margin over the sense trip point")
-    lines += [".include circuits/mimro.spice", "", "vdd VDD 0 {vdd}", ""]
+    lines += [".include circuits/mimro.spice", "", stimulus.supply(), ""]
     lines += drivers(stimulus) + [""] + macro() + [""]
     lines += ["* Trip point: a spare sense cell whose RBL is swept in DC"]
     lines += ["vtrip rbl_trip 0 dc 0", "xtrip rbl_trip 0 VDD q_trip VDD 0 sense", "ctrip q_trip 0 12f", ""]

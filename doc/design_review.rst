@@ -131,8 +131,11 @@ table gives the state of each.
      - serious
      - The go flop is clocked by the same gated clock as the address and flag
        registers (``rtl/mimro_seq.sv``).
-     - ``pattern_fast`` at every corner on the synthesized netlist; a gating
-       check with routed delays awaits the flow (``flow`` in the pending list)
+     - ``pattern_fast`` and ``pattern_lv`` at every corner on the synthesized
+       netlist print wrong_kind_wl_peak_mv, the highest WWL of the selected
+       row in a read and RWL in a write (project rows), and
+       deselected_wl_peak_mv; a gating check with routed delays awaits the
+       flow (``flow`` in the pending list)
    * - C2
      - No bench checks that the write pulse is long enough for a cell at the
        write-margin limit.
