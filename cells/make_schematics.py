@@ -262,26 +262,26 @@ CELLS = {
   M6    nfet_01v8  2  0.15   1  d       PA0N  A1B   VSS   VSS   620   360  drives output inverter
   M7    pfet_01v8  2.5  0.18   1  -       PA0B  A0B   VDD   VDD  1040   360  drives output inverter
   M8    pfet_01v8  2.5  0.18   1  -       PA0B  A1B   VDD   VDD  1460   360  drives output inverter
-  M9    nfet_01v8  3  0.15   1  -       PA0   PA0B  VSS   VSS   200   620  4 row NAND3 inputs + 8 fF
-  M10   pfet_01v8  7.5  0.18   2  -       PA0   PA0B  VDD   VDD   620   620  4 row NAND3 inputs + 8 fF
+  M9    nfet_01v8  4.5  0.15   1  -       PA0   PA0B  VSS   VSS   200   620  8 row NAND3 inputs + 8 fF
+  M10   pfet_01v8  11  0.18   2  -       PA0   PA0B  VDD   VDD   620   620  8 row NAND3 inputs + 8 fF
   M11   nfet_01v8  2  0.15   1  s       PA1B  A0    PA1N  VSS  1040   620  drives output inverter
   M12   nfet_01v8  2  0.15   1  d       PA1N  A1B   VSS   VSS  1460   620  drives output inverter
   M13   pfet_01v8  2.5  0.18   1  -       PA1B  A0    VDD   VDD   200   880  drives output inverter
   M14   pfet_01v8  2.5  0.18   1  -       PA1B  A1B   VDD   VDD   620   880  drives output inverter
-  M15   nfet_01v8  3  0.15   1  -       PA1   PA1B  VSS   VSS  1040   880  4 row NAND3 inputs + 8 fF
-  M16   pfet_01v8  7.5  0.18   2  -       PA1   PA1B  VDD   VDD  1460   880  4 row NAND3 inputs + 8 fF
+  M15   nfet_01v8  4.5  0.15   1  -       PA1   PA1B  VSS   VSS  1040   880  8 row NAND3 inputs + 8 fF
+  M16   pfet_01v8  11  0.18   2  -       PA1   PA1B  VDD   VDD  1460   880  8 row NAND3 inputs + 8 fF
   M17   nfet_01v8  2  0.15   1  s       PA2B  A0B   PA2N  VSS   200  1140  drives output inverter
   M18   nfet_01v8  2  0.15   1  d       PA2N  A1    VSS   VSS   620  1140  drives output inverter
   M19   pfet_01v8  2.5  0.18   1  -       PA2B  A0B   VDD   VDD  1040  1140  drives output inverter
   M20   pfet_01v8  2.5  0.18   1  -       PA2B  A1    VDD   VDD  1460  1140  drives output inverter
-  M21   nfet_01v8  3  0.15   1  -       PA2   PA2B  VSS   VSS   200  1400  4 row NAND3 inputs + 8 fF
-  M22   pfet_01v8  7.5  0.18   2  -       PA2   PA2B  VDD   VDD   620  1400  4 row NAND3 inputs + 8 fF
+  M21   nfet_01v8  4.5  0.15   1  -       PA2   PA2B  VSS   VSS   200  1400  8 row NAND3 inputs + 8 fF
+  M22   pfet_01v8  11  0.18   2  -       PA2   PA2B  VDD   VDD   620  1400  8 row NAND3 inputs + 8 fF
   M23   nfet_01v8  2  0.15   1  s       PA3B  A0    PA3N  VSS  1040  1400  drives output inverter
   M24   nfet_01v8  2  0.15   1  d       PA3N  A1    VSS   VSS  1460  1400  drives output inverter
   M25   pfet_01v8  2.5  0.18   1  -       PA3B  A0    VDD   VDD   200  1660  drives output inverter
   M26   pfet_01v8  2.5  0.18   1  -       PA3B  A1    VDD   VDD   620  1660  drives output inverter
-  M27   nfet_01v8  3  0.15   1  -       PA3   PA3B  VSS   VSS  1040  1660  4 row NAND3 inputs + 8 fF
-  M28   pfet_01v8  7.5  0.18   2  -       PA3   PA3B  VDD   VDD  1460  1660  4 row NAND3 inputs + 8 fF
+  M27   nfet_01v8  4.5  0.15   1  -       PA3   PA3B  VSS   VSS  1040  1660  8 row NAND3 inputs + 8 fF
+  M28   pfet_01v8  11  0.18   2  -       PA3   PA3B  VDD   VDD  1460  1660  8 row NAND3 inputs + 8 fF
   M29   nfet_01v8  1  0.15   1  -       A2B   A2    VSS   VSS   200  1920  2 NAND2 inputs + wire
   M30   pfet_01v8  2.5  0.18   1  -       A2B   A2    VDD   VDD   620  1920  2 NAND2 inputs + wire
   M31   nfet_01v8  1  0.15   1  -       A3B   A3    VSS   VSS  1040  1920  2 NAND2 inputs + wire
@@ -290,63 +290,84 @@ CELLS = {
   M34   nfet_01v8  2  0.15   1  d       PB0N  A3B   VSS   VSS   620  2180  drives output inverter
   M35   pfet_01v8  2.5  0.18   1  -       PB0B  A2B   VDD   VDD  1040  2180  drives output inverter
   M36   pfet_01v8  2.5  0.18   1  -       PB0B  A3B   VDD   VDD  1460  2180  drives output inverter
-  M37   nfet_01v8  3  0.15   1  -       PB0   PB0B  VSS   VSS   200  2440  4 row NAND3 inputs + 8 fF
-  M38   pfet_01v8  7.5  0.18   2  -       PB0   PB0B  VDD   VDD   620  2440  4 row NAND3 inputs + 8 fF
+  M37   nfet_01v8  4.5  0.15   1  -       PB0   PB0B  VSS   VSS   200  2440  8 row NAND3 inputs + 8 fF
+  M38   pfet_01v8  11  0.18   2  -       PB0   PB0B  VDD   VDD   620  2440  8 row NAND3 inputs + 8 fF
   M39   nfet_01v8  2  0.15   1  s       PB1B  A2    PB1N  VSS  1040  2440  drives output inverter
   M40   nfet_01v8  2  0.15   1  d       PB1N  A3B   VSS   VSS  1460  2440  drives output inverter
   M41   pfet_01v8  2.5  0.18   1  -       PB1B  A2    VDD   VDD   200  2700  drives output inverter
   M42   pfet_01v8  2.5  0.18   1  -       PB1B  A3B   VDD   VDD   620  2700  drives output inverter
-  M43   nfet_01v8  3  0.15   1  -       PB1   PB1B  VSS   VSS  1040  2700  4 row NAND3 inputs + 8 fF
-  M44   pfet_01v8  7.5  0.18   2  -       PB1   PB1B  VDD   VDD  1460  2700  4 row NAND3 inputs + 8 fF
+  M43   nfet_01v8  4.5  0.15   1  -       PB1   PB1B  VSS   VSS  1040  2700  8 row NAND3 inputs + 8 fF
+  M44   pfet_01v8  11  0.18   2  -       PB1   PB1B  VDD   VDD  1460  2700  8 row NAND3 inputs + 8 fF
   M45   nfet_01v8  2  0.15   1  s       PB2B  A2B   PB2N  VSS   200  2960  drives output inverter
   M46   nfet_01v8  2  0.15   1  d       PB2N  A3    VSS   VSS   620  2960  drives output inverter
   M47   pfet_01v8  2.5  0.18   1  -       PB2B  A2B   VDD   VDD  1040  2960  drives output inverter
   M48   pfet_01v8  2.5  0.18   1  -       PB2B  A3    VDD   VDD  1460  2960  drives output inverter
-  M49   nfet_01v8  3  0.15   1  -       PB2   PB2B  VSS   VSS   200  3220  4 row NAND3 inputs + 8 fF
-  M50   pfet_01v8  7.5  0.18   2  -       PB2   PB2B  VDD   VDD   620  3220  4 row NAND3 inputs + 8 fF
+  M49   nfet_01v8  4.5  0.15   1  -       PB2   PB2B  VSS   VSS   200  3220  8 row NAND3 inputs + 8 fF
+  M50   pfet_01v8  11  0.18   2  -       PB2   PB2B  VDD   VDD   620  3220  8 row NAND3 inputs + 8 fF
   M51   nfet_01v8  2  0.15   1  s       PB3B  A2    PB3N  VSS  1040  3220  drives output inverter
   M52   nfet_01v8  2  0.15   1  d       PB3N  A3    VSS   VSS  1460  3220  drives output inverter
   M53   pfet_01v8  2.5  0.18   1  -       PB3B  A2    VDD   VDD   200  3480  drives output inverter
   M54   pfet_01v8  2.5  0.18   1  -       PB3B  A3    VDD   VDD   620  3480  drives output inverter
-  M55   nfet_01v8  3  0.15   1  -       PB3   PB3B  VSS   VSS  1040  3480  4 row NAND3 inputs + 8 fF
-  M56   pfet_01v8  7.5  0.18   2  -       PB3   PB3B  VDD   VDD  1460  3480  4 row NAND3 inputs + 8 fF
+  M55   nfet_01v8  4.5  0.15   1  -       PB3   PB3B  VSS   VSS  1040  3480  8 row NAND3 inputs + 8 fF
+  M56   pfet_01v8  11  0.18   2  -       PB3   PB3B  VDD   VDD  1460  3480  8 row NAND3 inputs + 8 fF
 """),
 
     "row_driver": cell(
         layout="decoder",
-        title="row NAND3 with WWL, RWL and RFOOT drivers",
-        ports=[("in", "PA"), ("in", "PB"), ("in", "WLEN"), ("in", "RD"), ("in", "WR"),
+        title="row NAND3 gates with WWL, RWL and RFOOT drivers",
+        ports=[("in", "PA"), ("in", "PB"), ("in", "WLR"), ("in", "WLW"),
                ("out", "WWL"), ("out", "RWL"), ("out", "RFOOT"), ("inout", "VDD"),
                ("inout", "VSS")],
         notes=[
-            ("FG copies RWL from SELB, so the foot is not driven through RWL.", -200, 240),
+            ("WLR and WLW are the wordline enable gated by RD and WR, so no flag reaches a row.", -200, 240),
+            ("FG copies RWL from SELR, so the foot is not driven through RWL.", -200, 270),
         ],
         devices="""
-# name  model         W     L  nf  shared  D      G     S    B       x     y  note
-  M1    nfet_01v8     3  0.15   1  s       SELB   WLEN  N1   VSS   200   100  3-stack, drives 3 NOR inputs
-  M2    nfet_01v8     3  0.15   1  ds      N1     PB    N2   VSS   620   100  3-stack
-  M3    nfet_01v8     3  0.15   1  d       N2     PA    VSS  VSS  1040   100  3-stack
-  M4    pfet_01v8   1.88  0.18   1  -       SELB   PA    VDD  VDD  1460   100  deselect edge
-  M5    pfet_01v8   1.88  0.18   1  -       SELB   PB    VDD  VDD   200   360  deselect edge
-  M6    pfet_01v8   1.88  0.18   1  -       SELB   WLEN  VDD  VDD   620   360  deselect edge
-  M7    nfet_01v8  0.42  0.15   1  -       RDB    RD    VSS  VSS  1040   360  minimum, light RD load
-  M8    pfet_01v8  1.05  0.18   1  -       RDB    RD    VDD  VDD  1460   360  minimum, light RD load
-  M9    nfet_01v8  0.42  0.15   1  -       WRB    WR    VSS  VSS   200   620  minimum, light WR load
-  M10   pfet_01v8  1.05  0.18   1  -       WRB    WR    VDD  VDD   620   620  minimum, light WR load
-  M11   pfet_01v8     3.75  0.18   1  d       R1     RDB   VDD  VDD  1040   620  16 lvt gates + 8 fF
-  M12   pfet_01v8     3.75  0.18   1  s       RWL    SELB  R1   VDD  1460   620  16 lvt gates + 8 fF
-  M13   nfet_01v8   0.7  0.15   1  -       RWL    SELB  VSS  VSS   200   880  RWL fall
-  M14   nfet_01v8   0.7  0.15   1  -       RWL    RDB   VSS  VSS   620   880  RWL held low
-  M15   pfet_01v8     6.25  0.18   1  d       W1     WRB   VDD  VDD  1040   880  32 write gates + 8 fF
-  M16   pfet_01v8     6.25  0.18   1  s       WWL    SELB  W1   VDD  1460   880  32 write gates + 8 fF
-  M17   nfet_01v8     1  0.15   1  -       WWL    SELB  VSS  VSS   200  1140  WWL fall ends the write
-  M18   nfet_01v8     1  0.15   1  -       WWL    WRB   VSS  VSS   620  1140  WWL held low
-  M19   pfet_01v8     10  0.18   2  d       F1     RDB   VDD  VDD  1040  1140  foot gate, 26 um, keeps up with RWL at 1.1 V
-  M20   pfet_01v8     10  0.18   2  s       FG     SELB  F1   VDD  1460  1140  foot gate, 26 um, keeps up with RWL at 1.1 V
-  M21   nfet_01v8     1  0.15   1  -       FG     SELB  VSS  VSS   200  1400  foot release
-  M22   nfet_01v8     1  0.15   1  -       FG     RDB   VSS  VSS   620  1400  foot gate held low
-  M23   nfet_01v8    24  0.15   6  -       RFOOT  FG    VSS  VSS  1040  1400  16 read currents under 100 mV at ss
-  M24   pfet_01v8     2.5  0.18   1  -       RFOOT  FG    VDD  VDD  1460  1400  holds RFOOT at VDD
+# name  model          W     L  nf  shared  D      G     S    B       x     y  note
+  M1    nfet_01v8    2.5  0.15   1  s       SELR   WLR   N1   VSS   200   100  3-stack, drives RWL and FG inverters
+  M2    nfet_01v8    2.5  0.15   1  ds      N1     PB    N2   VSS   620   100  3-stack
+  M3    nfet_01v8    2.5  0.15   1  d       N2     PA    VSS  VSS  1040   100  3-stack
+  M4    pfet_01v8   1.05  0.18   1  -       SELR   PA    VDD  VDD  1460   100  deselect edge, light input load
+  M5    pfet_01v8   1.05  0.18   1  -       SELR   PB    VDD  VDD   200   360  deselect edge, light input load
+  M6    pfet_01v8   1.05  0.18   1  -       SELR   WLR   VDD  VDD   620   360  deselect edge, light input load
+  M7    nfet_01v8    2.5  0.15   1  s       SELW   WLW   N3   VSS  1040   360  3-stack, drives the WWL inverter
+  M8    nfet_01v8    2.5  0.15   1  ds      N3     PB    N4   VSS  1460   360  3-stack
+  M9    nfet_01v8    2.5  0.15   1  d       N4     PA    VSS  VSS   200   620  3-stack
+  M10   pfet_01v8   1.05  0.18   1  -       SELW   PA    VDD  VDD   620   620  deselect edge, light input load
+  M11   pfet_01v8   1.05  0.18   1  -       SELW   PB    VDD  VDD  1040   620  deselect edge, light input load
+  M12   pfet_01v8   1.05  0.18   1  -       SELW   WLW   VDD  VDD  1460   620  deselect edge, light input load
+  M13   pfet_01v8    2.5  0.18   1  -       RWL    SELR  VDD  VDD   200   880  16 lvt gates + 8 fF
+  M14   nfet_01v8    0.7  0.15   1  -       RWL    SELR  VSS  VSS   620   880  RWL fall, held low
+  M15   pfet_01v8      4  0.18   1  -       WWL    SELW  VDD  VDD  1040   880  32 write gates + 8 fF
+  M16   nfet_01v8      1  0.15   1  -       WWL    SELW  VSS  VSS  1460   880  WWL fall ends the write
+  M17   pfet_01v8      6  0.18   2  -       FG     SELR  VDD  VDD   200  1140  foot gate, 24 um, keeps up with RWL at 1.1 V
+  M18   nfet_01v8      1  0.15   1  -       FG     SELR  VSS  VSS   620  1140  foot release, held low
+  M19   nfet_01v8     24  0.15   6  -       RFOOT  FG    VSS  VSS  1040  1140  16 read currents under 100 mV at ss
+  M20   pfet_01v8    2.5  0.18   1  -       RFOOT  FG    VDD  VDD  1460  1140  holds RFOOT at VDD
+"""),
+
+    "wlen_gate": cell(
+        layout="decoder",
+        title="wordline enable gated by an access flag",
+        ports=[("in", "WLEN"), ("in", "FLAG"), ("out", "WLF"), ("inout", "VDD"), ("inout", "VSS")],
+        devices="""
+# name  model          W     L  nf  shared  D      G     S    B       x     y  note
+  M1    nfet_01v8      4  0.15   1  s       WLFB   WLEN  N1   VSS   200   100  NAND2, WLEN next to the output
+  M2    nfet_01v8      4  0.15   1  d       N1     FLAG  VSS  VSS   620   100  NAND2, flag settles first
+  M3    pfet_01v8   3.75  0.18   1  -       WLFB   WLEN  VDD  VDD  1040   100  NAND2, fast fall of WLF
+  M4    pfet_01v8   3.75  0.18   1  -       WLFB   FLAG  VDD  VDD  1460   100  NAND2
+  M5    nfet_01v8     10  0.15   2  -       WLF    WLFB  VSS  VSS   200   360  fast WLF fall, 17 NAND3 inputs
+  M6    pfet_01v8     15  0.18   4  -       WLF    WLFB  VDD  VDD   620   360  17 row NAND3 inputs + wire
+"""),
+
+    "wlen_load": cell(
+        layout="decoder",
+        title="16 row NAND3 inputs as gate load",
+        ports=[("in", "WL"), ("inout", "VDD"), ("inout", "VSS")],
+        devices="""
+# name  model          W     L  nf  shared  D      G     S    B       x     y  note
+  M1    nfet_01v8     40  0.15   8  -       VSS    WL    VSS  VSS   200   100  16 NAND3 NMOS gates of 2.5 um
+  M2    pfet_01v8   16.8  0.18   8  -       VDD    WL    VDD  VDD   620   100  16 NAND3 PMOS gates of 1.05 um
 """),
 
     "wlen_delay": cell(
@@ -366,10 +387,10 @@ CELLS = {
   M6    nfet_01v8   2  0.15   1  d       C1    GOB  VSS  VSS   620   360  copy of NAND2
   M7    pfet_01v8   2.5  0.18   1  -       GD1   GOB  VDD  VDD  1040   360  copy of NAND2
   M8    pfet_01v8   2.5  0.18   1  -       GD1   VDD  VDD  VDD  1460   360  copy of NAND2, off
-  M9    nfet_01v8   3  0.15   1  -       GD2   GD1  VSS  VSS   200   620  copy of PA driver
-  M10   pfet_01v8   7.5  0.18   2  -       GD2   GD1  VDD  VDD   620   620  copy of PA driver
-  M11   nfet_01v8  12  0.15   2  -       VSS   GD2  VSS  VSS  1040   620  load of 4 row NAND3 inputs + wire
-  M12   pfet_01v8   10  0.18   2  -       VDD   GD2  VDD  VDD  1460   620  load of 4 row NAND3 inputs + wire
+  M9    nfet_01v8   4.5  0.15   1  -       GD2   GD1  VSS  VSS   200   620  copy of PA driver
+  M10   pfet_01v8   11  0.18   2  -       GD2   GD1  VDD  VDD   620   620  copy of PA driver
+  M11   nfet_01v8  20  0.15   4  -       VSS   GD2  VSS  VSS  1040   620  load of 8 row NAND3 inputs + wire
+  M12   pfet_01v8  8.4  0.18   4  -       VDD   GD2  VDD  VDD  1460   620  load of 8 row NAND3 inputs + wire
   M13   nfet_01v8   1  0.15   1  -       GD3   GD2  VSS  VSS   200   880  the extra gate
   M14   pfet_01v8   2.5  0.18   1  -       GD3   GD2  VDD  VDD   620   880  the extra gate
   M15   nfet_01v8   4  0.15   1  s       WLB   GD3  N1   VSS  1040   880  AND of GO and delayed GO

@@ -130,7 +130,9 @@ table gives the state of each.
        the previous row.
      - serious
      - The go flop is clocked by the same gated clock as the address and flag
-       registers (``rtl/mimro_seq.sv``).
+       registers (``rtl/mimro_seq.sv``). The flags gate the wordline enable
+       in two gates ahead of the rows, so RD and WR each load two gate
+       inputs and settle well before WLEN rises.
      - ``pattern_fast`` and ``pattern_lv`` at every corner on the synthesized
        netlist print wrong_kind_wl_peak_mv, the highest WWL of the selected
        row in a read and RWL in a write (project rows), and

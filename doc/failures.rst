@@ -109,3 +109,40 @@ figures are from schematic runs of the named bench.
     half-supply level were gone in the transient. The trip point is carried
     over as a control variable, and the half-supply level is taken again in
     each analysis.
+
+4.4 First read after writes failed at sf, 0 C, 1.1 V
+    ``pattern_lv`` read 8 wrong bits at sf, 0 C, 1.1 V, all in the first read
+    after the 16 writes, all cells that should discharge their bitlines. Each
+    row gated RWL and its foot with a local inverter of the RD flag, and that
+    0.42 um inverter drove 14 um of PMOS gate. RD itself, a kit flop driving
+    17 such inverters and their wire, rose 9.4 ns after the clock edge, so RWL
+    of the read row rose 1.7 ns after the dummy row's DRWL, whose flag was
+    tied high. DONE then fired before the read cells had discharged their
+    bitlines. The flags now gate the wordline enable once, in two gates
+    (WLR = WLEN and RD, WLW = WLEN and WR), and each row has a read NAND3 and a
+    write NAND3. The dummy row takes a third such gate with its flag tied high
+    and carries one more row input than WLR, so DRWL can only follow RWL. The
+    flags now load two gate inputs each.
+
+4.5 Operating point far from any real state at ff, 0 C
+    The pattern benches started from an operating point with every cell node
+    set to 0. At ff, 0 C gmin stepping failed, and the fallback found a state
+    drawing 0.97 A in which an unselected wordline stood at 628 mV at the
+    start of the run, which the deselected-wordline row counted. The benches
+    now ramp the supply and every input from 0 V over ten edge times, so the
+    operating point is the unpowered circuit, and the wordline peaks are taken
+    only after reset has been released.
+
+4.6 Supply current over its limit
+    The first whole-macro supply run at tt, 1.8 V drew 138 uA with reads and
+    writes alternating at 50 MHz, within the 150 uA limit. After the logic
+    PMOS were lengthened and widened (4.1) it drew 151.6 uA, and after the
+    flag-gated enables (4.4) 151.9 uA, of which the decoder drew 72 uA, the
+    columns 37 uA, the sequencer 24 uA and the timer 19 uA (``supply``,
+    schematic). Most of the decoder's switched load per access is gate
+    capacitance of the row NAND3 inputs, on the three gated enable lines (16
+    or 17 inputs each) and on the predecoder lines (8 inputs each). The NAND3
+    stacks went from 3 um to 2.5 um and their PMOS, which only set the
+    deselect edge, from 1.88 um to 1.05 um, with the enable and predecoder
+    copies in the dummy row and the WLEN delay scaled to match. The decoder
+    then drew 65.8 uA and the macro 145.2 uA.
