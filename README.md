@@ -35,7 +35,43 @@ load setting for each mode.
 
 ## 2. Results
 
-RESULTS_TABLE
+All figures below come from the schematic (leaf cells netlisted from xschem, estimated wire
+loads, the sequencer as its synthesized kit-cell netlist) in one whole run of `signoff run
+signoff/mimro.toml` on a clean clone, as `.ci/run` makes it. The column is not drawn yet, so
+no figure is from an extracted layout, and the rows that the specification sets on the
+extracted column are met on the schematic only. The table lists the worst value over the
+row's corners and temperatures.
+
+| Row | Limit | Worst | Where | Bench |
+|-----|-------|-------|-------|-------|
+| Pattern, fast mode, 50 MHz, typical corner | 0 bits | 0 bits | tt | pattern_fast |
+| Pattern, fast mode, every corner, 0 and 70 C | 0 bits | 0 bits | all 10 | pattern_fast |
+| Pattern, low-voltage mode, 1.1 V, 5 MHz, every corner, 0 and 70 C | 0 bits | 0 bits | all 10 | pattern_lv |
+| Pattern at 1.0 V, ss, 0 C (stretch) | 0 bits | 0 bits | ss, 0 C | pattern_lv |
+| Read access, fast mode | 5 ns | 3.34 ns | ss, 1.62 V, 70 C | access_fast |
+| Read-bitline margin over the sense trip | 200 mV min | 568 mV | ff, 1.1 V, 70 C | rbl_margin |
+| Standby current, clock stopped | 1.5 uA | 0.151 uA | ff, 1.3 V, 70 C | standby |
+| Supply current, reads and writes alternating at 50 MHz | 150 uA | 145.2 uA | tt, 1.8 V | supply |
+| Hold SNM at 1.1 V, mean minus 4 sigma (30 samples) | 120 mV min | 267 mV | sf, 0 C | hold_snm |
+| Write margin at 1.1 V, mean minus 4 sigma (30 samples) | 80 mV min | 222 mV | fs, 0 C | write_margin |
+| Weakest cell's sense output ahead of SAE at the far column | 0.1 ns min | 0.25 ns | ff | access_fast |
+| Bitline restore after SAE at the far column | 0 ns min | 0.94 ns | ff | access_fast |
+| Precharge on after the read wordline falls | 0 ns min | 0.18 ns | ff | access_fast |
+| Read foot rise with 16 read currents (word 0x0000) | 100 mV | 49 mV | ss | access_fast |
+| Unselected wordline peak during accesses, fast mode | 100 mV | 13 mV | ff, 70 C | pattern_fast |
+| Unselected wordline peak during accesses, low-voltage mode | 100 mV | 7.4 mV | fs, 70 C | pattern_lv |
+| Wrong-kind wordline peak of the accessed row, fast mode | 100 mV | 4.7 mV | ff, 70 C | pattern_fast |
+| Wrong-kind wordline peak of the accessed row, low-voltage mode | 100 mV | 1.2 mV | sf, 0 C | pattern_lv |
+
+The real-number model, the sequencer's bench, reset test and OpenROAD flow, the drawn column
+and the planted faults are not built yet. Their rows and every other open item are listed in
+`signoff/pending`, so the run ends in `SIGNOFF OPEN`. The last eight rows of the table are the
+project's own, from the design review in `doc/design_review.rst`.
+
+Run times were taken on this machine. One whole-macro pattern run at tt takes 12.1 minutes on
+one core in fast mode and about 11.7 minutes in low-voltage mode, against a budget of 5
+minutes, and the whole `.ci/run` took 45 minutes on 8 cores, against an aim of 30. Both are on
+the open list.
 
 ## 3. Pins
 
