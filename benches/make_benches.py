@@ -60,7 +60,7 @@ class Stimulus:
                 level = new
         return " ".join(f"{t:.4f}n {{{'vdd' if v else '0'}}}" for t, v in points)
 
-    def supply(self):
+    def supply_source(self):
         """The supply source: a ramp from 0 V, so the operating point is the unpowered circuit."""
         if not self.ramp:
             return "vdd VDD 0 {vdd}"
@@ -153,7 +153,7 @@ def pattern(name, period_ns, edge_ns, lv, max_step_ns, title):
         for row in ORDER:
             stimulus.add("read", row, checkerboard(row, inverse))
     lines = [title] + banner(f"{name}.sp", "checkerboard and inverse, whole macro")
-    lines += [".include circuits/mimro.spice", "", stimulus.supply(), ""]
+    lines += [".include circuits/mimro.spice", "", stimulus.supply_source(), ""]
     lines += drivers(stimulus) + [""] + macro() + [""]
     lines += ["* Row masks, high while a row is read or written (measurement only)"]
     for kind in ("read", "write"):
@@ -200,7 +200,7 @@ def supply():
     start, stop = stimulus.rise(4), stimulus.rise(20)
     lines = ["MIMRO supply current, alternating reads and writes at 50 MHz"]
     lines += banner("supply.sp", "supply current and block shares")
-    lines += [".include circuits/mimro.spice", ".include build/bench/mimro_split.spice", "", stimulus.supply()]
+    lines += [".include circuits/mimro.spice", ".include build/bench/mimro_split.spice", "", stimulus.supply_source()]
     lines += ["* Each block's share through a 0 V source"]
     lines += [f"vdd_{block} VDD VDD_{block.upper()} 0" for block in blocks] + [""]
     lines += drivers(stimulus) + [""] + macro("mimro_split", " ".join(f"VDD_{b.upper()}" for b in blocks))
@@ -230,7 +230,7 @@ def standby():
     second = (stimulus.rise(begin + settle), stimulus.rise(begin + settle + window))
     lines = ["MIMRO standby current, clock stopped, low-voltage mode"]
     lines += banner("standby.sp", "standby current with the write bitlines against 15 rows")
-    lines += [".include circuits/mimro.spice", ".include build/bench/mimro_split.spice", "", stimulus.supply()]
+    lines += [".include circuits/mimro.spice", ".include build/bench/mimro_split.spice", "", stimulus.supply_source()]
     lines += [f"vdd_{block} VDD VDD_{block.upper()} 0" for block in blocks] + [""]
     lines += drivers(stimulus) + [""] + macro("mimro_split", " ".join(f"VDD_{b.upper()}" for b in blocks)) + [""]
     lines += ["* Rows 0 to 14 hold 0xFFFF and row 15 holds 0x0000 at the start"]
@@ -263,7 +263,7 @@ def access():
     lines = ["MIMRO read access, fast mode, weakest cell in the far row and column"]
     lines += banner("access_fast.sp", "read access and read timing margins")
     lines += [".include circuits/mimro.spice", ".include build/bench/mimro_weak.spice",
-              ".include benches/bitcell8t_weak.spice", "", stimulus.supply(), ""]
+              ".include benches/bitcell8t_weak.spice", "", stimulus.supply_source(), ""]
     lines += drivers(stimulus) + [""] + macro("mimro_weak") + [""]
     lines += [f".tran 0.01n {stimulus.stop:.4f}n 0 0.5n", ""]
 
@@ -309,7 +309,7 @@ def rbl_margin():
     start = stimulus.rise(0)
     lines = ["MIMRO read-bitline margin, low-voltage mode, 15 discharging neighbours"]
     lines += banner("rbl_margin.sp", "read-bitline margin over the sense trip point")
-    lines += [".include circuits/mimro.spice", "", stimulus.supply(), ""]
+    lines += [".include circuits/mimro.spice", "", stimulus.supply_source(), ""]
     lines += drivers(stimulus) + [""] + macro() + [""]
     lines += ["* Trip point: a spare sense cell whose RBL is swept in DC"]
     lines += ["vtrip rbl_trip 0 dc 0", "xtrip rbl_trip 0 VDD q_trip VDD 0 sense", "ctrip q_trip 0 12f", ""]
