@@ -14,7 +14,7 @@ CELL_NETS  := $(CELLS:%=build/cells/%.spice)
 # xschem wants a writable ~/.xschem, so it gets a home of its own
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all cells seq variants test signoff check clean
+.PHONY: all cells seq variants test signoff check clean records sense-trip input-timing crossings
 
 all: cells seq variants
 
@@ -68,6 +68,36 @@ signoff: all
 
 # The test command of the README
 check: test signoff
+
+# ----------------------------------------------------------------------------
+# Records run by hand, outside CI (doc/sense_trip.rst, doc/input_timing.rst)
+# ----------------------------------------------------------------------------
+
+records: sense-trip input-timing crossings
+
+sense-trip: cells
+	@mkdir -p build/records
+	for corner in tt ss ff sf fs; do \
+	    signoff sim signoff/mimro.toml sense_trip --corner $$corner --at temp=0,70 || exit 1; \
+	    signoff sim signoff/mimro.toml sense_trip --corner $$corner --at vdd=1.1,1.3 --at temp=0,70 || exit 1; \
+	done > build/records/sense_trip.log; status=$$?; cat build/records/sense_trip.log; exit $$status
+
+input-timing: seq
+	@mkdir -p build/records
+	for corner in ss tt ff; do \
+	    signoff sim signoff/mimro.toml input_timing --corner $$corner --at temp=0,70 || exit 1; \
+	    signoff sim signoff/mimro.toml input_timing --corner $$corner --at vdd=1.1 --at temp=0,70 || exit 1; \
+	done > build/records/input_timing.log; status=$$?; cat build/records/input_timing.log; exit $$status
+
+# Each block's shortest bench at the crossings the ranges allow
+CROSSINGS := block_column block_decoder block_timer sense_trip readpath_mc
+
+crossings: all
+	@mkdir -p build/records
+	for bench in $(CROSSINGS); do \
+	    signoff sim signoff/mimro.toml $$bench --corner ss --at vdd=1.1,1.62 --at temp=0 || exit 1; \
+	    signoff sim signoff/mimro.toml $$bench --corner ff --at vdd=1.1,1.62 --at temp=70 || exit 1; \
+	done > build/records/crossings.log; status=$$?; cat build/records/crossings.log; exit $$status
 
 clean:
 	rm -rf build
