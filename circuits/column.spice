@@ -31,61 +31,4 @@ xpre   PCH_N RBL VDD precharge
 xsense RBL SAE RST_N Q VDD VSS sense
 xwd    D WBL WBLB VDD VSS write_driver
 
-* estimated wire, column lines
-cwrbl   RBL   VSS 6f
-cwwbl   WBL   VSS 6f
-cwwblb  WBLB  VSS 6f
-cwq     Q     VSS 2f
-
-* estimated wire, row and timing lines crossing this column
-cwpch   PCH_N VSS 0.5f
-cwsae   SAE   VSS 0.5f
-cwwwl0   WWL0    VSS 0.5f
-cwwwl1   WWL1    VSS 0.5f
-cwwwl2   WWL2    VSS 0.5f
-cwwwl3   WWL3    VSS 0.5f
-cwwwl4   WWL4    VSS 0.5f
-cwwwl5   WWL5    VSS 0.5f
-cwwwl6   WWL6    VSS 0.5f
-cwwwl7   WWL7    VSS 0.5f
-cwwwl8   WWL8    VSS 0.5f
-cwwwl9   WWL9    VSS 0.5f
-cwwwl10  WWL10   VSS 0.5f
-cwwwl11  WWL11   VSS 0.5f
-cwwwl12  WWL12   VSS 0.5f
-cwwwl13  WWL13   VSS 0.5f
-cwwwl14  WWL14   VSS 0.5f
-cwwwl15  WWL15   VSS 0.5f
-cwrwl0   RWL0    VSS 0.5f
-cwrwl1   RWL1    VSS 0.5f
-cwrwl2   RWL2    VSS 0.5f
-cwrwl3   RWL3    VSS 0.5f
-cwrwl4   RWL4    VSS 0.5f
-cwrwl5   RWL5    VSS 0.5f
-cwrwl6   RWL6    VSS 0.5f
-cwrwl7   RWL7    VSS 0.5f
-cwrwl8   RWL8    VSS 0.5f
-cwrwl9   RWL9    VSS 0.5f
-cwrwl10  RWL10   VSS 0.5f
-cwrwl11  RWL11   VSS 0.5f
-cwrwl12  RWL12   VSS 0.5f
-cwrwl13  RWL13   VSS 0.5f
-cwrwl14  RWL14   VSS 0.5f
-cwrwl15  RWL15   VSS 0.5f
-cwft0    RFOOT0  VSS 0.5f
-cwft1    RFOOT1  VSS 0.5f
-cwft2    RFOOT2  VSS 0.5f
-cwft3    RFOOT3  VSS 0.5f
-cwft4    RFOOT4  VSS 0.5f
-cwft5    RFOOT5  VSS 0.5f
-cwft6    RFOOT6  VSS 0.5f
-cwft7    RFOOT7  VSS 0.5f
-cwft8    RFOOT8  VSS 0.5f
-cwft9    RFOOT9  VSS 0.5f
-cwft10   RFOOT10 VSS 0.5f
-cwft11   RFOOT11 VSS 0.5f
-cwft12   RFOOT12 VSS 0.5f
-cwft13   RFOOT13 VSS 0.5f
-cwft14   RFOOT14 VSS 0.5f
-cwft15   RFOOT15 VSS 0.5f
 .ends column
