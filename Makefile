@@ -14,9 +14,9 @@ CELL_NETS  := $(CELLS:%=build/cells/%.spice)
 # xschem wants a writable ~/.xschem, so it gets a home of its own
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all cells seq variants test signoff check clean
+.PHONY: all cells seq layout extract plot variants test signoff check clean
 
-all: cells seq variants
+all: cells seq layout extract variants
 
 # ----------------------------------------------------------------------------
 # Leaf cells, netlisted from xschem
@@ -44,12 +44,37 @@ build/seq/mimro_seq.spice: build/seq/mimro_seq.v scripts/seq_netlist.py
 	$(PYTHON) scripts/seq_netlist.py --cells $(CELL_SPICE) build/seq/mimro_seq.v $@
 
 # ----------------------------------------------------------------------------
+# Column layout, drawn by a Magic script and extracted by signoff
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/column.gds
+
+build/layout/column.gds: layout/column.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl > build/layout/magic.log 2>&1
+	@test -s $@
+
+extract: build/extracted/column.spice
+
+build/extracted/column.spice: build/layout/column.gds circuits/column.spice signoff/column.toml $(CELL_NETS)
+	signoff extract signoff/column.toml column
+	@test -s $@
+
+plot: doc/column_layout.png
+
+doc/column_layout.png: build/layout/column.gds scripts/plot_layout.py
+	$${PYTHON_EXE:-$(PYTHON)} scripts/plot_layout.py build/layout/column.gds $@
+
+# ----------------------------------------------------------------------------
 # Bench variants of the top level
 # ----------------------------------------------------------------------------
 
 variants: build/bench/mimro_weak.spice build/bench/mimro_split.spice
 
-build/bench/mimro_weak.spice: circuits/make_mimro.py circuits/column.spice
+build/bench/mimro_weak.spice: circuits/make_mimro.py build/extracted/column.spice
 	$(PYTHON) circuits/make_mimro.py --weak $@
 
 build/bench/mimro_split.spice: circuits/make_mimro.py
@@ -65,6 +90,7 @@ test: all
 signoff: all
 	signoff lock
 	signoff run signoff/mimro.toml
+	signoff run signoff/column.toml
 
 # The test command of the README
 check: test signoff
