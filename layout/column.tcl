@@ -22,6 +22,11 @@ file mkdir build/layout
 cd build/layout
 path search .
 
+# start from empty cells, since load would read an earlier run's views
+foreach cell {bitcell8t precharge sense write_driver column} {
+    file delete -force $cell.mag
+}
+
 array set track $column
 set index 0
 foreach net $tracks {
@@ -290,33 +295,23 @@ set pre_height $top
 save precharge
 
 # ----------------------------------------------------------------------------
-# Sense flop: n devices, then p devices in one well
+# Sense flop: input inverter nearest the bitline, the rest above
 # ----------------------------------------------------------------------------
+
+# RBL reaches only the input inverter, which sits at the bottom, so the read
+# bitline does not run past the flop's other nets.
 
 load sense
 set cursor 0
 tap p VSS
 device n SN   RBL   VSS 0.42 0.15
-device n SAEB SAE   VSS 0.42 0.15
-device n RST  RST_N VSS 0.42 0.15
-device n SN   SAEB  M1  0.42 0.15
-device n M2   M1    VSS 0.42 0.15
-device n M2   RST   VSS 0.42 0.15
-device n MF   M2    VSS 0.42 0.15
-tap p VSS
-device n MF   SAE   M1  0.42 0.15
-device n M2   SAE   S1  0.64 0.15
-device n S2   S1    X2  0.84 0.15
-device n X2   RST_N VSS 0.84 0.15
-device n SF   S2    VSS 0.42 0.15
-device n SF   SAEB  S1  0.42 0.15
-device n Q    S2    VSS 0.84 0.15
 tap p VSS
 
 set cursor [expr {$cursor + 1.0}]
 set well_bottom [expr {$cursor - 0.1}]
 tap n VDD
 device p SN   RBL   VDD 1.57 0.18
+set rbl_end [expr {$cursor - 0.1}]
 device p SAEB SAE   VDD 1.05 0.18
 device p RST  RST_N VDD 0.53 0.18
 device p M1   SAE   SN  0.53 0.18
@@ -333,8 +328,27 @@ device p S1   SAE   SF  0.53 0.18
 device p Q    S2    VDD 2.10 0.18
 tap n VDD
 well $well_bottom [expr {$cursor + 0.3}]
+
+set cursor [expr {$cursor + 1.0}]
+tap p VSS
+device n SAEB SAE   VSS 0.42 0.15
+device n RST  RST_N VSS 0.42 0.15
+device n SN   SAEB  M1  0.42 0.15
+device n M2   M1    VSS 0.42 0.15
+device n M2   RST   VSS 0.42 0.15
+device n MF   M2    VSS 0.42 0.15
+device n MF   SAE   M1  0.42 0.15
+tap p VSS
+device n M2   SAE   S1  0.64 0.15
+device n S2   S1    X2  0.84 0.15
+device n X2   RST_N VSS 0.84 0.15
+device n SF   S2    VSS 0.42 0.15
+device n SF   SAEB  S1  0.42 0.15
+device n Q    S2    VSS 0.84 0.15
+tap p VSS
 set top [expr {$cursor + 0.4}]
-foreach net {RBL VDD VSS SAE RST_N Q SN SAEB RST M1 X1 M2 MF S1 S2 X2 SF} {
+track_line RBL 0 $rbl_end
+foreach net {VDD VSS SAE RST_N Q SN SAEB RST M1 X1 M2 MF S1 S2 X2 SF} {
     track_line $net 0 $top
 }
 set sense_height $top
@@ -388,20 +402,28 @@ set array_top [expr {16 * $height}]
 r nwell 0 [expr {-0.4}] $width 0
 r nwell 0 $array_top $width [expr {$array_top + 0.4}]
 
-set sense_base [expr {$array_top + 1.0}]
+# precharge well joined to the array's top well
+set pre_base [expr {$array_top + 0.3}]
+getcell precharge child 0 0 parent 0 ${pre_base}um
+identify xpre
+set pre_top [expr {$pre_base + $pre_height}]
+
+set sense_base [expr {$pre_top + 1.0}]
 getcell sense child 0 0 parent 0 ${sense_base}um
 identify xsense
 set sense_top [expr {$sense_base + $sense_height}]
+set column_top $sense_top
 
-# precharge well merged into the sense well
-set pre_base [expr {$sense_top - 0.1}]
-getcell precharge child 0 0 parent 0 ${pre_base}um
-identify xpre
-set column_top [expr {$pre_base + $pre_height}]
-
-# column lines over the whole height
+# column lines: supplies over the whole height, write bitlines from the
+# driver to the array top, read bitline from the array to the sense input
+set reach(VDD)  [list [expr {-$wd_height}] $column_top]
+set reach(VSS)  [list [expr {-$wd_height}] $column_top]
+set reach(WBL)  [list [expr {-$wd_height}] $array_top]
+set reach(WBLB) [list [expr {-$wd_height}] $array_top]
+set reach(RBL)  [list 0 [expr {$sense_base + $rbl_end}]]
 foreach {net x} $column {
-    r metal2 [expr {$x - 0.13}] [expr {-$wd_height}] [expr {$x + 0.13}] $column_top
+    lassign $reach($net) y1 y2
+    r metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
 # ports, in the order of the schematic
@@ -435,7 +457,10 @@ foreach net $ports {
     } elseif {$net eq "D"} {
         set x $track(D)
         port_label D metal2 [expr {$x - 0.13}] [expr {-$wd_height}] [expr {$x + 0.13}] [expr {-$wd_height + 0.3}]
-    } elseif {$net in {VDD VSS PCH_N}} {
+    } elseif {$net eq "PCH_N"} {
+        set x $track($net)
+        port_label $net metal2 [expr {$x - 0.13}] [expr {$pre_top - 0.3}] [expr {$x + 0.13}] $pre_top
+    } elseif {$net in {VDD VSS}} {
         set x $track($net)
         port_label $net metal2 [expr {$x - 0.13}] [expr {$column_top - 0.3}] [expr {$x + 0.13}] $column_top
     } else {
