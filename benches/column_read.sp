@@ -4,14 +4,15 @@ MIMRO column read, drawn column alone, 15 discharging neighbours
 * ----------------------------------------------------------------------------
 
 * Row 15 is read while it stores 1, the value that leaves RBL high; rows 0 to
-* 14 store 0, so their read stacks sit on RBL with the driver on. The read
+* 14 store 0, so their read stacks sit on RBL with the lower device on. The read
 * window runs from RWL15 to SAE, both at half supply.
 *
 * The whole macro's low-voltage window, RWL15 to SAE15 at ff, 1.1 V, 70 C, is
-* 13.85 ns (t_close - t_open of rbl_margin, run as
+* 1.69 ns (t_open 204.26 ns, t_close 205.95 ns in rbl_margin, run as
 * signoff sim signoff/mimro.toml rbl_margin --corner ff --at vdd=1.1 --at temp=70
-* on the schematic column with estimated wire loads). DONE is set here so
-* that the window is longer, about 15 ns, and the bench prints it.
+* on the schematic column with its estimated wire loads). DONE is set here for
+* a window of about 14.6 ns, well over that figure, and the bench prints the
+* window it ran.
 
 .param t_go = 10n
 .param t_wl = 11n

@@ -6,12 +6,13 @@
 # (horizontal), local wiring li.
 
 # Column pitch and column-line positions
-set width   12.8
+set width   13.4
 set height  4.3
 set column  {WBL 0.415 VSS 1.5 VDD 2.2 WBLB 3.295 RBL 4.965}
 
-# Periphery tracks, right of the bit cell's devices
-set tracks {PCH_N SAE RST_N Q SN SAEB RST M1 X1 M2 MF S1 S2 X2 SF D}
+# Periphery tracks, between the n and p devices of the sense flop. RBL keeps
+# its column position; PCH_N and D lie in other cells than the flop's SN.
+set tracks {VDDS SAE RBL SN SAEB RST_N RST M1 X1 M2 MF S1 S2 X2 SF Q}
 
 units microns
 
@@ -30,9 +31,13 @@ foreach cell {bitcell8t precharge sense write_driver column} {
 array set track $column
 set index 0
 foreach net $tracks {
-    set track($net) [expr {5.6 + 0.45 * $index}]
+    if {$net ne "RBL"} {
+        set track($net) [expr {4.065 + 0.45 * $index}]
+    }
     incr index
 }
+set track(PCH_N) $track(SN)
+set track(D)     $track(SN)
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -75,8 +80,10 @@ proc via_stack {x y} {
 
 # metal1 stub at y from an li point at x to the metal2 track of net
 proc stub {x y net} {
-    global track
+    global track low high
     set to $track($net)
+    if {![info exists low($net)] || $y < $low($net)} { set low($net) $y }
+    if {![info exists high($net)] || $y > $high($net)} { set high($net) $y }
     set left  [expr {min($x, $to) - 0.16}]
     set right [expr {max($x, $to) + 0.16}]
     square mcon $x $y 0.17
@@ -89,7 +96,7 @@ proc track_line {net y1 y2} {
     global track
     set x $track($net)
     r metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-    tag metal2 $x [expr {($y1 + $y2) / 2.0}] $net
+    tag metal2 $x [expr {($y1 + $y2) / 2.0}] [expr {$net eq "VDDS" ? "VDD" : $net}]
 }
 
 # ----------------------------------------------------------------------------
@@ -158,6 +165,31 @@ proc tap {kind net} {
 proc well {y1 y2} {
     global stack_x
     r nwell [expr {$stack_x - 0.6}] $y1 [expr {$stack_x + 1.6}] $y2
+}
+
+# metal2 track of net over the span of its stubs
+proc track_span {net} {
+    global low high
+    track_line $net [expr {$low($net) - 0.2}] [expr {$high($net) + 0.2}]
+}
+
+# two device stacks side by side, n on the left and p on the right
+proc side {kind} {
+    global cursor stack_x level current
+    if {[info exists current]} { set level($current) $cursor }
+    set current $kind
+    set cursor $level($kind)
+    set stack_x [expr {$kind eq "n" ? 2.6 : 11.4}]
+}
+
+# both stacks continue from the higher one, so a stage's nets stay short
+proc align {} {
+    global cursor level current
+    set level($current) $cursor
+    set top [expr {max($level(n), $level(p))}]
+    set level(n) $top
+    set level(p) $top
+    set cursor $top
 }
 
 # ----------------------------------------------------------------------------
@@ -295,64 +327,93 @@ set pre_height $top
 save precharge
 
 # ----------------------------------------------------------------------------
-# Sense flop: input inverter nearest the bitline, the rest above
+# Sense flop: n and p stacks facing each other across the tracks
 # ----------------------------------------------------------------------------
 
-# RBL reaches only the input inverter, which sits at the bottom, so the read
-# bitline does not run past the flop's other nets.
+# Each stage places its n devices, then its p devices just above them, so the
+# stubs of the two stacks never share a height and every inner net's track
+# spans one or two stages only. RBL reaches the input inverter at the bottom.
 
 load sense
-set cursor 0
-tap p VSS
-device n SN   RBL   VSS 0.42 0.15
-tap p VSS
+array unset low
+array unset high
+unset -nocomplain current
+array set level {n 0 p 0}
+side n; tap p VSS;  align
+side p; tap n VDDS; align
 
-set cursor [expr {$cursor + 1.0}]
-set well_bottom [expr {$cursor - 0.1}]
-tap n VDD
-device p SN   RBL   VDD 1.57 0.18
+# input inverter
+side n; device n SN   RBL   VSS  0.42 0.15; align
+side p; device p SN   RBL   VDDS 1.57 0.18; align
 set rbl_end [expr {$cursor - 0.1}]
-device p SAEB SAE   VDD 1.05 0.18
-device p RST  RST_N VDD 0.53 0.18
-device p M1   SAE   SN  0.53 0.18
-device p X1   RST   VDD 1.05 0.18
-device p M2   M1    X1  1.05 0.18
-device p MF   M2    VDD 0.53 0.18
-tap n VDD
-device p M1   SAEB  MF  0.53 0.18
-device p S1   SAEB  M2  0.80 0.18
-device p S2   S1    VDD 0.80 0.18
-device p S2   RST_N VDD 0.80 0.18
-device p SF   S2    VDD 0.53 0.18
-device p S1   SAE   SF  0.53 0.18
-device p Q    S2    VDD 2.10 0.18
-tap n VDD
-well $well_bottom [expr {$cursor + 0.3}]
 
-set cursor [expr {$cursor + 1.0}]
+# SAE and reset inverters
+side n
+device n SAEB SAE   VSS  0.42 0.15
+device n RST  RST_N VSS  0.42 0.15
+align
+side p
+device p SAEB SAE   VDDS 1.05 0.18
+device p RST  RST_N VDDS 0.53 0.18
+align
+
+# master: pass gate, inverter with reset, feedback
+side n
 tap p VSS
-device n SAEB SAE   VSS 0.42 0.15
-device n RST  RST_N VSS 0.42 0.15
-device n SN   SAEB  M1  0.42 0.15
-device n M2   M1    VSS 0.42 0.15
-device n M2   RST   VSS 0.42 0.15
-device n MF   M2    VSS 0.42 0.15
-device n MF   SAE   M1  0.42 0.15
+device n SN   SAEB  M1   0.42 0.15
+device n M2   M1    VSS  0.42 0.15
+device n M2   RST   VSS  0.42 0.15
+device n MF   M2    VSS  0.42 0.15
+device n MF   SAE   M1   0.42 0.15
+align
+side p
+tap n VDDS
+device p M1   SAE   SN   0.53 0.18
+device p X1   RST   VDDS 1.05 0.18
+device p M2   M1    X1   1.05 0.18
+device p MF   M2    VDDS 0.53 0.18
+device p M1   SAEB  MF   0.53 0.18
+align
+
+# slave: pass gate, NAND with reset, feedback
+side n
 tap p VSS
-device n M2   SAE   S1  0.64 0.15
-device n S2   S1    X2  0.84 0.15
-device n X2   RST_N VSS 0.84 0.15
-device n SF   S2    VSS 0.42 0.15
-device n SF   SAEB  S1  0.42 0.15
-device n Q    S2    VSS 0.84 0.15
-tap p VSS
+device n M2   SAE   S1   0.64 0.15
+device n S2   S1    X2   0.84 0.15
+device n X2   RST_N VSS  0.84 0.15
+device n SF   S2    VSS  0.42 0.15
+device n SF   SAEB  S1   0.42 0.15
+align
+side p
+tap n VDDS
+device p S1   SAEB  M2   0.80 0.18
+device p S2   S1    VDDS 0.80 0.18
+device p S2   RST_N VDDS 0.80 0.18
+device p SF   S2    VDDS 0.53 0.18
+device p S1   SAE   SF   0.53 0.18
+align
+
+# output inverter
+side n; device n Q    S2    VSS  0.84 0.15; tap p VSS;  align
+side p; device p Q    S2    VDDS 2.10 0.18; tap n VDDS; align
+well -0.3 [expr {$cursor + 0.3}]
 set top [expr {$cursor + 0.4}]
-track_line RBL 0 $rbl_end
-foreach net {VDD VSS SAE RST_N Q SN SAEB RST M1 X1 M2 MF S1 S2 X2 SF} {
-    track_line $net 0 $top
+
+# tracks; the local VDD track joins the column's VDD line below the flop
+foreach net {VDDS SAE SN SAEB RST_N RST M1 X1 M2 MF S1 S2 X2 SF Q} {
+    track_span $net
+    set sense_high($net) [expr {$high($net) + 0.2}]
 }
+track_line RBL 0 $rbl_end
+track_line VSS 0 $top
+track_line VDD -0.5 $top
+r metal2 [expr {$track(VDDS) - 0.13}] -0.5 [expr {$track(VDDS) + 0.13}] $low(VDDS)
+r metal1 [expr {$track(VDD) - 0.16}] -0.43 [expr {$track(VDDS) + 0.16}] -0.17
+square via1 $track(VDD) -0.3 0.26
+square via1 $track(VDDS) -0.3 0.26
 set sense_height $top
 save sense
+set stack_x 2.6
 
 # ----------------------------------------------------------------------------
 # Write driver: p devices on top, in the array's well
@@ -465,7 +526,8 @@ foreach net $ports {
         port_label $net metal2 [expr {$x - 0.13}] [expr {$column_top - 0.3}] [expr {$x + 0.13}] $column_top
     } else {
         set x $track($net)
-        port_label $net metal2 [expr {$x - 0.13}] [expr {$sense_top - 0.3}] [expr {$x + 0.13}] $sense_top
+        set y [expr {$sense_base + $sense_high($net)}]
+        port_label $net metal2 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] $y
     }
 }
 
