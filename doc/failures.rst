@@ -146,3 +146,68 @@ figures are from schematic runs of the named bench.
     deselect edge, from 1.88 um to 1.05 um, with the enable and predecoder
     copies in the dummy row and the WLEN delay scaled to match. The decoder
     then drew 65.8 uA and the macro 145.2 uA.
+
+5. Drawn column
+===============
+
+The notes below come from drawing ``layout/column.tcl`` and from runs on its
+extraction (``signoff extract signoff/column.toml column``), unless a note
+names the schematic.
+
+5.1 Kit cell written in place of the write driver
+    The first script loaded ``write_driver`` and Magic found a cell of that
+    name in the kit's SRAM macro library on its search path. The GDS then held
+    the kit's cell instead of the drawn one. The script now keeps its search
+    path to ``build/layout``.
+
+5.2 Earlier views painted over
+    After a change of the sense flop's device order, Magic DRC reported about
+    800 errors in the flop. ``load`` had read the previous run's ``sense.mag``
+    and the new devices were painted over the old ones. The script deletes its
+    cells' views before it draws them.
+
+5.3 Diffusion step between pull-down and access device
+    The shared diffusion of a 0.64 um access device and a 0.6 um pull-down
+    needs its step at least 0.25 um past the access gate (poly.7) and 0.075 um
+    before the pull-down gate (poly.4). With 0.31 um between the two gates no
+    step fits. The access devices moved out by 0.02 um, to 0.33 um.
+
+5.4 Poly contacts too close to P diffusion
+    Poly contacts within 0.235 um of P diffusion or a P tap fail licon.9 with
+    psdm.5a. The write wordline contacts moved up from the substrate tap, and
+    the gate contacts of the periphery PMOS moved 0.025 um further from their
+    diffusion.
+
+5.5 Ports shorted through facing stubs
+    The first two-stack sense flop placed n and p devices at the same heights.
+    An n device's stub running right and a p device's stub running left met
+    where their tracks crossed over, and LVS found SAE shorted to VDD. Each
+    stage now places its n devices and then its p devices above them, so no
+    two stubs of the stacks share a height.
+
+5.6 Read bitline and flop wiring too heavy for the read timing
+    In the first drawing the read bitline ran through the whole sense flop
+    and the flop's inner nets ran on tracks over its full height. The
+    extraction gave 20.8 fF of wiring on RBL and 15 to 24 fF on each inner
+    node of the flop (17 fF on SN, 21 fF on the master node M1), against 6 fF
+    estimated for RBL in the schematic. ``access_fast`` at tt on that
+    extraction read every bit of its second access wrong, with SN of the far
+    column crossing half supply only 31 ps before SAE (replica margin 0.031
+    ns). The precharge and the flop's input inverter now sit next to the
+    array and RBL stops at the inverter. The flop's n and p devices face each
+    other across tracks that span only their stages, and neighbouring tracks
+    belong to different stages or one of them is static during a read. RBL
+    then carries 12.8 fF of wiring, SN 7.3 fF, M1 7.4 fF and S1 7.1 fF.
+
+5.7 Reads still fail on the extracted column
+    With the wiring of 5.6, ``access_fast`` at tt still reads the second
+    access wrong in all 16 bits. The replica margin is 0.077 ns and the first
+    read takes 2.96 ns, against 2.22 ns on the schematic column without wire
+    estimates. Two causes remain. The timer's replica copies 6 fF of RBL
+    wire, not the 12.8 fF drawn, so SAE comes early. The flop's inner nodes
+    carry 5 to 12 fF of track wiring next to a few fF of gate load, which
+    lengthens its setup and its clock-to-Q. In a run with the schematic
+    columns and the extracted far column, that column failed with a replica
+    margin of 0.153 ns where the schematic flop needs less. The fix is open:
+    a compact drawing of the flop with local wiring, and replica loads that
+    copy the drawn RBL.

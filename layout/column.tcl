@@ -11,8 +11,11 @@ set height  4.3
 set column  {WBL 0.415 VSS 1.5 VDD 2.2 WBLB 3.295 RBL 4.965}
 
 # Periphery tracks, between the n and p devices of the sense flop. RBL keeps
-# its column position; PCH_N and D lie in other cells than the flop's SN.
-set tracks {VDDS SAE RBL SN SAEB RST_N RST M1 X1 M2 MF S1 S2 X2 SF Q}
+# its column position. Neighbouring tracks belong to different stages, or one
+# of them is static during a read (RST, RST_N, VDDS), because coupling between
+# the master's or slave's complementary nodes slowed the flop. PCH_N and D lie
+# in other cells than the flop's RST.
+set tracks {M1 S1 RBL RST SN RST_N M2 VDDS S2 X1 SAE MF SAEB X2 SF Q}
 
 units microns
 
@@ -36,8 +39,8 @@ foreach net $tracks {
     }
     incr index
 }
-set track(PCH_N) $track(SN)
-set track(D)     $track(SN)
+set track(PCH_N) $track(RST)
+set track(D)     $track(RST)
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
