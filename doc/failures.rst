@@ -200,14 +200,16 @@ names the schematic.
     then carries 12.8 fF of wiring, SN 7.3 fF, M1 7.4 fF and S1 7.1 fF.
 
 5.7 Reads still fail on the extracted column
-    With the wiring of 5.6, ``access_fast`` at tt still reads the second
-    access wrong in all 16 bits. The replica margin is 0.077 ns and the first
+    With the wiring of 5.6, ``access_fast`` at tt (``signoff sim
+    signoff/mimro.toml access_fast --corner tt``, extracted column) still
+    reads the second access wrong in all 16 bits. The replica margin is 0.077 ns and the first
     read takes 2.96 ns, against 2.22 ns on the schematic column without wire
     estimates. Two causes remain. The timer's replica copies 6 fF of RBL
     wire, not the 12.8 fF drawn, so SAE comes early. The flop's inner nodes
     carry 5 to 12 fF of track wiring next to a few fF of gate load, which
-    lengthens its setup and its clock-to-Q. In a run with the schematic
-    columns and the extracted far column, that column failed with a replica
-    margin of 0.153 ns where the schematic flop needs less. The fix is open:
+    lengthens its setup and its clock-to-Q. A run with ``--schematic`` on the
+    drawing before the flop had two stacks (schematic columns, extracted far
+    column) failed that column alone, with a replica margin of 0.153 ns, which
+    the schematic flop met. The fix is open:
     a compact drawing of the flop with local wiring, and replica loads that
     copy the drawn RBL.

@@ -6,16 +6,15 @@
 # (horizontal), local wiring li.
 
 # Column pitch and column-line positions
-set width   13.4
+set width   10.8
 set height  4.3
 set column  {WBL 0.415 VSS 1.5 VDD 2.2 WBLB 3.295 RBL 4.965}
 
-# Periphery tracks, between the n and p devices of the sense flop. RBL keeps
-# its column position. Neighbouring tracks belong to different stages, or one
-# of them is static during a read (RST, RST_N, VDDS), because coupling between
-# the master's or slave's complementary nodes slowed the flop. PCH_N and D lie
-# in other cells than the flop's RST.
-set tracks {M1 S1 RBL RST SN RST_N M2 VDDS S2 X1 SAE MF SAEB X2 SF Q}
+# Periphery tracks, right of the device stacks. RBL keeps its column
+# position. Neighbouring tracks belong to different stages, or one of them is
+# static during a read (RST, RST_N), because coupling between the flop's
+# complementary nodes slowed it. PCH_N and D lie in other cells than RST.
+set tracks {M1 S2 RBL M2 RST S1 RST_N SN X2 X1 SF MF SAE Q SAEB}
 
 units microns
 
@@ -99,7 +98,7 @@ proc track_line {net y1 y2} {
     global track
     set x $track($net)
     r metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-    tag metal2 $x [expr {($y1 + $y2) / 2.0}] [expr {$net eq "VDDS" ? "VDD" : $net}]
+    tag metal2 $x [expr {($y1 + $y2) / 2.0}] $net
 }
 
 # ----------------------------------------------------------------------------
@@ -176,23 +175,16 @@ proc track_span {net} {
     track_line $net [expr {$low($net) - 0.2}] [expr {$high($net) + 0.2}]
 }
 
-# two device stacks side by side, n on the left and p on the right
-proc side {kind} {
-    global cursor stack_x level current
-    if {[info exists current]} { set level($current) $cursor }
-    set current $kind
-    set cursor $level($kind)
-    set stack_x [expr {$kind eq "n" ? 2.6 : 11.4}]
+# n-well around the p devices drawn between well_begin and well_end; the
+# margins keep 0.34 um to the n diffusion and 0.13 um to the p taps around it
+proc well_begin {} {
+    global cursor well_start
+    set well_start [expr {$cursor - 0.1}]
 }
 
-# both stacks continue from the higher one, so a stage's nets stay short
-proc align {} {
-    global cursor level current
-    set level($current) $cursor
-    set top [expr {max($level(n), $level(p))}]
-    set level(n) $top
-    set level(p) $top
-    set cursor $top
+proc well_end {} {
+    global cursor well_start
+    well $well_start [expr {$cursor - 0.05}]
 }
 
 # ----------------------------------------------------------------------------
@@ -330,93 +322,86 @@ set pre_height $top
 save precharge
 
 # ----------------------------------------------------------------------------
-# Sense flop: n and p stacks facing each other across the tracks
+# Sense flop: one stack, stage by stage, tracks on its right
 # ----------------------------------------------------------------------------
 
-# Each stage places its n devices, then its p devices just above them, so the
-# stubs of the two stacks never share a height and every inner net's track
-# spans one or two stages only. RBL reaches the input inverter at the bottom.
+# Each stage places its n devices, then its p devices in a well of their own,
+# so every inner net's track spans one or two stages only and every stub runs
+# right from the stack. RBL reaches the input inverter at the bottom.
 
 load sense
 array unset low
 array unset high
-unset -nocomplain current
-array set level {n 0 p 0}
-side n; tap p VSS;  align
-side p; tap n VDDS; align
+set cursor 0
 
 # input inverter
-side n; device n SN   RBL   VSS  0.42 0.15; align
-side p; device p SN   RBL   VDDS 1.57 0.18; align
+tap p VSS
+device n SN   RBL   VSS 0.42 0.15
+well_begin
+tap n VDD
+device p SN   RBL   VDD 1.57 0.18
+well_end
 set rbl_end [expr {$cursor - 0.1}]
 
 # SAE and reset inverters
-side n
-device n SAEB SAE   VSS  0.42 0.15
-device n RST  RST_N VSS  0.42 0.15
-align
-side p
-device p SAEB SAE   VDDS 1.05 0.18
-device p RST  RST_N VDDS 0.53 0.18
-align
+device n SAEB SAE   VSS 0.42 0.15
+device n RST  RST_N VSS 0.42 0.15
+well_begin
+device p SAEB SAE   VDD 1.05 0.18
+device p RST  RST_N VDD 0.53 0.18
+tap n VDD
+well_end
 
 # master: pass gate, inverter with reset, feedback
-side n
 tap p VSS
-device n SN   SAEB  M1   0.42 0.15
-device n M2   M1    VSS  0.42 0.15
-device n M2   RST   VSS  0.42 0.15
-device n MF   M2    VSS  0.42 0.15
-device n MF   SAE   M1   0.42 0.15
-align
-side p
-tap n VDDS
-device p M1   SAE   SN   0.53 0.18
-device p X1   RST   VDDS 1.05 0.18
-device p M2   M1    X1   1.05 0.18
-device p MF   M2    VDDS 0.53 0.18
-device p M1   SAEB  MF   0.53 0.18
-align
+device n SN   SAEB  M1  0.42 0.15
+device n M2   M1    VSS 0.42 0.15
+device n M2   RST   VSS 0.42 0.15
+device n MF   M2    VSS 0.42 0.15
+device n MF   SAE   M1  0.42 0.15
+well_begin
+tap n VDD
+device p M1   SAE   SN  0.53 0.18
+device p X1   RST   VDD 1.05 0.18
+device p M2   M1    X1  1.05 0.18
+device p MF   M2    VDD 0.53 0.18
+device p M1   SAEB  MF  0.53 0.18
+well_end
 
 # slave: pass gate, NAND with reset, feedback
-side n
 tap p VSS
-device n M2   SAE   S1   0.64 0.15
-device n S2   S1    X2   0.84 0.15
-device n X2   RST_N VSS  0.84 0.15
-device n SF   S2    VSS  0.42 0.15
-device n SF   SAEB  S1   0.42 0.15
-align
-side p
-tap n VDDS
-device p S1   SAEB  M2   0.80 0.18
-device p S2   S1    VDDS 0.80 0.18
-device p S2   RST_N VDDS 0.80 0.18
-device p SF   S2    VDDS 0.53 0.18
-device p S1   SAE   SF   0.53 0.18
-align
+device n M2   SAE   S1  0.64 0.15
+device n S2   S1    X2  0.84 0.15
+device n X2   RST_N VSS 0.84 0.15
+device n SF   S2    VSS 0.42 0.15
+device n SF   SAEB  S1  0.42 0.15
+well_begin
+tap n VDD
+device p S1   SAEB  M2  0.80 0.18
+device p S2   S1    VDD 0.80 0.18
+device p S2   RST_N VDD 0.80 0.18
+device p SF   S2    VDD 0.53 0.18
+device p S1   SAE   SF  0.53 0.18
+well_end
 
 # output inverter
-side n; device n Q    S2    VSS  0.84 0.15; tap p VSS;  align
-side p; device p Q    S2    VDDS 2.10 0.18; tap n VDDS; align
-well -0.3 [expr {$cursor + 0.3}]
+device n Q    S2    VSS 0.84 0.15
+tap p VSS
+well_begin
+tap n VDD
+device p Q    S2    VDD 2.10 0.18
+well_end
 set top [expr {$cursor + 0.4}]
 
-# tracks; the local VDD track joins the column's VDD line below the flop
-foreach net {VDDS SAE SN SAEB RST_N RST M1 X1 M2 MF S1 S2 X2 SF Q} {
+foreach net {SAE SN SAEB RST_N RST M1 X1 M2 MF S1 S2 X2 SF Q} {
     track_span $net
     set sense_high($net) [expr {$high($net) + 0.2}]
 }
 track_line RBL 0 $rbl_end
 track_line VSS 0 $top
-track_line VDD -0.5 $top
-r metal2 [expr {$track(VDDS) - 0.13}] -0.5 [expr {$track(VDDS) + 0.13}] $low(VDDS)
-r metal1 [expr {$track(VDD) - 0.16}] -0.43 [expr {$track(VDDS) + 0.16}] -0.17
-square via1 $track(VDD) -0.3 0.26
-square via1 $track(VDDS) -0.3 0.26
+track_line VDD 0 $top
 set sense_height $top
 save sense
-set stack_x 2.6
 
 # ----------------------------------------------------------------------------
 # Write driver: p devices on top, in the array's well
