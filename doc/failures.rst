@@ -194,22 +194,24 @@ names the schematic.
     extraction read every bit of its second access wrong, with SN of the far
     column crossing half supply only 31 ps before SAE (replica margin 0.031
     ns). The precharge and the flop's input inverter now sit next to the
-    array and RBL stops at the inverter. The flop's n and p devices face each
-    other across tracks that span only their stages, and neighbouring tracks
-    belong to different stages or one of them is static during a read. RBL
-    then carries 12.8 fF of wiring, SN 7.3 fF, M1 7.4 fF and S1 7.1 fF.
+    array and RBL stops at the inverter. The flop is one stack, stage by
+    stage with a well for each stage's PMOS, its tracks span only their
+    stages, and neighbouring tracks belong to different stages or one of them
+    is static during a read. RBL then carries 12.0 fF of wiring, SN 5.8 fF,
+    M1 4.4 fF, M2 7.9 fF and S1 7.4 fF.
 
 5.7 Reads still fail on the extracted column
     With the wiring of 5.6, ``access_fast`` at tt (``signoff sim
     signoff/mimro.toml access_fast --corner tt``, extracted column) still
-    reads the second access wrong in all 16 bits. The replica margin is 0.077 ns and the first
-    read takes 2.96 ns, against 2.22 ns on the schematic column without wire
-    estimates. Two causes remain. The timer's replica copies 6 fF of RBL
-    wire, not the 12.8 fF drawn, so SAE comes early. The flop's inner nodes
-    carry 5 to 12 fF of track wiring next to a few fF of gate load, which
-    lengthens its setup and its clock-to-Q. A run with ``--schematic`` on the
-    drawing before the flop had two stacks (schematic columns, extracted far
-    column) failed that column alone, with a replica margin of 0.153 ns, which
-    the schematic flop met. The fix is open:
-    a compact drawing of the flop with local wiring, and replica loads that
-    copy the drawn RBL.
+    reads the second access wrong in all 16 bits, although the replica margin
+    is now 0.146 ns. The first read takes 2.93 ns, against 2.22 ns on the
+    schematic column without wire estimates. A column-alone transient at tt,
+    1.8 V (extracted and schematic column side by side, SAE moved in steps)
+    showed that the drawn flop needs SAE between 0.19 and 0.34 ns after SN
+    crosses half supply, while the schematic flop captured with 0.27 ns. The
+    flop's inner nodes carry several fF of track wiring next to a few fF of
+    gate load, which lengthens its setup and its clock-to-Q. The timer's
+    replica also copies 6 fF of RBL wire, not the 12.0 fF drawn. The fix is
+    open: a compact drawing of the flop with local wiring, or a replica that
+    allows for the drawn flop's setup, and replica loads that copy the drawn
+    RBL.
