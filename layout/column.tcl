@@ -10,7 +10,7 @@ set width   10.8
 set height  4.3
 set column  {WBL 0.415 VSS 1.5 VDD 2.2 WBLB 3.295 RBL 4.965}
 
-# Periphery tracks, right of the device stacks. RBL keeps its column
+# Periphery tracks, right of the device stack. RBL keeps its column
 # position. Neighbouring tracks belong to different stages, or one of them is
 # static during a read (RST, RST_N), because coupling between the flop's
 # complementary nodes slowed it. PCH_N and D lie in other cells than RST.
