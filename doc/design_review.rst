@@ -159,3 +159,129 @@ table gives the state of each.
        used by the flow and the pattern benches.
      - ``input_timing`` in the pending list; the pattern benches change inputs
        at the falling clock edge
+
+3. Review of the first circuit
+==============================
+
+The first circuit was reviewed by reading its netlists, benches and sign-off
+report, by a whole CI run on a clean clone, and by reruns of ``pattern_fast``
+and ``access_fast`` with other simulator options. The table gives each
+finding with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The read margin was taken at the sense inverter, but the output flop's
+       master node lags SN by 60 to 90 ps (``pattern_fast`` at tt, read of
+       row 2 after row 14), so SAE could close the master before it had
+       switched.
+     - serious
+     - The margin is taken at the flop's master node: SAE at the column
+       minus the master node crossing half supply, at least 0.1 ns and 10 %
+       of RWL to DONE.
+     - FLOP_R14
+   * - R15
+     - ``access_fast`` at tt read the replica margin and the foot rise
+       optimistic at the CI tolerance (0.345 against 0.320 ns, 89 against
+       143 mV at reltol 1e-4); ``pattern_fast`` failed at reltol 2e-3.
+     - serious
+     - No option is changed without an accuracy record. The access decks
+       resolve their read window with fine steps; ``make accuracy`` compares
+       them and ``pattern_fast`` against reltol 1e-4.
+     - ACC_R15
+   * - R16
+     - Supply current 145.2 uA against 150 uA, decoder 65.8 uA of it.
+     - serious
+     - The enable and the access kind are folded into the high-order
+       predecoder, so an access switches one line past four rows (section
+       4).
+     - SUP_R16
+   * - R17
+     - The read-foot row ran at ss only; ff, 1.98 V gave 99.3 mV.
+     - minor
+     - The foot rows run at every corner in both modes, and the foot device
+       is widened for the IR drop that sets the rise at ff (D2 in
+       section 4).
+     - FOOT_R17
+   * - R18
+     - CI took 231 CPU-minutes before the new benches; on 2 cores it would
+       pass the 120-minute limit, and 8 whole-macro runs hold 22 GB.
+     - serious
+     - New benches stay within 2 CPU-minutes a corner point, the read-path
+       mismatch run within 20 CPU-minutes, and CI's user and system time is
+       recorded in the README.
+     - CPU_R18
+   * - R19
+     - ``rbl_margin`` swept the whole macro in DC to find one spare
+       inverter's trip point (12 minutes).
+     - minor
+     - The trip point comes from one operating point of a spare sense
+       inverter with its input tied to its output.
+     - ``rbl_margin`` (trip_mv)
+   * - R20
+     - Replica loads kept the 6 fF wire estimate while the drawn read
+       bitline carries 12.0 fF of extracted wire.
+     - serious
+     - Each replica load's wire equals the extracted read bitline's wire;
+       the flop margins are met again on the extracted column.
+     - ``access_fast`` and ``access_lv`` flop margins on the extracted column
+
+4. Review of the decoder rework
+===============================
+
+The rework of the row decoder (enable and access kind folded into the
+high-order predecoder lines) was reviewed before it was built, by working
+cases through block benches of the first circuit's cells and the kit's
+standard cells. Its three findings are below, each with the fix taken into the
+build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Reset during a write of word 1: at tt, A_Q0 falls 176 ps after RST_N
+       and PA0 rises at 390 ps, while WLEN falls only at 421 ps. Row 0 is
+       saved only by WR's own reset, by 4.5 to 13 ps at 1.62 V and not at
+       all at 1.1 V (-265 ps at sf, 0 C). A heavier WR load raised WWL0 to
+       1.13 V in an emulation.
+     - serious
+     - RST_N enters the WLEN output gate, so WLEN falls one gate after
+       RST_N, ahead of any decoded address change.
+     - DEC_D1
+   * - D2
+     - At ff, 1.98 V, 70 C the foot settles at 102.7 mV with 16 read
+       currents and the foot fully on, an IR drop. The 143 mV at reltol 1e-4
+       came from a measurement window opened while the foot was still
+       falling.
+     - serious
+     - Foot NMOS widened to about 30 um in every row and the dummy row, FG
+       driver scaled with it; the foot window starts at the foot's first
+       minimum.
+     - DEC_D2
+   * - D3
+     - The plan booked the WLEN delay chain at 60 fF an access; it measures
+       154 fF plus 44 fF of WLEN line, so the plan projected to 46 to 48 uA.
+     - serious
+     - The predecoder copy in the WLEN delay is scaled to a quarter, with
+       the same delay ratio.
+     - DEC_D3
+
+Found sound by the same review: the other kind's line stays low in every
+access, back-to-back rows cannot overlap, address changes while WLEN is low
+select nothing, the dummy row keeps a read row's stages and one more input,
+WLEN to RWL fits its 0.45 ns line at ss, 1.62 V, 70 C, and standby leakage of
+the new gates stays under 10 nA. Extracted wiring, mismatch and the write
+pulse were not part of that review.

@@ -1,0 +1,111 @@
+.. ---------------------------------------------------------------------------
+.. input_timing.rst: input setup, hold and reset recovery
+.. ---------------------------------------------------------------------------
+
+=========================
+MIMRO input pin timing
+=========================
+
+1. Method
+=========
+
+Every input is sampled by the sequencer at the rising edge of CLK, through a
+clock-gating latch and AND gate ahead of the registers, so the registers see
+the clock late and an input may change a little after the CLK pin edge. The
+``input_timing`` bench simulates the sequencer netlist (kit cells) with every
+pin driven through 300 ohm and every output loaded with 10 fF. For each input
+it finds by bisection, to within 5 ps (35 ps below 1.5 V), the smallest time
+from the input's change to the CLK edge (setup, recovery) or from the edge to
+the change (hold) at which the access still registers the intended value. A
+negative time means the change may come after the edge (setup) or before it
+(hold). The address bits and data bits are each changed together, and the
+worst bit sets the result.
+
+The figures come from the schematic, from ``make input-timing`` (ss, tt and
+ff, each at 0 and 70 C, at the corner's supply and at 1.1 V).
+
+2. Results
+==========
+
+The worst value over the six runs of each mode is given below, in ns, with
+the run that set it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Fast mode, setup
+     - Fast mode, hold
+     - 1.1 V, setup
+     - 1.1 V, hold
+   * - CEN
+     - 0.266 (ss, 0 C)
+     - -0.071 (ff)
+     - 2.406 (ss, 0 C)
+     - -0.328 (ff, 70 C)
+   * - WEN
+     - -0.081 (ff)
+     - 0.163 (ss, 0 C)
+     - -0.260 (ff, 70 C)
+     - 0.800 (ss, 0 C)
+   * - A[3:0]
+     - -0.101 (ff)
+     - 0.188 (ss, 0 C)
+     - -0.328 (ff, 70 C)
+     - 0.902 (ss, 0 C)
+   * - D[15:0]
+     - -0.203 (ff)
+     - 0.476 (ss, 0 C)
+     - -0.704 (ff, 70 C)
+     - 3.534 (ss, 0 C)
+   * - RST_N (recovery)
+     - -0.071 (ff)
+     -
+     - -0.157 (ff, 70 C)
+     -
+
+The hold times are positive because the clock reaches the registers through
+the gating latch and a lightly sized AND gate. The data register's clock
+drives 16 flops from one gate, so D needs the longest hold.
+
+3. Limits
+=========
+
+The limits below add a guard band to the worst figures and are the ones
+given in the README's pin table. The pattern benches present each input's
+new value only from the setup limit before the edge to the hold limit after
+it, and its complement at all other times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Fast mode, setup
+     - Fast mode, hold
+     - Low-voltage mode, setup
+     - Low-voltage mode, hold
+   * - CEN
+     - 0.4
+     - 0.1
+     - 3.0
+     - 0.5
+   * - WEN
+     - 0.1
+     - 0.3
+     - 0.5
+     - 1.0
+   * - A[3:0]
+     - 0.1
+     - 0.3
+     - 0.5
+     - 1.2
+   * - D[15:0]
+     - 0.1
+     - 0.6
+     - 0.5
+     - 4.5
+   * - RST_N (recovery)
+     - 0.1
+     -
+     - 0.5
+     -
