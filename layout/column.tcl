@@ -10,12 +10,6 @@ set width   10.8
 set height  4.3
 set column  {WBL 0.415 VSS 1.5 VDD 2.2 WBLB 3.295 RBL 4.965}
 
-# Periphery tracks, right of the device stack. RBL keeps its column
-# position. Neighbouring tracks belong to different stages, or one of them is
-# static during a read (RST, RST_N), because coupling between the flop's
-# complementary nodes slowed it. PCH_N and D lie in other cells than RST.
-set tracks {M1 S2 RBL M2 RST S1 RST_N SN X2 X1 SF MF SAE Q SAEB}
-
 units microns
 
 # Cells are saved and found in build/layout only: the kit's search path
@@ -31,15 +25,10 @@ foreach cell {bitcell8t precharge sense write_driver column} {
 }
 
 array set track $column
-set index 0
-foreach net $tracks {
-    if {$net ne "RBL"} {
-        set track($net) [expr {4.065 + 0.45 * $index}]
-    }
-    incr index
-}
-set track(PCH_N) $track(RST)
-set track(D)     $track(RST)
+
+# precharge gate and write data share one track right of the column lines
+set track(PCH_N) 5.865
+set track(D)     5.865
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -167,24 +156,6 @@ proc tap {kind net} {
 proc well {y1 y2} {
     global stack_x
     r nwell [expr {$stack_x - 0.6}] $y1 [expr {$stack_x + 1.6}] $y2
-}
-
-# metal2 track of net over the span of its stubs
-proc track_span {net} {
-    global low high
-    track_line $net [expr {$low($net) - 0.2}] [expr {$high($net) + 0.2}]
-}
-
-# n-well around the p devices drawn between well_begin and well_end; the
-# margins keep 0.34 um to the n diffusion and 0.13 um to the p taps around it
-proc well_begin {} {
-    global cursor well_start
-    set well_start [expr {$cursor - 0.1}]
-}
-
-proc well_end {} {
-    global cursor well_start
-    well $well_start [expr {$cursor - 0.05}]
 }
 
 # ----------------------------------------------------------------------------
@@ -322,85 +293,228 @@ set pre_height $top
 save precharge
 
 # ----------------------------------------------------------------------------
-# Sense flop: one stack, stage by stage, tracks on its right
+# Sense flop: master and slave in one row, SAE and RST inverters above
 # ----------------------------------------------------------------------------
 
-# Each stage places its n devices, then its p devices in a well of their own,
-# so every inner net's track spans one or two stages only and every stub runs
-# right from the stack. RBL reaches the input inverter at the bottom.
+# Standard-cell style: n devices below, p devices above, gates on a common
+# 0.7 um grid and drains shared along each strip. Inner nets stay in li and
+# short metal1 in the gap between the strips; SAE, SAEB, RST and RST_N reach
+# their gates on metal1 lines below the n strip and above the p strip.
+
+# vertical poly contact with an li pad
+proc pad {x y} {
+    r poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    square polycont $x $y 0.17
+    r li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+}
+
+proc vertical {layer x y1 y2 width} {
+    r $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# metal1 line at y with an mcon at each li point
+proc line {y x1 x2 points} {
+    r metal1 [expr {$x1 - 0.16}] [expr {$y - 0.13}] [expr {$x2 + 0.16}] [expr {$y + 0.13}]
+    foreach x $points { square mcon $x $y 0.17 }
+}
+
+# metal2 wire of net from y1 to y2, labelled
+proc wire {net x y1 y2} {
+    vertical metal2 $x $y1 $y2 0.26
+    tag metal2 $x [expr {($y1 + $y2) / 2.0}] $net
+}
+
+# Diffusion strip along x. Items alternate source or drain nets ("-" for no
+# contact) and {gate width} pairs, spaced by step. base is the edge facing the
+# gap and dir points away from it. Where widths differ, the step sits 0.09 um
+# from the contact toward the narrow gate (poly.7 and poly.4 both hold).
+proc strip {kind x0 step base dir items} {
+    global channels
+    set diff  [expr {$kind eq "p" ? "pdiff" : "ndiff"}]
+    set ctype [expr {$kind eq "p" ? "pdiffc" : "ndiffc"}]
+    set gatel [expr {$kind eq "p" ? "pfet" : "nfet"}]
+    set l     [expr {$kind eq "p" ? 0.18 : 0.15}]
+    set last  [expr {[llength $items] - 1}]
+    for {set i 1} {$i < $last} {incr i 2} {
+        set w [lindex $items $i 1]
+        set xg [expr {$x0 + $i * $step}]
+        set left  [expr {$xg - $step - ($i == 1 ? 0.145 : 0.09)}]
+        set right [expr {$xg + $step + ($i == $last - 1 ? 0.145 : 0.09)}]
+        set y1 [expr {min($base, $base + $dir * $w)}]
+        set y2 [expr {max($base, $base + $dir * $w)}]
+        r $diff $left $y1 $right $y2
+        r poly [expr {$xg - $l / 2}] [expr {$y1 - 0.13}] [expr {$xg + $l / 2}] [expr {$y2 + 0.13}]
+        lappend channels [list $gatel [expr {$xg - $l / 2}] $y1 [expr {$xg + $l / 2}] $y2]
+    }
+    set cy [expr {$base + $dir * 0.21}]
+    for {set i 0} {$i <= $last} {incr i 2} {
+        if {[lindex $items $i] ne "-"} {
+            set x [expr {$x0 + $i * $step}]
+            square $ctype $x $cy 0.17
+            r li [expr {$x - 0.085}] [expr {$cy - 0.165}] [expr {$x + 0.085}] [expr {$cy + 0.165}]
+        }
+    }
+}
+
+# supply rail: tap strip, li and metal1, contacts at the given x
+proc rail {kind x1 x2 y points} {
+    set diff  [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
+    set ctype [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
+    r $diff  $x1 [expr {$y - 0.165}] $x2 [expr {$y + 0.165}]
+    r li     $x1 [expr {$y - 0.185}] $x2 [expr {$y + 0.185}]
+    r metal1 $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
+    foreach x $points {
+        square $ctype $x $y 0.17
+        square mcon $x $y 0.17
+    }
+}
 
 load sense
-array unset low
-array unset high
-set cursor 0
+set channels {}
+set pads {}
 
-# input inverter
-tap p VSS
-device n SN   RBL   VSS 0.42 0.15
-well_begin
-tap n VDD
-device p SN   RBL   VDD 1.57 0.18
-well_end
-set rbl_end [expr {$cursor - 0.1}]
+# Flop row heights
+set vss_rail  0.185
+set level(d)  0.72
+set level(c)  1.17
+set level(b)  1.62
+set level(a)  2.07
+set n_top     3.2
+set gap_low   3.52
+set gap_high  3.97
+set p_bottom  4.35
+set level(A)  6.8
+set level(B)  7.25
+set vdd_rail  7.815
+set n_contact [expr {$n_top - 0.21}]
+set p_contact [expr {$p_bottom + 0.21}]
 
-# SAE and reset inverters
-device n SAEB SAE   VSS 0.42 0.15
-device n RST  RST_N VSS 0.42 0.15
-well_begin
-device p SAEB SAE   VDD 1.05 0.18
-device p RST  RST_N VDD 0.53 0.18
-tap n VDD
-well_end
+# master with input inverter, slave, output inverter
+strip n 0.45 0.35 $n_top -1 {VSS {RBL 0.42} SN {SAEB 0.42} M1 {SAE 0.42} MF {M2 0.42} VSS {RST 0.42} M2 {M1 0.42} VSS}
+strip p 0.45 0.35 $p_bottom 1 {VDD {RBL 1.57} SN {SAE 0.53} M1 {SAEB 0.53} MF {M2 0.53} VDD {RST 1.05} - {M1 1.05} M2}
+strip n 5.35 0.35 $n_top -1 {M2 {SAE 0.64} S1 {SAEB 0.42} SF {S2 0.42} VSS {RST_N 0.84} - {S1 0.84} S2}
+strip p 5.35 0.35 $p_bottom 1 {M2 {SAEB 0.80} S1 {SAE 0.53} SF {S2 0.53} VDD {RST_N 0.80} S2 {S1 0.80} VDD}
+strip n 9.55 0.35 $n_top -1 {VSS {S2 0.84} Q}
+strip p 9.55 0.35 $p_bottom 1 {VDD {S2 2.10} Q}
 
-# master: pass gate, inverter with reset, feedback
-tap p VSS
-device n SN   SAEB  M1  0.42 0.15
-device n M2   M1    VSS 0.42 0.15
-device n M2   RST   VSS 0.42 0.15
-device n MF   M2    VSS 0.42 0.15
-device n MF   SAE   M1  0.42 0.15
-well_begin
-tap n VDD
-device p M1   SAE   SN  0.53 0.18
-device p X1   RST   VDD 1.05 0.18
-device p M2   M1    X1  1.05 0.18
-device p MF   M2    VDD 0.53 0.18
-device p M1   SAEB  MF  0.53 0.18
-well_end
-
-# slave: pass gate, NAND with reset, feedback
-tap p VSS
-device n M2   SAE   S1  0.64 0.15
-device n S2   S1    X2  0.84 0.15
-device n X2   RST_N VSS 0.84 0.15
-device n SF   S2    VSS 0.42 0.15
-device n SF   SAEB  S1  0.42 0.15
-well_begin
-tap n VDD
-device p S1   SAEB  M2  0.80 0.18
-device p S2   S1    VDD 0.80 0.18
-device p S2   RST_N VDD 0.80 0.18
-device p SF   S2    VDD 0.53 0.18
-device p S1   SAE   SF  0.53 0.18
-well_end
-
-# output inverter
-device n Q    S2    VSS 0.84 0.15
-tap p VSS
-well_begin
-tap n VDD
-device p Q    S2    VDD 2.10 0.18
-well_end
-set top [expr {$cursor + 0.4}]
-
-foreach net {SAE SN SAEB RST_N RST M1 X1 M2 MF S1 S2 X2 SF Q} {
-    track_span $net
-    set sense_high($net) [expr {$high($net) + 0.2}]
+# Gates shared by both strips, contacted in the gap or below. Above a gap
+# contact the poly takes the p gate's length, so no notch is left under the
+# p gate.
+foreach {x y} [list 2.9 $gap_low 7.1 $gap_low 9.9 $gap_low 4.3 $gap_high 8.5 $gap_high \
+                   0.8 $level(d) 3.6 $level(c) 7.8 $level(c)] {
+    set middle [expr {max($y, $gap_low)}]
+    vertical poly $x [expr {min($y, $n_top)}] $middle 0.15
+    vertical poly $x $middle $p_bottom 0.18
+    lappend pads $x $y
 }
-track_line RBL 0 $rbl_end
-track_line VSS 0 $top
-track_line VDD 0 $top
+
+# transmission gates, n gates contacted below and p gates above
+foreach {x y} [list 1.5 $level(b) 2.2 $level(a) 5.7 $level(a) 6.4 $level(b)] {
+    vertical poly $x $y $n_top 0.15
+    lappend pads $x $y
+}
+foreach {x y} [list 1.5 $level(A) 2.2 $level(B) 5.7 $level(B) 6.4 $level(A)] {
+    vertical poly $x $p_bottom $y 0.18
+    lappend pads $x $y
+}
+
+# drains joined across the gap
+foreach x {1.15 1.85 2.55 5.35 6.05 6.75 10.25} {
+    vertical li $x $n_contact $p_contact 0.17
+}
+
+# M2 and S2 in li, M1 and S1 in metal1
+r li 2.815 [expr {$gap_low - 0.085}] 5.435 [expr {$gap_low + 0.085}]
+vertical li 3.95 $n_contact $gap_low 0.17
+vertical li 4.65 $gap_low $p_contact 0.17
+r li 7.015 [expr {$gap_low - 0.085}] 9.985 [expr {$gap_low + 0.085}]
+vertical li 8.15 $gap_low $p_contact 0.17
+vertical li 8.85 $n_contact $gap_low 0.17
+line $gap_high 1.85 4.3 {1.85 4.3}
+line $gap_high 6.05 8.5 {6.05 8.5}
+
+# supplies
+foreach x {0.45 3.25 4.65 7.45 9.55} {
+    vertical li $x [expr {$vss_rail + 0.1}] $n_contact 0.17
+}
+foreach x {0.45 3.25 7.45 8.85 9.55} {
+    vertical li $x $p_contact [expr {$vdd_rail - 0.1}] 0.17
+}
+rail p 0.2 10.6 $vss_rail {0.5 1.5 2.5 3.5 4.5 5.5 6.5 7.5 8.5 9.5}
+rail n 0.2 10.6 $vdd_rail {0.7 1.7 2.7 3.7 4.7 5.7 6.7 7.7 8.7 9.7}
+r nwell 0 [expr {$p_bottom - 0.18}] $width [expr {$vdd_rail + 0.385}]
+
+# gate lines
+line $level(a) 2.2 7.0 {2.2 5.7}
+line $level(b) 1.5 7.5 {1.5 6.4}
+line $level(c) 3.6 5.5 {3.6}
+line $level(c) 6.0 7.8 {7.8}
+line $level(d) 0.8 4.965 {0.8}
+line $level(A) 1.5 7.0 {1.5 6.4}
+line $level(B) 2.2 7.5 {2.2 5.7}
+
+# Row of the SAE and RST inverters
+set vss_rail0  8.765
+set n_top0     9.65
+set gap0       9.97
+set p_bottom0  10.35
+set vdd_rail0  11.865
+strip n 5.5 0.5 $n_top0 -1 {RST {RST_N 0.42} VSS {SAE 0.42} SAEB}
+strip p 5.5 0.5 $p_bottom0 1 {RST {RST_N 0.53} VDD {SAE 1.05} SAEB}
+foreach x {6.0 7.0} {
+    vertical poly $x $n_top0 $gap0 0.15
+    vertical poly $x $gap0 $p_bottom0 0.18
+    lappend pads $x $gap0
+}
+foreach x {5.5 7.5} {
+    vertical li $x [expr {$n_top0 - 0.21}] [expr {$p_bottom0 + 0.21}] 0.17
+}
+vertical li 6.5 [expr {$vss_rail0 + 0.1}] [expr {$n_top0 - 0.21}] 0.17
+vertical li 6.5 [expr {$p_bottom0 + 0.21}] [expr {$vdd_rail0 - 0.1}] 0.17
+foreach x {5.5 6.0 7.0 7.5} {
+    via_stack $x $gap0
+}
+rail p 1.3 7.9 $vss_rail0 {2.3 3.3 4.3 5.3 6.3 7.3}
+rail n 1.9 7.9 $vdd_rail0 {2.7 3.7 4.7 5.7 6.7}
+r nwell 0 [expr {$p_bottom0 - 0.18}] $width [expr {$vdd_rail0 + 0.385}]
+set top [expr {$vdd_rail0 + 0.535}]
+
+# poly contacts and channels, painted after the poly so it does not override them
+foreach {x y} $pads {
+    pad $x $y
+}
+foreach channel $channels {
+    r {*}$channel
+}
+
+# supply and control wires
+foreach y [list $vss_rail $vss_rail0] { via_stack 1.5 $y }
+foreach y [list $vdd_rail $vdd_rail0] { via_stack 2.2 $y }
+square via1 4.965 $level(d) 0.26
+foreach {x y} [list 5.5 $level(c) 6.0 $level(c) 7.0 $level(a) 7.5 $level(b) 7.0 $level(A) 7.5 $level(B)] {
+    square via1 $x $y 0.26
+}
+via_stack 10.25 $gap_high
+wire VSS   1.5   0 $top
+wire VDD   2.2   0 $top
+wire RBL   4.965 0 [expr {$level(d) + 0.2}]
+wire RST   5.5   [expr {$level(c) - 0.2}] [expr {$gap0 + 0.2}]
+wire RST_N 6.0   [expr {$level(c) - 0.2}] $top
+wire SAE   7.0   [expr {$level(a) - 0.2}] $top
+wire SAEB  7.5   [expr {$level(b) - 0.2}] [expr {$gap0 + 0.2}]
+wire Q     10.25 [expr {$gap_high - 0.2}] $top
+set rbl_end [expr {$level(d) + 0.2}]
+
+# inner net names
+foreach {net x} {SN 1.15 M1 1.85 MF 2.55 S1 6.05 SF 6.75} {
+    tag li $x [expr {$gap_low + 0.2}] $net
+}
+tag li 3.3 $gap_low M2
+tag li 7.6 $gap_low S2
+tag pdiff 3.95 [expr {$p_bottom + 0.3}] X1
+tag ndiff 8.15 [expr {$n_top - 0.2}] X2
 set sense_height $top
+array set sense_port {RST_N 6.0 SAE 7.0 Q 10.25}
 save sense
 
 # ----------------------------------------------------------------------------
@@ -457,7 +571,7 @@ getcell precharge child 0 0 parent 0 ${pre_base}um
 identify xpre
 set pre_top [expr {$pre_base + $pre_height}]
 
-set sense_base [expr {$pre_top + 1.0}]
+set sense_base [expr {$pre_top + 0.5}]
 getcell sense child 0 0 parent 0 ${sense_base}um
 identify xsense
 set sense_top [expr {$sense_base + $sense_height}]
@@ -513,9 +627,8 @@ foreach net $ports {
         set x $track($net)
         port_label $net metal2 [expr {$x - 0.13}] [expr {$column_top - 0.3}] [expr {$x + 0.13}] $column_top
     } else {
-        set x $track($net)
-        set y [expr {$sense_base + $sense_high($net)}]
-        port_label $net metal2 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] $y
+        set x $sense_port($net)
+        port_label $net metal2 [expr {$x - 0.13}] [expr {$sense_top - 0.3}] [expr {$x + 0.13}] $sense_top
     }
 }
 
