@@ -62,11 +62,12 @@ proc pcontact {x y} {
     r li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
 }
 
-# li to metal1 to metal2, metal1 pad stretched along y
+# li to metal1 to metal2, metal pads stretched along y
 proc via_stack {x y} {
     square mcon $x $y 0.17
     r metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     square via1 $x $y 0.26
+    r metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
 # metal1 stub at y from an li point at x to the metal2 track of net
@@ -253,7 +254,8 @@ square mcon 4.145 1.40 0.17
 
 # column lines
 foreach {net x} $column {
-    r metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $h
+    set half [expr {$net eq "RBL" ? 0.07 : 0.13}]
+    r metal2 [expr {$x - $half}] 0 [expr {$x + $half}] $h
 }
 via_stack 0.415 1.85
 via_stack 3.295 1.85
@@ -586,7 +588,8 @@ set reach(WBLB) [list [expr {-$wd_height}] $array_top]
 set reach(RBL)  [list 0 [expr {$sense_base + $rbl_end}]]
 foreach {net x} $column {
     lassign $reach($net) y1 y2
-    r metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    set half [expr {$net eq "RBL" ? 0.07 : 0.13}]
+    r metal2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
 # ports, in the order of the schematic
