@@ -215,3 +215,73 @@ names the schematic.
     open: a compact drawing of the flop with local wiring, or a replica that
     allows for the drawn flop's setup, and replica loads that copy the drawn
     RBL.
+
+5.8 Sense flop redrawn as a standard-cell row
+    The flop of 5.6 is redrawn in the manner of a standard cell. Master,
+    slave and output inverter share one row, with the n devices below and
+    the p devices above on a 0.7 um gate grid and drains shared along each
+    strip. The drains of a node are joined across the gap between the strips
+    in li, M2 and S2 run in li and M1 and S1 in metal1 within that gap, and
+    no inner net leaves its stage. SAE and SAEB reach the transmission gates
+    on metal1 lines below the n strip and above the p strip, and the SAE and
+    RST inverters sit in a second row above the flop. Where a strip changes
+    width, the step lies 0.09 um from the contact toward the narrow gate, so
+    that poly.7 and poly.4 both hold (see 5.3). The input gate lies 4.2 um
+    left of the read bitline, which reaches it on metal1. The read bitline
+    is drawn 0.14 um wide in the array, with metal2 pads at its vias.
+
+    The table below gives the wiring on each net of the flop, summed over
+    every capacitor of the net in the extraction (``signoff extract
+    signoff/column.toml column``), for the drawing of 5.6 and for this one.
+
+    ======== =============== ===============
+    Net      5.6 drawing     5.8 drawing
+    ======== =============== ===============
+    SN       5.75 fF         0.26 fF
+    M1       4.42 fF         1.00 fF
+    M2       7.95 fF         0.97 fF
+    MF       5.59 fF         0.30 fF
+    S1       7.39 fF         1.09 fF
+    S2       5.43 fF         1.19 fF
+    SF       4.92 fF         0.30 fF
+    SAEB     10.96 fF        5.93 fF
+    RBL      12.03 fF        11.73 fF
+    SAE      12.52 fF        5.40 fF
+    ======== =============== ===============
+
+    The drawing passes Magic DRC (full rules) and the KLayout deck with no
+    violation and matches the schematic in LVS (161 devices, 55 ports), by
+    ``signoff run signoff/column.toml``.
+
+5.9 Reads fail on the SAE edge
+    ``access_fast`` at tt on the extraction of 5.8 still reads the second
+    access wrong in all 16 bits. The first read takes 2.46 ns (2.93 ns in
+    5.7) and the replica margin is 0.106 ns, 0.094 ns at 70 C and 1.62 V.
+    A copy of the tt deck with probes on the far column's flop, run before
+    the read bitline was narrowed (replica margin 0.095 ns), showed the
+    cause. SAE at the far column rises slowly, from 81.70 ns to half supply
+    at 82.04 ns and to 1.3 V only at 82.30 ns, while SN crosses half supply
+    at 81.94 ns. The master's PMOS pass device (gate SAE) is nearly off by
+    then, M1 climbs through the NMOS pass device alone and reaches half
+    supply just as the feedback NMOS (gate SAE) turns on, and MF, still low,
+    pulls M1 back.
+
+    A column-alone transient on the extraction (tt, 1.8 V, 25 C, a read of 1
+    and then a read of 0 from row 0) measured the setup from SN at half
+    supply to SAE at half supply, with SAE moved in steps of 10 to 50 ps. The
+    deck is not kept in the project, and the 50 ps rows ran before the read
+    bitline was narrowed. The table below gives the shortest
+    setup that captured and the longest that failed.
+
+    ============================== ============== ==============
+    SAE edge                       5.6 drawing    5.8 drawing
+    ============================== ============== ==============
+    50 ps ramp                     0.25 / 0.20 ns 0.10 / 0.08 ns
+    far-column SAE of access_fast  0.30 / 0.20 ns 0.16 / 0.15 ns
+    ============================== ============== ==============
+
+    The redrawn flop thus needs about 0.16 ns behind the timer's SAE edge,
+    against 0.106 ns given. The weak far cell's slower SN edge may need
+    more, which was not measured. The fix lies in the timer, which is not drawn: a sharper SAE edge
+    at the columns, or a replica that copies the drawn RBL (11.7 fF of wire
+    against its 6 fF estimate) and the flop's setup.
