@@ -252,7 +252,7 @@ square mcon 3.065 0.66 0.17
 square mcon 4.735 1.03 0.17
 square mcon 4.145 1.40 0.17
 
-# column lines
+# column lines, RBL at minimum width to lighten it
 foreach {net x} $column {
     set half [expr {$net eq "RBL" ? 0.07 : 0.13}]
     r metal2 [expr {$x - $half}] 0 [expr {$x + $half}] $h
