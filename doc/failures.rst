@@ -257,6 +257,9 @@ names the schematic.
     ``access_fast`` at tt on the extraction of 5.8 still reads the second
     access wrong in all 16 bits. The first read takes 2.46 ns (2.93 ns in
     5.7) and the replica margin is 0.106 ns, 0.094 ns at 70 C and 1.62 V.
+    At ff, 1.98 V, 70 C (``--corner ff``) the bench reads both accesses
+    right, with an access time of 1.87 ns and a replica margin of 0.117 ns,
+    while its variant at 1.62 V fails as at tt.
     A copy of the tt deck with probes on the far column's flop, run before
     the read bitline was narrowed (replica margin 0.095 ns), showed the
     cause. SAE at the far column rises slowly, from 81.70 ns to half supply
