@@ -224,12 +224,12 @@ CELLS = {
         ports=[("in", "DONE"), ("in", "RD"), ("out", "SAE"), ("inout", "VDD"), ("inout", "VSS")],
         devices="""
 # name  model        W     L  nf  shared  D      G      S    B      x    y  note
-  M1    pfet_01v8  1.25  0.18   1  -       SAE_N  DONE   VDD  VDD    0    0  reset edge only
-  M2    pfet_01v8  1.25  0.18   1  -       SAE_N  RD     VDD  VDD  400    0  reset edge only
-  M3    nfet_01v8  2.5  0.15   1  s       SAE_N  DONE   X    VSS    0  160  DONE arrives last: top of the stack
-  M4    nfet_01v8  2.5  0.15   1  d       X      RD     VSS  VSS    0  320  series pair, as M3
-  M5    pfet_01v8  5    0.18   1  -       SAE    SAE_N  VDD  VDD  800    0  16 flop clocks (32 fF) and 13 fF of wire
-  M6    nfet_01v8  2.0  0.15   1  -       SAE    SAE_N  VSS  VSS  800  160  falling edge not timed
+  M1    pfet_01v8     2  0.18   1  -       SAE_N  DONE   VDD  VDD    0    0  reset edge only
+  M2    pfet_01v8     2  0.18   1  -       SAE_N  RD     VDD  VDD  400    0  reset edge only
+  M3    nfet_01v8     8  0.15   2  s       SAE_N  DONE   X    VSS    0  160  DONE arrives last: top of the stack
+  M4    nfet_01v8     8  0.15   2  d       X      RD     VSS  VSS    0  320  series pair, as M3
+  M5    pfet_01v8    30  0.18   6  -       SAE    SAE_N  VDD  VDD  800    0  16 flop clocks and drawn SAE wire, about 190 fF, edge near 0.1 ns
+  M6    nfet_01v8     4  0.15   1  -       SAE    SAE_N  VSS  VSS  800  160  falling edge not timed
 """),
 
     "pch_driver": cell(

@@ -71,8 +71,8 @@ xdcell12 DRWL DRFOOT VDD VSS dummy_cell
 xdcell13 DRWL DRFOOT VDD VSS dummy_cell
 xdcell14 DRWL DRFOOT VDD VSS dummy_cell
 xdcell15 DRWL DRFOOT VDD VSS dummy_cell
-cdrwl   DRWL   VSS 8f
-cdrfoot DRFOOT VSS 8f
+cdrwl   DRWL   VSS 48.6f
+cdrfoot DRFOOT VSS 35f
 
 * DWWL stays low because its write gate is tied off, so it carries only its wire
 cdwwl   DWWL   VSS 8f

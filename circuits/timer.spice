@@ -14,7 +14,7 @@ xcell1  DRWL RRBL DRFOOT VDD VSS replica_cell
 xcell2  DRWL RRBL DRFOOT VDD VSS replica_cell
 xcell3  DRWL RRBL DRFOOT VDD VSS replica_cell
 
-* bitline loads, M = 7
+* bitline loads, M = 10
 xload0  RRBL VDD VSS replica_load
 xload1  RRBL VDD VSS replica_load
 xload2  RRBL VDD VSS replica_load
@@ -22,16 +22,20 @@ xload3  RRBL VDD VSS replica_load
 xload4  RRBL VDD VSS replica_load
 xload5  RRBL VDD VSS replica_load
 xload6  RRBL VDD VSS replica_load
-* wire estimate: 6 fF per bitline load
-cwire   RRBL VSS 42f
+xload7  RRBL VDD VSS replica_load
+xload8  RRBL VDD VSS replica_load
+xload9  RRBL VDD VSS replica_load
+* wire of the drawn read bitline, 11.7 fF per load (extracted column)
+cwire   RRBL VSS 117f
 
-* low-voltage loads, 3 more (M = 10 with LV = 1)
+* low-voltage loads, 4 more (M = 14 with LV = 1)
 xlv     LV RRBL RRBL_LV VDD VSS lv_switch
-xload7  RRBL_LV VDD VSS replica_load
-xload8  RRBL_LV VDD VSS replica_load
-xload9  RRBL_LV VDD VSS replica_load
-* wire estimate: 6 fF per bitline load
-cwirelv RRBL_LV VSS 18f
+xload10 RRBL_LV VDD VSS replica_load
+xload11 RRBL_LV VDD VSS replica_load
+xload12 RRBL_LV VDD VSS replica_load
+xload13 RRBL_LV VDD VSS replica_load
+* wire of the drawn read bitline, 11.7 fF per load (extracted column)
+cwirelv RRBL_LV VSS 46.8f
 
 * detector and drivers
 xdet    RRBL DONE VDD VSS detector
