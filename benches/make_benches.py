@@ -145,6 +145,31 @@ def macro(name="mimro", supplies="VDD"):
     return lines
 
 
+def flop_margins(stimulus):
+    """SAE at each discharging column after its flop master passed the trip, every read."""
+    lines = ["", "* Flop margin: SAE at the column minus M1 past the master NOR's trip, as a share of RWL to DONE",
+]
+    margins = []
+    for index, (kind, row, word) in enumerate(stimulus.cycles):
+        if kind != "read":
+            continue
+        at = f"td={stimulus.rise(index):.4f}n"
+        lines += [f"meas tran rwl{index} when v(xtop.rwl{row})=$&half rise=1 {at}",
+                  f"meas tran done{index} when v(xtop.DONE)=$&half rise=1 {at}"]
+        for bit in range(BITS):
+            if (word >> bit) & 1:
+                continue
+            lines += [f"meas tran m{index}b{bit} when v(xtop.xcol{bit}.xsense.m1)=$flop_trip_value rise=1 {at}",
+                      f"meas tran s{index}b{bit} when v(xtop.SAE{bit})=$&half rise=1 {at}"]
+            margins.append((index, bit))
+    lines += [f"let margins = vector({len(margins)})", f"let shares = vector({len(margins)})"]
+    for slot, (index, bit) in enumerate(margins):
+        lines += [f"let margins[{slot}] = s{index}b{bit} - m{index}b{bit}",
+                  f"let shares[{slot}] = margins[{slot}] / (done{index} - rwl{index})"]
+    lines += ["let flop_margin_min_ns = vecmin(margins) * 1e9", "let flop_margin_min_pct = vecmin(shares) * 100"]
+    return lines
+
+
 def pattern(name, period_ns, edge_ns, lv, max_step_ns, title):
     stimulus = Stimulus(period_ns, edge_ns, lv)
     for inverse in (False, True):
@@ -154,7 +179,7 @@ def pattern(name, period_ns, edge_ns, lv, max_step_ns, title):
             stimulus.add("read", row, checkerboard(row, inverse))
     lines = [title] + banner(f"{name}.sp", "checkerboard and inverse, whole macro")
     lines += [".include circuits/mimro.spice", "", stimulus.supply_source(), ""]
-    lines += drivers(stimulus) + [""] + macro() + [""]
+    lines += drivers(stimulus) + [""] + macro() + [""] + flop_trip()
     lines += ["* Row masks, high while a row is read or written (measurement only)"]
     for kind in ("read", "write"):
         lines += [f"vmask{kind[0]}{row} mask{kind[0]}{row} 0 pwl({wave})" for row, wave in stimulus.masks(kind).items()]
@@ -163,8 +188,10 @@ def pattern(name, period_ns, edge_ns, lv, max_step_ns, title):
     lines += [".control"]
     saved = " ".join([f"v(Q{bit})" for bit in range(BITS)] + ["v(VDD)"]
                      + [f"v(xtop.{line}{row})" for row in range(WORDS) for line in ("wwl", "rwl")]
-                     + [f"v(mask{kind}{row})" for row in range(WORDS) for kind in "rw"])
-    lines += [f"save {saved}", "run", "let half = vecmax(v(VDD)) / 2", "let errors = 0"]
+                     + [f"v(mask{kind}{row})" for row in range(WORDS) for kind in "rw"]
+                     + [f"v(xtop.xcol{bit}.xsense.m1)" for bit in range(BITS)]
+                     + [f"v(xtop.SAE{bit})" for bit in range(BITS)] + ["v(xtop.DONE)", "v(xflop.m1)"])
+    lines += [f"save {saved}", *flop_trip_op(), "run", "let half = vecmax(v(VDD)) / 2", "let errors = 0"]
 
     # Q sampled late in every cycle
     lines += [f"meas tran {check} find v(Q{bit}) at={at:.4f}n" for check, at, bit, _ in checks]
@@ -179,14 +206,16 @@ def pattern(name, period_ns, edge_ns, lv, max_step_ns, title):
             lines.append(f"let idle[{2 * row + index}] = vecmax(v(xtop.{line}{row}) * (1 - {read} - {write}) * awake)")
         lines.append(f"let wrong[{2 * row}] = vecmax(v(xtop.wwl{row}) * {read})")
         lines.append(f"let wrong[{2 * row + 1}] = vecmax(v(xtop.rwl{row}) * {write})")
+    lines += flop_margins(stimulus)
     lines += ["let bit_errors = errors", "let deselected_wl_peak_mv = vecmax(idle) * 1000",
               "let wrong_kind_wl_peak_mv = vecmax(wrong) * 1000",
-              "print bit_errors deselected_wl_peak_mv wrong_kind_wl_peak_mv", ".endc", ".end", ""]
+              "print bit_errors deselected_wl_peak_mv wrong_kind_wl_peak_mv flop_margin_min_ns flop_margin_min_pct",
+              ".endc", ".end", ""]
     (HERE / f"{name}.sp").write_text("\n".join(lines))
 
 
-def control(saved, body, prints):
-    return [".control", f"save {' '.join(saved)}", "run", "let half = vecmax(v(VDD)) / 2", *body,
+def control(saved, body, prints, before=()):
+    return [".control", f"save {' '.join(saved)}", *before, "run", "let half = vecmax(v(VDD)) / 2", *body,
             f"print {' '.join(prints)}", ".endc", ".end", ""]
 
 
@@ -252,20 +281,66 @@ def standby():
     (HERE / "standby.sp").write_text("\n".join(lines))
 
 
-def access():
+# Access benches, one for each mode
+ACCESS = {
+    "fast": dict(period=20.0, edge=0.1, lv=0, max_step=0.5,
+                 windows=([(0.8, 3.6, 0.05)], [(0.8, 0.9, 0.05), (0.9, 2.2, 0.005), (2.2, 3.6, 0.05)]),
+                 title="MIMRO read access, fast mode, weakest cell in the far row and column"),
+    "lv": dict(period=200.0, edge=0.5, lv=1, max_step=5.0,
+               windows=([(2.0, 60.0, 0.25)], [(2.0, 60.0, 0.25)]),
+               title="MIMRO read access, low-voltage mode, weakest cell in the far row and column"),
+}
+
+
+def flop_trip(name="xflop"):
+    """A spare sense cell held at the master NOR's trip, on a supply of its own."""
+    return ["* Master NOR trip: a spare sense cell whose RBL is servoed until M2 sits at VDD/2,",
+            "* so M1 settles at the trip. Bench fixture only, on its own supply.",
+            "vflop VDD_FLOP 0 {vdd}", "vflop_half flop_half 0 {vdd/2}",
+            f"{name} flop_rbl 0 VDD_FLOP flop_q VDD_FLOP 0 sense",
+            f"eflop flop_rbl flop_half flop_half {name}.m2 100", ""]
+
+
+def flop_trip_op(name="xflop"):
+    """Control lines: the trip from one operating point, then the servo opened for the transient."""
+    # A servo this fast is stiff in a transient and would cut every time step.
+    return ["op", f"let flop_trip = v({name}.m1)", "set flop_trip_value = $&flop_trip",
+            "alter eflop gain = 0"]
+
+
+def fine_steps(windows):
+    """Flat PWL whose corners are breakpoints, so the time step stays short inside each window."""
+    points, times = ["0 0"], set()
+    for begin, end, spacing in windows:
+        count = int(round((end - begin) / spacing))
+        for index in range(count + 1):
+            time = round(begin + index * spacing, 4)
+            if time not in times:
+                times.add(time)
+                points.append(f"{time:.4f}n 0")
+    return ["* Breakpoints over the read windows, so the CI tolerance resolves the read edges",
+            f"vfine fine 0 pwl({' '.join(points)})", "rfine fine 0 1meg", ""]
+
+
+def access(mode):
     """Far row, far column with the weakened cell: read 0xFFFF, then 0x0000."""
-    stimulus = Stimulus(20.0, 0.1, 0)
+    setting = ACCESS[mode]
+    name = f"access_{mode}"
+    stimulus = Stimulus(setting["period"], setting["edge"], setting["lv"])
     far, bit = WORDS - 1, BITS - 1
     for word in (0xFFFF, 0x0000):
         stimulus.add("write", far, word)
         stimulus.add("read", far, word)
     reads = (stimulus.rise(1), stimulus.rise(3))
-    lines = ["MIMRO read access, fast mode, weakest cell in the far row and column"]
-    lines += banner("access_fast.sp", "read access and read timing margins")
+    windows = [(read + begin, read + end, spacing)
+               for read, spans in zip(reads, setting["windows"]) for begin, end, spacing in spans]
+    lines = [setting["title"]]
+    lines += banner(f"{name}.sp", "read access and read timing margins")
     lines += [".include circuits/mimro.spice", ".include build/bench/mimro_weak.spice",
               ".include benches/bitcell8t_weak.spice", "", stimulus.supply_source(), ""]
     lines += drivers(stimulus) + [""] + macro("mimro_weak") + [""]
-    lines += [f".tran 0.01n {stimulus.stop:.4f}n 0 0.5n", ""]
+    lines += flop_trip() + fine_steps(windows)
+    lines += [f".tran {setting['edge'] / 10:g}n {stimulus.stop:.4f}n 0 {setting['max_step']}n", ""]
 
     # Clock edge at 50 % to every Q bit at 50 %, both reads
     body = []
@@ -274,12 +349,16 @@ def access():
             body.append(f"meas tran access{index}b{q} trig v(CLK) val=$&half rise=1 td={start - 1}n "
                         f"targ v(Q{q}) val=$&half {edge}=1 td={start - 1}n")
 
-    # Read of 0x0000: weak cell's sense output, SAE at the far column, restore, precharge
+    # Read of 0x0000: weak cell's sense output and flop master, SAE at the far column
     start = reads[1]
-    sense = f"xtop.xcol{bit}.xsense.{SENSE_OUT}"
-    body += [f"meas tran t_sense when v({sense})=$&half rise=1 td={start}n",
+    sense = f"xtop.xcol{bit}.xsense"
+    body += [f"meas tran t_clock when v(CLK)=$&half rise=1 td={start - 1}n",
+             f"meas tran t_sense when v({sense}.{SENSE_OUT})=$&half rise=1 td={start}n",
+             f"meas tran t_master when v({sense}.m1)=$flop_trip_value rise=1 td={start}n",
              f"meas tran t_sae_far when v(xtop.SAE{bit})=$&half rise=1 td={start}n",
-             f"meas tran t_restore when v({sense})=$&half fall=1 td={start}n",
+             f"meas tran t_rwl_rise when v(xtop.RWL{far})=$&half rise=1 td={start}n",
+             f"meas tran t_done when v(xtop.DONE)=$&half rise=1 td={start}n",
+             f"meas tran t_restore when v({sense}.{SENSE_OUT})=$&half fall=1 td={start}n",
              f"meas tran t_rwl_fall when v(xtop.RWL{far})=$&half fall=1 td={start}n",
              f"meas tran t_pch_on when v(xtop.PCH_N)=$&half fall=1 td={start}n"]
 
@@ -288,17 +367,125 @@ def access():
     body += [f"let times[{16 * index + q}] = access{index}b{q}" for index in range(2) for q in range(BITS)]
     body += ["let t_access_ns = vecmax(times) * 1e9",
              "let replica_margin_ns = (t_sae_far - t_sense) * 1e9",
+             "let flop_margin_ns = (t_sae_far - t_master) * 1e9",
+             "let flop_margin_pct = (t_sae_far - t_master) / (t_done - t_rwl_rise) * 100",
+             "let rwl_to_done_ns = (t_done - t_rwl_rise) * 1e9",
+             "let flop_trip_mv = $flop_trip_value * 1000",
              "let restore_hold_ns = (t_restore - t_sae_far) * 1e9",
              "let precharge_after_wl_ns = (t_pch_on - t_rwl_fall) * 1e9",
              f"meas tran t_foot_low when v(xtop.RFOOT{far})=$&tenth fall=1 td={start}n",
              f"meas tran t_read_end when v(xtop.RWL{far})=$&ninetenths fall=1 td={start}n",
              f"meas tran rfoot_max max v(xtop.RFOOT{far}) from=$&t_foot_low to=$&t_read_end",
              "let rfoot_peak_mv = rfoot_max * 1000"]
-    saved = ["v(VDD)", "v(CLK)", *(f"v(Q{q})" for q in range(BITS)), f"v({sense})", f"v(xtop.SAE{bit})",
+    saved = ["v(VDD)", "v(CLK)", *(f"v(Q{q})" for q in range(BITS)), f"v({sense}.{SENSE_OUT})",
+             f"v({sense}.m1)", "v(xflop.m1)", f"v(xtop.SAE{bit})", "v(xtop.DONE)",
              f"v(xtop.RWL{far})", f"v(xtop.RFOOT{far})", "v(xtop.PCH_N)"]
-    lines += control(saved, body, ["t_access_ns", "replica_margin_ns", "restore_hold_ns",
-                                   "precharge_after_wl_ns", "rfoot_peak_mv"])
-    (HERE / "access_fast.sp").write_text("\n".join(lines))
+    prints = ["t_access_ns", "replica_margin_ns", "flop_margin_ns", "flop_margin_pct", "rwl_to_done_ns",
+              "flop_trip_mv", "restore_hold_ns", "precharge_after_wl_ns", "rfoot_peak_mv"]
+
+    # Whole access: bitline and replica restored, DONE and SAE_RET low again
+    if mode == "lv":
+        body += [f"meas tran t_rbl_back when v(xtop.xcol{bit}.rbl)=$&ninetenths rise=1 td={start}n",
+                 f"meas tran t_replica_back when v(xtop.xtimer.rrbl)=$&ninetenths rise=1 td={start}n",
+                 f"meas tran t_done_low when v(xtop.DONE)=$&tenth fall=1 td={start}n",
+                 f"meas tran t_return_low when v(xtop.SAE_RET)=$&tenth fall=1 td={start}n",
+                 "let ends = vector(4)", "let ends[0] = t_rbl_back", "let ends[1] = t_replica_back",
+                 "let ends[2] = t_done_low", "let ends[3] = t_return_low",
+                 "let access_end_ns = (vecmax(ends) - t_clock) * 1e9"]
+        saved += [f"v(xtop.xcol{bit}.rbl)", "v(xtop.xtimer.rrbl)", "v(xtop.SAE_RET)"]
+        prints.insert(1, "access_end_ns")
+    lines += control(saved, body, prints, flop_trip_op())
+    (HERE / f"{name}.sp").write_text("\n".join(lines))
+
+
+# Write-pulse benches, one for each mode
+WRITE_PULSE = {
+    "fast": dict(period=20.0, edge=0.1, lv=0, max_step=0.5,
+                 title="MIMRO write pulse over the flip time of a cell at the write-margin limit, fast mode"),
+    "lv": dict(period=200.0, edge=0.5, lv=1, max_step=5.0,
+               title="MIMRO write pulse over the flip time of a cell at the write-margin limit, low-voltage mode"),
+}
+WRITE_MARGIN_LIMIT_MV = 80
+WRITE_MARGIN_VDD = 1.1
+
+
+def write_pulse(mode):
+    """Sequencer, decoder, timer and the far column, whose row-15 cell is skewed to the write-margin limit."""
+    setting = WRITE_PULSE[mode]
+    name = f"write_pulse_{mode}"
+    stimulus = Stimulus(setting["period"], setting["edge"], setting["lv"])
+    far, bit = WORDS - 1, BITS - 1
+    for word in (0xFFFF, 0x0000, 0xFFFF):
+        stimulus.add("write", far, word)
+    a = " ".join(f"A{b}" for b in range(3, -1, -1))
+    d = " ".join(f"D{b}" for b in range(BITS - 1, -1, -1))
+    aq = " ".join(f"AQ{b}" for b in range(3, -1, -1))
+    dq = " ".join(f"DQ{b}" for b in range(BITS - 1, -1, -1))
+    rows = " ".join(" ".join(f"{line}{row}" for row in range(WORDS)) for line in ("WWL", "RWL", "RFOOT"))
+    column_rows = " ".join(" ".join([f"{line}{row}" for row in range(far)] + [idle])
+                           for line, idle in (("WWL", "0"), ("RWL", "0"), ("RFOOT", "VDD")))
+
+    lines = [setting["title"]]
+    lines += banner(f"{name}.sp", "write pulse over the flip time at the margin limit")
+    lines += [".include circuits/mimro.spice", "", stimulus.supply_source(), ""]
+    lines += drivers(stimulus) + [""]
+    lines += ["* Sequencer, decoder and timer as in the macro",
+              f"xseq CLK CEN WEN {a} {d} RST_N SAE_RET DONE GO RD WR {aq} {dq} VDD 0 mimro_seq",
+              f"xdec GO RD WR AQ0 AQ1 AQ2 AQ3 {rows} DRWL DRFOOT VDD 0 decoder",
+              "xtimer DRWL DRFOOT GO RD LV PCH_N SAE DONE VDD 0 timer",
+              f"rsaeret SAE SAE_RET sky130_fd_pr__res_generic_m1 w=0.14 l={5.0 * BITS}",
+              "csaeret SAE_RET 0 5f", ""]
+    lines += [f"* Column {bit}; its own row-{far} cell is held idle and the skewed cell takes its place",
+              f"xcol {column_rows} PCH_N SAE DQ{bit} Q{bit} RST_N VDD 0 column", f"cq Q{bit} 0 {Q_LOAD_FF}f", "",
+              "* Written cell: the column's cell on a gate shift that the control block sets",
+              f"vskew skew_gate WWL{far} dc 0",
+              f"xskew skew_gate xcol.wbl xcol.wblb 0 xcol.rbl VDD VDD 0 bitcell8t", ""]
+    lines += [f"* Row {far} and PCH_N loads of the other 15 columns, each cell on its own write driver"]
+    for other in range(BITS - 1):
+        lines += [f"xrowcell{other} WWL{far} wbl{other} wblb{other} 0 rbl{other} VDD VDD 0 bitcell8t",
+                  f"xrowwd{other} DQ{other} wbl{other} wblb{other} VDD 0 write_driver",
+                  f"xrowpre{other} PCH_N rbl{other} VDD precharge"]
+    lines += [f"cwwl{far} WWL{far} 0 {0.5 * (BITS - 1):g}f", ""]
+
+    # Calibration: write_margin.sp as a second circuit under this run's header
+    # at 1.1 V, where the limit applies, read by the same first crossing as
+    # margins.py. The access gates of the written cell then sit behind -skew,
+    # which raises its wordline flip voltage by exactly skew, so its margin at
+    # 1.1 V lands on the limit. The same cell is written in both modes.
+    body = [".control",
+            "shell cp run.sp calibration.sp", "shell cp $ROOT/benches/write_margin.sp calibration_body.sp",
+            "shell sed -i 1d calibration_body.sp",
+            f"shell sed -i /^.param.vdd=/s/=.*/={WRITE_MARGIN_VDD}/ calibration.sp",
+            "shell sed -i -e /^.include.cells.spice/rcalibration_body.sp -e /^.include.cells.spice/q calibration.sp",
+            "source calibration.sp",
+            "shell python3 $ROOT/tools/margins.py wm write_margin.dat",
+            "meas dc cal_flip_zero when v(xa.q)=v(xa.qb) cross=1",
+            "meas dc cal_flip_one when v(xb.q)=v(xb.qb) cross=1",
+            "let supply = v(vdd)[0]",
+            "let cell_margin = min(supply - cal_flip_zero, supply - cal_flip_one)",
+            f"let skew = cell_margin - {WRITE_MARGIN_LIMIT_MV / 1000:g}",
+            "let shift = 0 - skew", "set shift_value = $&shift",
+            "let cell_write_margin_mv = cell_margin * 1000", "let write_skew_mv = skew * 1000",
+            "print cell_write_margin_mv write_skew_mv", "",
+            "* back to the bench circuit, loaded first",
+            "setcirc 2", "alter vskew dc = $shift_value",
+            f"save v(VDD) v(WWL{far}) v(xskew.q) v(xskew.qb)",
+            f"tran {setting['edge'] / 10:g}n {stimulus.stop:.4f}n 0 {setting['max_step']}n",
+            "let half = vecmax(v(VDD)) / 2"]
+    ratios = []
+    for index, word in ((1, 0x0000), (2, 0xFFFF)):
+        at = f"td={stimulus.rise(index):.4f}n"
+        tag = "zero" if word == 0 else "one"
+        body += [f"meas tran wwl_on_{tag} when v(WWL{far})=$&half rise=1 {at}",
+                 f"meas tran wwl_off_{tag} when v(WWL{far})=$&half fall=1 {at}",
+                 f"meas tran flip_{tag} when v(xskew.q)=v(xskew.qb) cross=1 {at}",
+                 f"let pulse_{tag}_ns = (wwl_off_{tag} - wwl_on_{tag}) * 1e9",
+                 f"let flip_{tag}_ns = (flip_{tag} - wwl_on_{tag}) * 1e9"]
+        ratios.append(f"pulse_{tag}_ns / flip_{tag}_ns")
+    body += [f"let pulse_over_flip = min({ratios[0]}, {ratios[1]})",
+             "print pulse_over_flip pulse_zero_ns flip_zero_ns pulse_one_ns flip_one_ns", ".endc", ".end", ""]
+    lines += body
+    (HERE / f"{name}.sp").write_text("\n".join(lines))
 
 
 def rbl_margin():
@@ -341,7 +528,10 @@ def main():
     pattern("pattern_lv", 200.0, 0.5, 1, 10.0, "MIMRO pattern, low-voltage mode, 5 MHz")
     supply()
     standby()
-    access()
+    access("fast")
+    access("lv")
+    write_pulse("fast")
+    write_pulse("lv")
     rbl_margin()
 
 

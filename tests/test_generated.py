@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-DECKS = ["pattern_fast", "pattern_lv", "supply", "standby", "access_fast", "rbl_margin"]
+DECKS = ["pattern_fast", "pattern_lv", "supply", "standby", "access_fast", "access_lv", "rbl_margin",
+         "write_pulse_fast", "write_pulse_lv"]
 
 
 def test_top_level_is_current(tmp_path):
