@@ -6,9 +6,13 @@
 
 Each bench drives every pin of MIMRO through a source resistance with finite
 edges. Inputs change at the falling clock edge. The outputs are written
-beside this script and committed with it.
+beside this script and committed with it. With --accuracy or --reset-sweep it
+writes the record of that make target from its signoff runs instead.
 """
 
+import csv
+import re
+import sys
 from pathlib import Path
 
 WORDS = 16
@@ -245,18 +249,20 @@ def supply():
 def standby():
     """Clock stopped after a write whose word is the complement of the other 15 rows, both polarities."""
     stimulus, blocks = Stimulus(200.0, 0.5, 1, power_up=False), ("seq", "dec", "timer", "col")
-    settle, window = 8, 5
+    # Two idle cycles settle the current; the next two are averaged one by one,
+    # and their difference shows how far from settled the figure still is.
+    settle, window = 2, 2
     stimulus.add("write", 15, 0x0000)
     for _ in range(settle + window):
         stimulus.add("idle")
-    first = (stimulus.rise(1 + settle), stimulus.rise(1 + settle + window))
+    first = [stimulus.rise(1 + settle + index) for index in range(window + 1)]
     for row in range(15):
         stimulus.add("write", row, 0x0000)
     stimulus.add("write", 15, 0xFFFF)
     begin = len(stimulus.cycles)
     for _ in range(settle + window):
         stimulus.add("idle")
-    second = (stimulus.rise(begin + settle), stimulus.rise(begin + settle + window))
+    second = [stimulus.rise(begin + settle + index) for index in range(window + 1)]
     lines = ["MIMRO standby current, clock stopped, low-voltage mode"]
     lines += banner("standby.sp", "standby current with the write bitlines against 15 rows")
     lines += [".include circuits/mimro.spice", ".include build/bench/mimro_split.spice", "", stimulus.supply_source()]
@@ -269,25 +275,29 @@ def standby():
     lines += [".ic " + " ".join(states[i:i + 4]) for i in range(0, len(states), 4)]
     lines += ["", f".tran 0.1n {stimulus.stop:.4f}n 0 10n", ""]
     body = []
-    for tag, (start, stop) in (("a", first), ("b", second)):
-        body.append(f"meas tran i_total_{tag} avg i(vdd) from={start}n to={stop}n")
-        body += [f"meas tran i_{block}_{tag} avg i(vdd_{block}) from={start}n to={stop}n" for block in blocks]
+    for tag, edges in (("a", first), ("b", second)):
+        body.append(f"meas tran i_total_{tag} avg i(vdd) from={edges[0]}n to={edges[-1]}n")
+        body += [f"meas tran i_total_{tag}{index} avg i(vdd) from={edges[index]}n to={edges[index + 1]}n"
+                 for index in range(window)]
+        body += [f"meas tran i_{block}_{tag} avg i(vdd_{block}) from={edges[0]}n to={edges[-1]}n" for block in blocks]
     body += ["let i_standby_low_ua = -i_total_a * 1e6", "let i_standby_high_ua = -i_total_b * 1e6",
-             "let i_standby_ua = max(i_standby_low_ua, i_standby_high_ua)"]
+             "let i_standby_ua = max(i_standby_low_ua, i_standby_high_ua)",
+             "let drift_a = abs(i_total_a1 - i_total_a0) / abs(i_total_a)",
+             "let drift_b = abs(i_total_b1 - i_total_b0) / abs(i_total_b)",
+             "let standby_drift_pct = max(drift_a, drift_b) * 100"]
     body += [f"let i_{block}_na = max(i_{block}_a, i_{block}_b) * 1e9" for block in blocks]
     saved = ["v(VDD)", "i(vdd)"] + [f"i(vdd_{block})" for block in blocks]
-    lines += control(saved, body, ["i_standby_ua", "i_standby_low_ua", "i_standby_high_ua"]
+    lines += control(saved, body, ["i_standby_ua", "i_standby_low_ua", "i_standby_high_ua", "standby_drift_pct"]
                      + [f"i_{block}_na" for block in blocks])
     (HERE / "standby.sp").write_text("\n".join(lines))
-
 
 # Access benches, one for each mode
 ACCESS = {
     "fast": dict(period=20.0, edge=0.1, lv=0, max_step=0.5,
-                 windows=([(0.8, 3.6, 0.05)], [(0.8, 0.9, 0.05), (0.9, 2.2, 0.005), (2.2, 3.6, 0.05)]),
+                 windows=([(0.8, 3.6, 0.05)], [(0.8, 3.6, 0.05)]),
                  title="MIMRO read access, fast mode, weakest cell in the far row and column"),
     "lv": dict(period=200.0, edge=0.5, lv=1, max_step=5.0,
-               windows=([(2.0, 60.0, 0.25)], [(2.0, 60.0, 0.25)]),
+               windows=([(4.0, 24.0, 0.5)], [(4.0, 24.0, 0.25)]),
                title="MIMRO read access, low-voltage mode, weakest cell in the far row and column"),
 }
 
@@ -488,6 +498,63 @@ def write_pulse(mode):
     (HERE / f"{name}.sp").write_text("\n".join(lines))
 
 
+def reset_during_write(name, words):
+    """RST_N asserted during a write of word 9, then the given words read back; the array starts from .ic."""
+    stimulus = Stimulus(20.0, 0.1, 0, power_up=False)
+    written = 9
+    stimulus.add("write", written, checkerboard(written, inverse=True))
+    for row in words:
+        stimulus.add("read", row, checkerboard(row))
+    waves = stimulus.pins()
+    # Reset falls reset_ns after the write's clock edge and rises at the falling clock edge
+    edge, fall, rise = stimulus.edge, stimulus.rise(0), stimulus.rise(0) + stimulus.period / 2
+    waves["RST_N"] = (f"0 0 {stimulus.start / 4:.4f}n 0 {stimulus.start / 4 + edge:.4f}n {{vdd}} "
+                      f"{{({fall} + reset_ns) * 1e-9}} {{vdd}} {{({fall} + reset_ns + {edge}) * 1e-9}} 0 "
+                      f"{rise:.4f}n 0 {rise + edge:.4f}n {{vdd}}")
+    back = "every word" if len(words) == WORDS else "word " + ", ".join(map(str, words))
+    lines = [f"MIMRO reset during a write of word 9, then {back} read back"]
+    lines += banner(f"{name}.sp", "reset during a write disturbs no other word")
+    lines += [".include circuits/mimro.spice", "", stimulus.supply_source(), ".param reset_ns=0.3", ""]
+    lines += ["* Inputs through a source resistance"]
+    for pin, wave in waves.items():
+        lines += [f"v{pin.lower()} {pin.lower()}_src 0 pwl({wave})", f"r{pin.lower()} {pin.lower()}_src {pin} {SOURCE_OHMS}"]
+    lines += [""] + macro() + [""]
+    lines += ["* Every row holds its checkerboard word at the start"]
+    states = []
+    for row in range(WORDS):
+        word = checkerboard(row)
+        for bit in range(BITS):
+            one = (word >> bit) & 1
+            states.append(f"v(xtop.xcol{bit}.xcell{row}.q)={{{'vdd' if one else '0'}}} "
+                          f"v(xtop.xcol{bit}.xcell{row}.qb)={{{'0' if one else 'vdd'}}}")
+    lines += [".ic " + " ".join(states[i:i + 4]) for i in range(0, len(states), 4)]
+    lines += ["", f".tran 0.01n {stimulus.stop:.4f}n 0 1n", ""]
+
+    # Stored nodes of the 15 other words once the write cycle is over, then Q late in every read
+    body, checks, saved = [], [], ["v(VDD)"] + [f"v(Q{bit})" for bit in range(BITS)]
+    settled = stimulus.rise(1) - stimulus.edge
+    for row in range(WORDS):
+        if row == written:
+            continue
+        for bit in range(BITS):
+            measure, node = f"s{row}b{bit}", f"v(xtop.xcol{bit}.xcell{row}.q)"
+            saved.append(node)
+            body.append(f"meas tran {measure} find {node} at={settled:.4f}n")
+            checks.append(f"({measure} {'lt' if (checkerboard(row) >> bit) & 1 else 'gt'} half)")
+    for index, (kind, row, word) in enumerate(stimulus.cycles):
+        if kind != "read" or row == written:
+            continue
+        at = stimulus.rise(index) + 0.9 * stimulus.period
+        for bit in range(BITS):
+            measure = f"r{index}b{bit}"
+            body.append(f"meas tran {measure} find v(Q{bit}) at={at:.4f}n")
+            checks.append(f"({measure} {'lt' if (word >> bit) & 1 else 'gt'} half)")
+    body += ["let disturbed = 0"] + [f"let disturbed = disturbed + {check}" for check in checks]
+    body += ["let disturbed_bits = disturbed"]
+    lines += control(saved, body, ["disturbed_bits"])
+    (HERE / f"{name}.sp").write_text("\n".join(lines))
+
+
 def rbl_margin():
     """One low-voltage read of a row storing 1 while the 15 other rows store 0, set by .ic."""
     stimulus = Stimulus(200.0, 0.5, 1, power_up=False)
@@ -498,19 +565,21 @@ def rbl_margin():
     lines += banner("rbl_margin.sp", "read-bitline margin over the sense trip point")
     lines += [".include circuits/mimro.spice", "", stimulus.supply_source(), ""]
     lines += drivers(stimulus) + [""] + macro() + [""]
-    lines += ["* Trip point: a spare sense cell whose RBL is swept in DC"]
-    lines += ["vtrip rbl_trip 0 dc 0", "xtrip rbl_trip 0 VDD q_trip VDD 0 sense", "ctrip q_trip 0 12f", ""]
+    lines += ["* Trip point: a spare sense cell whose RBL is servoed until SN sits at VDD/2",
+              "vtrip_half trip_half 0 {vdd/2}", "xtrip rbl_trip 0 VDD q_trip VDD 0 sense",
+              f"etrip rbl_trip trip_half xtrip.{SENSE_OUT} trip_half 100", "ctrip q_trip 0 12f", ""]
     lines += [f"* Row {selected} stores 1 in every column, the other rows store 0"]
     states = [f"v(xtop.xcol{bit}.xcell{row}.q)={{{'vdd' if row == selected else '0'}}} "
               f"v(xtop.xcol{bit}.xcell{row}.qb)={{{'0' if row == selected else 'vdd'}}}"
               for bit in range(BITS) for row in range(WORDS)]
     lines += [".ic " + " ".join(states[i:i + 4]) for i in range(0, len(states), 4)]
-    # Vectors belong to their analysis, so the trip point is carried over as a variable
-    lines += ["", ".control", "save all", "op", "let supply = v(VDD)", "set supply_value = $&supply",
-              "dc vtrip 0 $supply_value 0.005", "let half = v(VDD)[0] / 2",
-              f"meas dc trip when v(xtrip.{SENSE_OUT})=$&half",
-              "set trip_value = $&trip",
-              "destroy all",
+    # Vectors belong to their analysis, so the trip point is carried over as a
+    # variable. The servo is opened for the transient, where it would be stiff.
+    lines += ["", ".control", f"save v(rbl_trip) v(xtrip.{SENSE_OUT}) v(VDD)", "op",
+              "let trip = v(rbl_trip)", "set trip_value = $&trip",
+              f"let servo_error = abs(v(xtrip.{SENSE_OUT}) - v(VDD) / 2)",
+              "let servo_miss = (servo_error gt 0.005) * 1e6", "set servo_miss_value = $&servo_miss",
+              "alter etrip gain = 0", "destroy all",
               f"save v(VDD) v(xtop.RWL{selected}) v(xtop.SAE{BITS - 1}) "
               + " ".join(f"v(xtop.xcol{bit}.rbl)" for bit in range(BITS)),
               f"tran 0.5n {stimulus.stop:.4f}n 0 10n", "let half = v(VDD)[0] / 2",
@@ -518,12 +587,87 @@ def rbl_margin():
               f"meas tran t_close when v(xtop.SAE{BITS - 1})=$&half rise=1"]
     lines += [f"meas tran rbl{bit} min v(xtop.xcol{bit}.rbl) from=$&t_open to=$&t_close" for bit in range(BITS)]
     lines += ["let lows = vector(16)"] + [f"let lows[{bit}] = rbl{bit}" for bit in range(BITS)]
-    lines += ["let margin_mv = (vecmin(lows) - $trip_value) * 1000", "let trip_mv = $trip_value * 1000",
+    # An operating point that missed the trip spoils the figure rather than passing a wrong one
+    lines += ["let margin_mv = (vecmin(lows) - $trip_value) * 1000 - $servo_miss_value",
+              "let trip_mv = $trip_value * 1000",
               "print margin_mv trip_mv", ".endc", ".end", ""]
     (HERE / "rbl_margin.sp").write_text("\n".join(lines))
 
 
+# ----------------------------------------------------------------------------
+# Records of the hand-run make targets
+# ----------------------------------------------------------------------------
+
+ACCURACY_MARK = ".. Table written by make accuracy; everything below this line is replaced."
+
+
+def read_values(folder):
+    """{(row, where): (value, unit)} from one signoff sim folder."""
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise SystemExit(f"make_benches: {path} is missing")
+    with path.open() as handle:
+        found = {(item["row"], item["where"]): (float(item["value"]), item["unit"])
+                 for item in csv.DictReader(handle)}
+    if not found:
+        raise SystemExit(f"make_benches: {path} holds no figure")
+    return found
+
+
+def rst_table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return [rule, line(header), rule, *map(line, rows), rule]
+
+
+def accuracy_record(folder, output):
+    """CI options against reltol 1e-4, one line a row and point, below the mark in doc/accuracy.rst."""
+    runs = sorted(path.name[3:] for path in Path(folder).glob("ci_*") if path.is_dir())
+    if not runs:
+        raise SystemExit(f"make_benches: no ci_* runs in {folder}")
+    table = []
+    for run in runs:
+        coarse, fine = read_values(Path(folder) / f"ci_{run}"), read_values(Path(folder) / f"fine_{run}")
+        for key in sorted(coarse):
+            if key not in fine:
+                raise SystemExit(f"make_benches: {key} is missing from the reltol 1e-4 run of {run}")
+            (value, unit), reference = coarse[key], fine[key][0]
+            share = f"{100 * (value - reference) / reference:+.1f}" if reference else "-"
+            table.append([key[0], key[1], unit, f"{value:.4g}", f"{reference:.4g}",
+                          f"{value - reference:+.4g}", share])
+    text = Path(output).read_text() if Path(output).is_file() else ""
+    head = text.split(ACCURACY_MARK)[0].rstrip("\n")
+    lines = [head, "", ACCURACY_MARK, ""] if head else [ACCURACY_MARK, ""]
+    lines += rst_table(["Row", "Where", "Unit", "CI options", "reltol 1e-4", "Difference", "%"], table)
+    Path(output).write_text("\n".join(lines) + "\n")
+
+
+def reset_record(folder, output):
+    """Disturbed bits at every corner and reset position of make reset-sweep, from each run's log."""
+    table = []
+    for log in sorted(Path(folder).glob("spec/reset_readback/*/run.log")):
+        found = re.findall(r"^disturbed_bits = (\S+)$", log.read_text(), re.M)
+        if len(found) != 1:
+            raise SystemExit(f"make_benches: {log} prints no single disturbed_bits")
+        table.append([log.parent.name, f"{float(found[0]):g}"])
+    if not table:
+        raise SystemExit(f"make_benches: {folder} holds no reset_readback run")
+    lines = [".. Generated by make reset-sweep (benches/make_benches.py); rerun the target, do not edit.", "",
+             "=====================", "Reset during a write", "=====================", "",
+             "RST_N is asserted reset_ns after the clock edge of a write of word 9 and released at the",
+             "falling clock edge, then all 16 words are read back. The table lists the bits of the 15",
+             "other words that changed (schematic, fast mode, reset_during_write bench).", ""]
+    lines += rst_table(["Point", "Disturbed bits"], table)
+    Path(output).write_text("\n".join(lines) + "\n")
+
+
 def main():
+    if len(sys.argv) == 4 and sys.argv[1] in ("--accuracy", "--reset-sweep"):
+        (accuracy_record if sys.argv[1] == "--accuracy" else reset_record)(sys.argv[2], sys.argv[3])
+        return
+    if len(sys.argv) != 1:
+        raise SystemExit("usage: make_benches.py [--accuracy DIR OUT | --reset-sweep DIR OUT]")
     pattern("pattern_fast", 20.0, 0.1, 0, 1.0, "MIMRO pattern, fast mode, 50 MHz")
     pattern("pattern_lv", 200.0, 0.5, 1, 10.0, "MIMRO pattern, low-voltage mode, 5 MHz")
     supply()
@@ -532,6 +676,9 @@ def main():
     access("lv")
     write_pulse("fast")
     write_pulse("lv")
+    # CI reads back the reset address; the sweep reads back every word
+    reset_during_write("reset_during_write", [0])
+    reset_during_write("reset_readback", list(range(WORDS)))
     rbl_margin()
 
 
