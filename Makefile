@@ -14,7 +14,7 @@ CELL_NETS  := $(CELLS:%=build/cells/%.spice)
 # xschem wants a writable ~/.xschem, so it gets a home of its own
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all cells seq variants test signoff check clean
+.PHONY: all cells seq variants test signoff check clean accuracy reset-sweep
 
 all: cells seq variants
 
@@ -68,6 +68,39 @@ signoff: all
 
 # The test command of the README
 check: test signoff
+
+# ----------------------------------------------------------------------------
+# Records run by hand, outside CI
+# ----------------------------------------------------------------------------
+
+# CI options against reltol 1e-4, side by side in doc/accuracy.rst. The pattern
+# bench takes about 12 minutes a run with the CI options and 25 with reltol
+# 1e-4; ACCURACY_BENCHES=access_fast runs the access part alone.
+ACCURACY_BENCHES ?= access_fast pattern_fast
+ACCURACY_CORNERS ?= tt ff
+ACCURACY_DIR     := build/accuracy
+
+accuracy: all
+	@mkdir -p $(ACCURACY_DIR)
+	sed -e 's/^options = "\(.*\)"$$/options = "\1 reltol=1e-4"/' -e 's/^include = .*/&\nname = "mimro"/' \
+	    signoff/mimro.toml > $(ACCURACY_DIR)/mimro.toml
+	grep -q 'reltol=1e-4' $(ACCURACY_DIR)/mimro.toml
+	for bench in $(ACCURACY_BENCHES); do for corner in $(ACCURACY_CORNERS); do \
+	    signoff sim signoff/mimro.toml $$bench --corner $$corner -j 1 \
+	        --out $(ACCURACY_DIR)/ci_$${bench}_$$corner || exit 1; \
+	    signoff sim $(ACCURACY_DIR)/mimro.toml $$bench --corner $$corner -j 1 \
+	        --out $(ACCURACY_DIR)/fine_$${bench}_$$corner || exit 1; \
+	done; done
+	$(PYTHON) benches/make_benches.py --accuracy $(ACCURACY_DIR) doc/accuracy.rst
+
+# RST_N moved across a write of word 9 at three corners, into doc/reset_sweep.rst
+RESET_POSITIONS ?= 0.1,0.3,0.6,1.0,1.5
+RESET_DIR       := build/reset_sweep
+
+reset-sweep: all
+	signoff sim signoff/mimro.toml reset_readback --corner ss,tt,ff --at reset_ns=$(RESET_POSITIONS) \
+	    -j 3 --out $(RESET_DIR)
+	$(PYTHON) benches/make_benches.py --reset-sweep $(RESET_DIR) doc/reset_sweep.rst
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ["pattern_fast", "pattern_lv", "supply", "standby", "access_fast", "access_lv", "rbl_margin",
-         "write_pulse_fast", "write_pulse_lv"]
+         "write_pulse_fast", "write_pulse_lv", "reset_during_write", "reset_readback"]
 
 
 def test_top_level_is_current(tmp_path):
