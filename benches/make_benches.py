@@ -249,11 +249,14 @@ def supply():
 def standby():
     """Clock stopped after a write whose word is the complement of the other 15 rows, both polarities."""
     stimulus, blocks = Stimulus(200.0, 0.5, 1, power_up=False), ("seq", "dec", "timer", "col")
-    # Two idle cycles settle the current; the next two are averaged one by one,
-    # and their difference shows how far from settled the figure still is.
-    settle, window = 2, 2
+    # The current decays for microseconds after a write (from 157 nA at 2 us to
+    # 64 nA at 6.4 us), so the idle time is long; idle cycles cost little next
+    # to the writes. The two halves of each window are compared to show that
+    # the figure has settled. One more idle cycle keeps the inputs of the next
+    # write, which change half a cycle ahead of it, out of the first window.
+    settle, window = 30, 4
     stimulus.add("write", 15, 0x0000)
-    for _ in range(settle + window):
+    for _ in range(settle + window + 1):
         stimulus.add("idle")
     first = [stimulus.rise(1 + settle + index) for index in range(window + 1)]
     for row in range(15):
@@ -277,8 +280,9 @@ def standby():
     body = []
     for tag, edges in (("a", first), ("b", second)):
         body.append(f"meas tran i_total_{tag} avg i(vdd) from={edges[0]}n to={edges[-1]}n")
-        body += [f"meas tran i_total_{tag}{index} avg i(vdd) from={edges[index]}n to={edges[index + 1]}n"
-                 for index in range(window)]
+        middle = edges[window // 2]
+        body += [f"meas tran i_total_{tag}0 avg i(vdd) from={edges[0]}n to={middle}n",
+                 f"meas tran i_total_{tag}1 avg i(vdd) from={middle}n to={edges[-1]}n"]
         body += [f"meas tran i_{block}_{tag} avg i(vdd_{block}) from={edges[0]}n to={edges[-1]}n" for block in blocks]
     body += ["let i_standby_low_ua = -i_total_a * 1e6", "let i_standby_high_ua = -i_total_b * 1e6",
              "let i_standby_ua = max(i_standby_low_ua, i_standby_high_ua)",
@@ -362,9 +366,11 @@ def access(mode):
     # Read of 0x0000: weak cell's sense output and flop master, SAE at the far column
     start = reads[1]
     sense = f"xtop.xcol{bit}.xsense"
-    body += [f"meas tran t_clock when v(CLK)=$&half rise=1 td={start - 1}n",
+    body += ["* flop margin from M1 crossing the master NOR's trip; nor_margin_ns takes M2 at VDD/2",
+             "* instead, which is later and so pessimistic, and is printed for comparison only",f"meas tran t_clock when v(CLK)=$&half rise=1 td={start - 1}n",
              f"meas tran t_sense when v({sense}.{SENSE_OUT})=$&half rise=1 td={start}n",
              f"meas tran t_master when v({sense}.m1)=$flop_trip_value rise=1 td={start}n",
+             f"meas tran t_nor when v({sense}.m2)=$&half fall=1 td={start}n",
              f"meas tran t_sae_far when v(xtop.SAE{bit})=$&half rise=1 td={start}n",
              f"meas tran t_rwl_rise when v(xtop.RWL{far})=$&half rise=1 td={start}n",
              f"meas tran t_done when v(xtop.DONE)=$&half rise=1 td={start}n",
@@ -379,6 +385,7 @@ def access(mode):
              "let replica_margin_ns = (t_sae_far - t_sense) * 1e9",
              "let flop_margin_ns = (t_sae_far - t_master) * 1e9",
              "let flop_margin_pct = (t_sae_far - t_master) / (t_done - t_rwl_rise) * 100",
+             "let nor_margin_ns = (t_sae_far - t_nor) * 1e9",
              "let rwl_to_done_ns = (t_done - t_rwl_rise) * 1e9",
              "let flop_trip_mv = $flop_trip_value * 1000",
              "let restore_hold_ns = (t_restore - t_sae_far) * 1e9",
@@ -388,9 +395,9 @@ def access(mode):
              f"meas tran rfoot_max max v(xtop.RFOOT{far}) from=$&t_foot_low to=$&t_read_end",
              "let rfoot_peak_mv = rfoot_max * 1000"]
     saved = ["v(VDD)", "v(CLK)", *(f"v(Q{q})" for q in range(BITS)), f"v({sense}.{SENSE_OUT})",
-             f"v({sense}.m1)", "v(xflop.m1)", f"v(xtop.SAE{bit})", "v(xtop.DONE)",
+             f"v({sense}.m1)", f"v({sense}.m2)", "v(xflop.m1)", f"v(xtop.SAE{bit})", "v(xtop.DONE)",
              f"v(xtop.RWL{far})", f"v(xtop.RFOOT{far})", "v(xtop.PCH_N)"]
-    prints = ["t_access_ns", "replica_margin_ns", "flop_margin_ns", "flop_margin_pct", "rwl_to_done_ns",
+    prints = ["t_access_ns", "replica_margin_ns", "flop_margin_ns", "flop_margin_pct", "nor_margin_ns", "rwl_to_done_ns",
               "flop_trip_mv", "restore_hold_ns", "precharge_after_wl_ns", "rfoot_peak_mv"]
 
     # Whole access: bitline and replica restored, DONE and SAE_RET low again
@@ -463,6 +470,7 @@ def write_pulse(mode):
     # which raises its wordline flip voltage by exactly skew, so its margin at
     # 1.1 V lands on the limit. The same cell is written in both modes.
     body = [".control",
+            "* signoff runs this deck as run.sp in the run folder; its header up to the cells is reused",
             "shell cp run.sp calibration.sp", "shell cp $ROOT/benches/write_margin.sp calibration_body.sp",
             "shell sed -i 1d calibration_body.sp",
             f"shell sed -i /^.param.vdd=/s/=.*/={WRITE_MARGIN_VDD}/ calibration.sp",
@@ -528,7 +536,11 @@ def reset_during_write(name, words):
             states.append(f"v(xtop.xcol{bit}.xcell{row}.q)={{{'vdd' if one else '0'}}} "
                           f"v(xtop.xcol{bit}.xcell{row}.qb)={{{'0' if one else 'vdd'}}}")
     lines += [".ic " + " ".join(states[i:i + 4]) for i in range(0, len(states), 4)]
-    lines += ["", f".tran 0.01n {stimulus.stop:.4f}n 0 1n", ""]
+    # The whole macro's operating point at full supply with the array set did not
+    # converge at ff, 0 C in ten minutes of gmin stepping, so the run starts from
+    # the .ic values with every other node at 0 V. The logic settles within the
+    # first nanosecond while RST_N is low, and no stored node moves.
+    lines += ["", f".tran 0.01n {stimulus.stop:.4f}n 0 1n uic", ""]
 
     # Stored nodes of the 15 other words once the write cycle is over, then Q late in every read
     body, checks, saved = [], [], ["v(VDD)"] + [f"v(Q{bit})" for bit in range(BITS)]

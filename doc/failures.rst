@@ -146,3 +146,59 @@ figures are from schematic runs of the named bench.
     deselect edge, from 1.88 um to 1.05 um, with the enable and predecoder
     copies in the dummy row and the WLEN delay scaled to match. The decoder
     then drew 65.8 uA and the macro 145.2 uA.
+
+5. Timing benches
+=================
+
+5.1 Trip servo cut every time step
+    The flop margin needs the master NOR's trip, which a spare sense cell
+    gives when a VCVS servo (gain 100) holds its RBL where M2 sits at VDD/2.
+    Left closed in the transient, the servo loop was stiff and access_fast at
+    tt took over 6 CPU-minutes instead of about 1. The trip is now read from
+    one operating point, and the servo gain is set to 0 before the transient.
+    The same servo now finds the sense trip of rbl_margin in one operating
+    point: 560.480 mV at ff, 1.1 V, 70 C against 560.497 mV from the former
+    220-point DC sweep, with the run cut from 807 to 204 CPU-seconds.
+
+5.2 Write-margin sweep inside a large circuit
+    The write-pulse bench first swept the two write_margin.sp cells in DC
+    beside the sequencer, decoder, timer and column. Every sweep point fell
+    back to gmin stepping (about 65 to 200 iterations a point, 1 to 1.6 s),
+    even with every cell given a nodeset, so 2000 points would have taken most
+    of an hour. The calibration now loads write_margin.sp as a second circuit
+    under the run's own header (``source``), sweeps it alone in a fraction of
+    a second, and returns to the bench circuit with ``setcirc``.
+
+5.3 Calibration header cut at the wrong line
+    The calibration deck is the run deck up to its ``.include cells.spice``
+    line. A plain match on ``cells.spice`` stopped at the kit's
+    ``specialized_cells.spice`` include, so the bit cell was missing. The match
+    is now anchored to the start of the include line.
+
+5.4 Read-foot peak depends on the time points
+    With word 0x0000 at tt, the RFOOT peak read 79 to 170 mV at the CI setting
+    as the breakpoint spacing of the read window went from 50 ps to 5 ps, and
+    134 to 143 mV at reltol 1e-4 (``access_fast``, doc/accuracy.rst). The peak
+    is the surge of 16 read currents while the foot is still falling, so it
+    also moves with the crossing of 10 % of VDD that opens the measure window.
+    Not fixed: the resolved peak misses the 100 mV limit and the foot drive is
+    part of the decoder rework.
+
+5.5 Write pulse too short for a cell at the write-margin limit
+    In low-voltage mode at sf, 1.1 V, 0 C, a cell whose access gates were
+    shifted by 486 mV (write margin 80 mV at 1.1 V, calibrated from 566 mV)
+    flipped 6.10 ns after WWL rose, while WWL stayed high 9.94 ns, a ratio of
+    1.55 against 3 (``write_pulse_lv``). The pulse is the dummy row, the
+    replica with its ten low-voltage loads and the clear path, and the
+    replica's lvt stacks speed up relative to the write at low voltage, as R8
+    expected. Open.
+
+5.6 Standby window not settled and holding the next write's inputs
+    The standby bench averaged 2.0 to 3.0 us after the first write, 1.6 us
+    into the idle time, and its window reached into the half cycle in which
+    the inputs of the next write change. Split into halves, that window read
+    157 and 192 nA, and the second half held the input edges. After 6.4 us the
+    current is 64 nA in both halves and in both polarities. The idle time went
+    from 8 to 30 cycles and one idle cycle now follows the window. The run
+    takes about the same CPU time, because the 17 writes at 200 ns cost more
+    than the idle cycles, so the standby transient could not be shortened.
