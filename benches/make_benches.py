@@ -170,7 +170,8 @@ def flop_margins(stimulus):
     for slot, (index, bit) in enumerate(margins):
         lines += [f"let margins[{slot}] = s{index}b{bit} - m{index}b{bit}",
                   f"let shares[{slot}] = margins[{slot}] / (done{index} - rwl{index})"]
-    lines += ["let flop_margin_min_ns = vecmin(margins) * 1e9", "let flop_margin_min_pct = vecmin(shares) * 100"]
+    lines += ["let flop_margin_min_ns = vecmin(margins) * 1e9 - $flop_miss_value",
+              "let flop_margin_min_pct = vecmin(shares) * 100 - $flop_miss_value"]
     return lines
 
 
@@ -194,7 +195,8 @@ def pattern(name, period_ns, edge_ns, lv, max_step_ns, title):
                      + [f"v(xtop.{line}{row})" for row in range(WORDS) for line in ("wwl", "rwl")]
                      + [f"v(mask{kind}{row})" for row in range(WORDS) for kind in "rw"]
                      + [f"v(xtop.xcol{bit}.xsense.m1)" for bit in range(BITS)]
-                     + [f"v(xtop.SAE{bit})" for bit in range(BITS)] + ["v(xtop.DONE)", "v(xflop.m1)"])
+                     + [f"v(xtop.SAE{bit})" for bit in range(BITS)]
+                     + ["v(xtop.DONE)", "v(xflop.m1)", "v(xflop.m2)", "v(VDD_FLOP)"])
     lines += [f"save {saved}", *flop_trip_op(), "run", "let half = vecmax(v(VDD)) / 2", "let errors = 0"]
 
     # Q sampled late in every cycle
@@ -318,8 +320,10 @@ def flop_trip(name="xflop"):
 def flop_trip_op(name="xflop"):
     """Control lines: the trip from one operating point, then the servo opened for the transient."""
     # A servo this fast is stiff in a transient and would cut every time step.
+    # An operating point that missed the trip spoils every flop margin rather than passing a wrong one
     return ["op", f"let flop_trip = v({name}.m1)", "set flop_trip_value = $&flop_trip",
-            "alter eflop gain = 0"]
+            f"let flop_miss = (abs(v({name}.m2) - v(VDD_FLOP) / 2) gt 0.005) * 1e6",
+            "set flop_miss_value = $&flop_miss", "alter eflop gain = 0"]
 
 
 def fine_steps(windows):
@@ -383,8 +387,8 @@ def access(mode):
     body += [f"let times[{16 * index + q}] = access{index}b{q}" for index in range(2) for q in range(BITS)]
     body += ["let t_access_ns = vecmax(times) * 1e9",
              "let replica_margin_ns = (t_sae_far - t_sense) * 1e9",
-             "let flop_margin_ns = (t_sae_far - t_master) * 1e9",
-             "let flop_margin_pct = (t_sae_far - t_master) / (t_done - t_rwl_rise) * 100",
+             "let flop_margin_ns = (t_sae_far - t_master) * 1e9 - $flop_miss_value",
+             "let flop_margin_pct = (t_sae_far - t_master) / (t_done - t_rwl_rise) * 100 - $flop_miss_value",
              "let nor_margin_ns = (t_sae_far - t_nor) * 1e9",
              "let rwl_to_done_ns = (t_done - t_rwl_rise) * 1e9",
              "let flop_trip_mv = $flop_trip_value * 1000",
@@ -395,7 +399,8 @@ def access(mode):
              f"meas tran rfoot_max max v(xtop.RFOOT{far}) from=$&t_foot_low to=$&t_read_end",
              "let rfoot_peak_mv = rfoot_max * 1000"]
     saved = ["v(VDD)", "v(CLK)", *(f"v(Q{q})" for q in range(BITS)), f"v({sense}.{SENSE_OUT})",
-             f"v({sense}.m1)", f"v({sense}.m2)", "v(xflop.m1)", f"v(xtop.SAE{bit})", "v(xtop.DONE)",
+             f"v({sense}.m1)", f"v({sense}.m2)", "v(xflop.m1)", "v(xflop.m2)", "v(VDD_FLOP)",
+             f"v(xtop.SAE{bit})", "v(xtop.DONE)",
              f"v(xtop.RWL{far})", f"v(xtop.RFOOT{far})", "v(xtop.PCH_N)"]
     prints = ["t_access_ns", "replica_margin_ns", "flop_margin_ns", "flop_margin_pct", "nor_margin_ns", "rwl_to_done_ns",
               "flop_trip_mv", "restore_hold_ns", "precharge_after_wl_ns", "rfoot_peak_mv"]

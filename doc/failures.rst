@@ -199,6 +199,8 @@ figures are from schematic runs of the named bench.
     the inputs of the next write change. Split into halves, that window read
     157 and 192 nA, and the second half held the input edges. After 6.4 us the
     current is 64 nA in both halves and in both polarities. The idle time went
-    from 8 to 30 cycles and one idle cycle now follows the window. The run
-    takes about the same CPU time, because the 17 writes at 200 ns cost more
-    than the idle cycles, so the standby transient could not be shortened.
+    from 8 to 30 cycles and one idle cycle now follows the window, and the
+    standby figure at ff, 1.3 V, 70 C went from 0.151 to 0.065 uA with the two
+    halves 0.07 % apart. The run takes 379 CPU-seconds against 342 before,
+    because the 17 writes at 200 ns cost more than the idle cycles, so the
+    standby transient could not be shortened.

@@ -69,6 +69,9 @@ gives a share above 100 %. pattern_fast at tt (``signoff sim
 signoff/mimro.toml pattern_fast --corner tt --at vdd=1.8 --at temp=25``) read
 the checkerboard and its inverse with no bit error, and its smallest flop
 margin over the 256 reads of a discharging column was 0.293 ns (73.1 %).
+pattern_lv at tt, 1.1 V, 25 C (same command with ``--at vdd=1.1``) also read
+back with no bit error, with a smallest flop margin of 1.56 ns (82.5 %). The
+pattern benches were not run at the other corners.
 
 The foot peaks are listed for completeness only. They are not resolved at the
 CI setting (doc/accuracy.rst), and the resolved value at tt misses the 100 mV
@@ -144,4 +147,5 @@ reset_during_write  37 s (ff)
 reset_readback      not run to the end (the first version spent over 10 minutes in its operating point)
 rbl_margin          204 s, formerly 807 s (ff, 1.1 V, 70 C)
 pattern_fast        569 s at tt, with the flop-margin measures
+pattern_lv          625 s at tt, 1.1 V, with the flop-margin measures
 ==================  ===================================================================================
