@@ -151,8 +151,7 @@ def macro(name="mimro", supplies="VDD"):
 
 def flop_margins(stimulus):
     """SAE at each discharging column after its flop master passed the trip, every read."""
-    lines = ["", "* Flop margin: SAE at the column minus M1 past the master NOR's trip, as a share of RWL to DONE",
-]
+    lines = ["", "* Flop margin: SAE at the column minus M1 past the master NOR's trip, as a share of RWL to DONE"]
     margins = []
     for index, (kind, row, word) in enumerate(stimulus.cycles):
         if kind != "read":
@@ -371,7 +370,8 @@ def access(mode):
     start = reads[1]
     sense = f"xtop.xcol{bit}.xsense"
     body += ["* flop margin from M1 crossing the master NOR's trip; nor_margin_ns takes M2 at VDD/2",
-             "* instead, which is later and so pessimistic, and is printed for comparison only",f"meas tran t_clock when v(CLK)=$&half rise=1 td={start - 1}n",
+             "* instead, which is later and so pessimistic, and is printed for comparison only",
+             f"meas tran t_clock when v(CLK)=$&half rise=1 td={start - 1}n",
              f"meas tran t_sense when v({sense}.{SENSE_OUT})=$&half rise=1 td={start}n",
              f"meas tran t_master when v({sense}.m1)=$flop_trip_value rise=1 td={start}n",
              f"meas tran t_nor when v({sense}.m2)=$&half fall=1 td={start}n",
