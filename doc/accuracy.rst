@@ -76,7 +76,25 @@ starts. The rfoot rows therefore stay open: the CI figure is not within
 ``make accuracy`` runs access_fast and pattern_fast at tt and ff with the CI
 options and with reltol 1e-4, and writes the figures of every row of those
 benches side by side below. ``make accuracy ACCURACY_BENCHES=access_fast``
-runs the access part alone. The target has not been run yet, so the table is
-missing.
+runs the access part alone. The pattern part has not been run.
+
+The access part was run once. Its reltol 1e-4 run at ff, 1.98 V, 70 C was
+killed by the machine's out-of-memory handler while other whole-macro runs
+shared the machine, so the target refused to write its table, and a second
+attempt was killed the same way. The figures that both settings gave at
+ff, 1.62 V, 70 C are given below.
+
+=================  ===========  ===========
+Figure             CI options   reltol 1e-4
+=================  ===========  ===========
+t_access (ns)      2.188        2.175
+Replica (ns)       0.321        0.321
+Flop margin (ns)   0.291        0.290
+Flop share (%)     75.1         75.0
+Foot peak (mV)     74.4         115.8
+=================  ===========  ===========
+
+The timing figures agree within 13 ps. The foot peak reads 41 mV low at the CI
+setting here, which confirms that it cannot be judged at that setting.
 
 .. Table written by make accuracy; everything below this line is replaced.

@@ -71,7 +71,9 @@ the checkerboard and its inverse with no bit error, and its smallest flop
 margin over the 256 reads of a discharging column was 0.293 ns (73.1 %).
 pattern_lv at tt, 1.1 V, 25 C (same command with ``--at vdd=1.1``) also read
 back with no bit error, with a smallest flop margin of 1.56 ns (82.5 %). The
-pattern benches were not run at the other corners.
+pattern benches were not run at the other corners. A pattern_fast run at ff,
+1.98 V, 70 C was killed twice by the machine's out-of-memory handler while
+other whole-macro runs shared the machine.
 
 The foot peaks are listed for completeness only. They are not resolved at the
 CI setting (doc/accuracy.rst), and the resolved value at tt misses the 100 mV
@@ -127,7 +129,8 @@ the clock edge of a write of the inverse word into word 9, releases it at the
 falling clock edge, checks every stored node of the other 15 words one cycle
 later and reads word 0, the reset address, back. At ff, 1.98 V, 0 C no bit
 changed (37 CPU-seconds). ``reset_readback`` reads all 16 words back instead and
-is the bench of ``make reset-sweep``, which has not been run
+is the bench of ``make reset-sweep``. With RST_N at 0.1, 0.3 and 1.0 ns it read
+every word back unchanged in the seven runs that finished at ss, tt and ff
 (doc/reset_sweep.rst).
 
 4. Run times
@@ -144,7 +147,7 @@ access_lv           83 to 101 s
 write_pulse_fast    about 18 s
 write_pulse_lv      about 17 s
 reset_during_write  37 s (ff)
-reset_readback      not run to the end (the first version spent over 10 minutes in its operating point)
+reset_readback      about 150 s (seven sweep runs)
 rbl_margin          204 s, formerly 807 s (ff, 1.1 V, 70 C)
 pattern_fast        569 s at tt, with the flop-margin measures
 pattern_lv          625 s at tt, 1.1 V, with the flop-margin measures
