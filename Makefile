@@ -14,7 +14,7 @@ CELL_NETS  := $(CELLS:%=build/cells/%.spice)
 # xschem wants a writable ~/.xschem, so it gets a home of its own
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all cells seq layout extract plot variants test signoff check clean records sense-trip input-timing crossings
+.PHONY: all cells seq layout extract plot variants test signoff check clean records sense-trip input-timing crossings accuracy reset-sweep
 
 all: cells seq layout extract variants
 
@@ -124,6 +124,38 @@ crossings: all
 	    signoff sim signoff/mimro.toml $$bench --corner ss --at vdd=1.1,1.62 --at temp=0 || exit 1; \
 	    signoff sim signoff/mimro.toml $$bench --corner ff --at vdd=1.1,1.62 --at temp=70 || exit 1; \
 	done > build/records/crossings.log; status=$$?; cat build/records/crossings.log; exit $$status
+
+# CI options against reltol 1e-4, side by side in doc/accuracy.rst. The pattern
+# bench takes about 12 minutes a run with the CI options and 25 with reltol
+# 1e-4; ACCURACY_BENCHES=access_fast runs the access part alone.
+ACCURACY_BENCHES ?= access_fast pattern_fast
+ACCURACY_CORNERS ?= tt ff
+ACCURACY_DIR     := build/accuracy
+
+accuracy: all
+	@mkdir -p $(ACCURACY_DIR)
+	sed -e 's/^options = "\(.*\)"$$/options = "\1 reltol=1e-4"/' -e 's/^include = .*/&\nname = "mimro"/' \
+	    signoff/mimro.toml > $(ACCURACY_DIR)/mimro.toml
+	grep -q 'reltol=1e-4' $(ACCURACY_DIR)/mimro.toml
+	# signoff sim exits non-zero on a missed row as well, so a run that gave no
+	# figure is caught by the record writer instead
+	for bench in $(ACCURACY_BENCHES); do for corner in $(ACCURACY_CORNERS); do \
+	    signoff sim signoff/mimro.toml $$bench --corner $$corner -j 1 \
+	        --out $(ACCURACY_DIR)/ci_$${bench}_$$corner; \
+	    signoff sim $(ACCURACY_DIR)/mimro.toml $$bench --corner $$corner -j 1 \
+	        --out $(ACCURACY_DIR)/fine_$${bench}_$$corner; \
+	done; done
+	$(PYTHON) benches/make_benches.py --accuracy $(ACCURACY_DIR) doc/accuracy.rst
+
+# RST_N moved across a write of word 9 at three corners, into doc/reset_sweep.rst
+RESET_POSITIONS ?= 0.1,0.3,0.6,1.0,1.5
+RESET_DIR       := build/reset_sweep
+RESET_JOBS      ?= 3
+
+reset-sweep: all
+	-signoff sim signoff/mimro.toml reset_readback --corner ss,tt,ff --at reset_ns=$(RESET_POSITIONS) \
+	    -j $(RESET_JOBS) --out $(RESET_DIR)
+	$(PYTHON) benches/make_benches.py --reset-sweep $(RESET_DIR) doc/reset_sweep.rst
 
 clean:
 	rm -rf build
