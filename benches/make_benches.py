@@ -5,7 +5,9 @@
 """Type out the long stimulus of the whole-macro benches.
 
 Each bench drives every pin of MIMRO through a source resistance with finite
-edges. Inputs change at the falling clock edge. The outputs are written
+edges. In the pattern benches each input holds its value only from its setup
+limit before the clock edge to its hold limit after it; elsewhere inputs change
+at the falling clock edge. The outputs are written
 beside this script and committed with it. With --accuracy or --reset-sweep it
 writes the record of that make target from its signoff runs instead.
 """
@@ -25,6 +27,10 @@ Q_LOAD_FF = 10
 # Output of the sense cell's skewed inverter
 SENSE_OUT = "sn"
 
+# Input setup and hold limits in ns, (setup, hold), doc/input_timing.rst
+LIMITS_FAST = {"CEN": (0.4, 0.1), "WEN": (0.1, 0.3), "A": (0.1, 0.3), "D": (0.1, 0.6)}
+LIMITS_LV = {"CEN": (3.0, 0.5), "WEN": (0.5, 1.0), "A": (0.5, 1.2), "D": (0.5, 4.5)}
+
 # Complementary rows back to back: 0, 15, 1, 14, ...
 ORDER = [row for pair in zip(range(8), range(15, 7, -1)) for row in pair]
 
@@ -37,8 +43,9 @@ def checkerboard(row, inverse=False):
 class Stimulus:
     """Cycles of (kind, address, word); kind is 'write', 'read' or 'idle' (clock stopped)."""
 
-    def __init__(self, period_ns, edge_ns, lv, start_ns=None, power_up=True):
+    def __init__(self, period_ns, edge_ns, lv, start_ns=None, power_up=True, limits=None):
         self.period = period_ns
+        self.limits = limits
         self.edge = edge_ns
         self.ramp = 10 * edge_ns if power_up else 0.0
         self.lv = lv
@@ -85,16 +92,28 @@ class Stimulus:
         waves = {"CLK": self.wave(clock, 0), "RST_N": self.wave([(self.start / 4, 1)], 0),
                  "LV": self.wave([], self.lv)}
         enable, write, address, data = [], [], {b: [] for b in range(4)}, {b: [] for b in range(BITS)}
+
+        # An input holds its value from its setup limit before the edge to its
+        # hold limit after it, and the complement at all other times. Without
+        # limits, inputs change at the falling clock edge.
+        def present(changes, group, index, level):
+            if self.limits:
+                setup, hold = self.limits[group]
+                changes += [(self.rise(index) - setup, level), (self.rise(index) + hold, 1 - level)]
+            else:
+                changes.append((self.rise(index) - half, level))
+
         for index, (kind, row, word) in enumerate(self.cycles):
-            setup = self.rise(index) - half
-            enable.append((setup, kind == "idle"))
-            write.append((setup, kind != "write"))
-            if kind != "idle":
-                for bit in range(4):
-                    address[bit].append((setup, (row >> bit) & 1))
+            if kind == "idle":
+                enable.append((self.rise(index) - half, 1))
+                continue
+            present(enable, "CEN", index, 0)
+            present(write, "WEN", index, int(kind != "write"))
+            for bit in range(4):
+                present(address[bit], "A", index, (row >> bit) & 1)
             if kind == "write":
                 for bit in range(BITS):
-                    data[bit].append((setup, (word >> bit) & 1))
+                    present(data[bit], "D", index, (word >> bit) & 1)
         waves["CEN"] = self.wave(enable, 1)
         waves["WEN"] = self.wave(write, 1)
         for bit in range(4):
@@ -162,7 +181,7 @@ def flop_margins(stimulus):
         for bit in range(BITS):
             if (word >> bit) & 1:
                 continue
-            lines += [f"meas tran m{index}b{bit} when v(xtop.xcol{bit}.xsense.m1)=$flop_trip_value rise=1 {at}",
+            lines += [f"meas tran m{index}b{bit} when v(xtop.xcol{bit}.xsense_m1)=$flop_trip_value rise=1 {at}",
                       f"meas tran s{index}b{bit} when v(xtop.SAE{bit})=$&half rise=1 {at}"]
             margins.append((index, bit))
     lines += [f"let margins = vector({len(margins)})", f"let shares = vector({len(margins)})"]
@@ -175,7 +194,7 @@ def flop_margins(stimulus):
 
 
 def pattern(name, period_ns, edge_ns, lv, max_step_ns, title):
-    stimulus = Stimulus(period_ns, edge_ns, lv)
+    stimulus = Stimulus(period_ns, edge_ns, lv, limits=LIMITS_LV if lv else LIMITS_FAST)
     for inverse in (False, True):
         for row in ORDER:
             stimulus.add("write", row, checkerboard(row, inverse))
@@ -193,7 +212,7 @@ def pattern(name, period_ns, edge_ns, lv, max_step_ns, title):
     saved = " ".join([f"v(Q{bit})" for bit in range(BITS)] + ["v(VDD)"]
                      + [f"v(xtop.{line}{row})" for row in range(WORDS) for line in ("wwl", "rwl")]
                      + [f"v(mask{kind}{row})" for row in range(WORDS) for kind in "rw"]
-                     + [f"v(xtop.xcol{bit}.xsense.m1)" for bit in range(BITS)]
+                     + [f"v(xtop.xcol{bit}.xsense_m1)" for bit in range(BITS)]
                      + [f"v(xtop.SAE{bit})" for bit in range(BITS)]
                      + ["v(xtop.DONE)", "v(xflop.m1)", "v(xflop.m2)", "v(VDD_FLOP)"])
     lines += [f"save {saved}", *flop_trip_op(), "run", "let half = vecmax(v(VDD)) / 2", "let errors = 0"]
@@ -273,8 +292,8 @@ def standby():
     lines += [f"vdd_{block} VDD VDD_{block.upper()} 0" for block in blocks] + [""]
     lines += drivers(stimulus) + [""] + macro("mimro_split", " ".join(f"VDD_{b.upper()}" for b in blocks)) + [""]
     lines += ["* Rows 0 to 14 hold 0xFFFF and row 15 holds 0x0000 at the start"]
-    states = [f"v(xtop.xcol{bit}.xcell{row}.q)={{{'vdd' if row < 15 else '0'}}} "
-              f"v(xtop.xcol{bit}.xcell{row}.qb)={{{'0' if row < 15 else 'vdd'}}}"
+    states = [f"v(xtop.xcol{bit}.xcell{row}_q)={{{'vdd' if row < 15 else '0'}}} "
+              f"v(xtop.xcol{bit}.xcell{row}_qb)={{{'0' if row < 15 else 'vdd'}}}"
               for bit in range(BITS) for row in range(WORDS)]
     lines += [".ic " + " ".join(states[i:i + 4]) for i in range(0, len(states), 4)]
     lines += ["", f".tran 0.1n {stimulus.stop:.4f}n 0 10n", ""]
@@ -285,13 +304,18 @@ def standby():
         body += [f"meas tran i_total_{tag}0 avg i(vdd) from={edges[0]}n to={middle}n",
                  f"meas tran i_total_{tag}1 avg i(vdd) from={middle}n to={edges[-1]}n"]
         body += [f"meas tran i_{block}_{tag} avg i(vdd_{block}) from={edges[0]}n to={edges[-1]}n" for block in blocks]
+    # The .ic names the extracted column's nets; ngspice only warns on a name
+    # that misses, so a wrong start spoils the figure rather than passing it.
+    body += ["meas tran state_row0 find v(xtop.xcol0.xcell0_q) at=1n",
+             "meas tran state_row15 find v(xtop.xcol0.xcell15_q) at=1n",
+             "let state_errors = (state_row0 lt half) + (state_row15 gt half)"]
     body += ["let i_standby_low_ua = -i_total_a * 1e6", "let i_standby_high_ua = -i_total_b * 1e6",
-             "let i_standby_ua = max(i_standby_low_ua, i_standby_high_ua)",
+             "let i_standby_ua = max(i_standby_low_ua, i_standby_high_ua) + 1e6 * state_errors",
              "let drift_a = abs(i_total_a1 - i_total_a0) / abs(i_total_a)",
              "let drift_b = abs(i_total_b1 - i_total_b0) / abs(i_total_b)",
              "let standby_drift_pct = max(drift_a, drift_b) * 100"]
     body += [f"let i_{block}_na = max(i_{block}_a, i_{block}_b) * 1e9" for block in blocks]
-    saved = ["v(VDD)", "i(vdd)"] + [f"i(vdd_{block})" for block in blocks]
+    saved = ["v(VDD)", "i(vdd)", "v(xtop.xcol0.xcell0_q)", "v(xtop.xcol0.xcell15_q)"] + [f"i(vdd_{block})" for block in blocks]
     lines += control(saved, body, ["i_standby_ua", "i_standby_low_ua", "i_standby_high_ua", "standby_drift_pct"]
                      + [f"i_{block}_na" for block in blocks])
     (HERE / "standby.sp").write_text("\n".join(lines))
@@ -538,8 +562,8 @@ def reset_during_write(name, words):
         word = checkerboard(row)
         for bit in range(BITS):
             one = (word >> bit) & 1
-            states.append(f"v(xtop.xcol{bit}.xcell{row}.q)={{{'vdd' if one else '0'}}} "
-                          f"v(xtop.xcol{bit}.xcell{row}.qb)={{{'0' if one else 'vdd'}}}")
+            states.append(f"v(xtop.xcol{bit}.xcell{row}_q)={{{'vdd' if one else '0'}}} "
+                          f"v(xtop.xcol{bit}.xcell{row}_qb)={{{'0' if one else 'vdd'}}}")
     lines += [".ic " + " ".join(states[i:i + 4]) for i in range(0, len(states), 4)]
     # The whole macro's operating point at full supply with the array set did not
     # converge at ff, 0 C in ten minutes of gmin stepping, so the run starts from
@@ -554,7 +578,7 @@ def reset_during_write(name, words):
         if row == written:
             continue
         for bit in range(BITS):
-            measure, node = f"s{row}b{bit}", f"v(xtop.xcol{bit}.xcell{row}.q)"
+            measure, node = f"s{row}b{bit}", f"v(xtop.xcol{bit}.xcell{row}_q)"
             saved.append(node)
             body.append(f"meas tran {measure} find {node} at={settled:.4f}n")
             checks.append(f"({measure} {'lt' if (checkerboard(row) >> bit) & 1 else 'gt'} half)")
@@ -586,8 +610,8 @@ def rbl_margin():
               "vtrip_half trip_half 0 {vdd/2}", "xtrip rbl_trip 0 VDD q_trip VDD 0 sense",
               f"etrip rbl_trip trip_half xtrip.{SENSE_OUT} trip_half 100", "ctrip q_trip 0 12f", ""]
     lines += [f"* Row {selected} stores 1 in every column, the other rows store 0"]
-    states = [f"v(xtop.xcol{bit}.xcell{row}.q)={{{'vdd' if row == selected else '0'}}} "
-              f"v(xtop.xcol{bit}.xcell{row}.qb)={{{'0' if row == selected else 'vdd'}}}"
+    states = [f"v(xtop.xcol{bit}.xcell{row}_q)={{{'vdd' if row == selected else '0'}}} "
+              f"v(xtop.xcol{bit}.xcell{row}_qb)={{{'0' if row == selected else 'vdd'}}}"
               for bit in range(BITS) for row in range(WORDS)]
     lines += [".ic " + " ".join(states[i:i + 4]) for i in range(0, len(states), 4)]
     # Vectors belong to their analysis, so the trip point is carried over as a
@@ -597,15 +621,19 @@ def rbl_margin():
               f"let servo_error = abs(v(xtrip.{SENSE_OUT}) - v(VDD) / 2)",
               "let servo_miss = (servo_error gt 0.005) * 1e6", "set servo_miss_value = $&servo_miss",
               "alter etrip gain = 0", "destroy all",
-              f"save v(VDD) v(xtop.RWL{selected}) v(xtop.SAE{BITS - 1}) "
+              f"save v(VDD) v(xtop.RWL{selected}) v(xtop.SAE{BITS - 1}) v(xtop.xcol0.xcell{selected}_q) v(xtop.xcol0.xcell0_q) "
               + " ".join(f"v(xtop.xcol{bit}.rbl)" for bit in range(BITS)),
               f"tran 0.5n {stimulus.stop:.4f}n 0 10n", "let half = v(VDD)[0] / 2",
               f"meas tran t_open when v(xtop.RWL{selected})=$&half rise=1",
               f"meas tran t_close when v(xtop.SAE{BITS - 1})=$&half rise=1"]
     lines += [f"meas tran rbl{bit} min v(xtop.xcol{bit}.rbl) from=$&t_open to=$&t_close" for bit in range(BITS)]
+    # The .ic names the extracted column's nets; a start that missed spoils the figure
+    lines += [f"meas tran state_selected find v(xtop.xcol0.xcell{selected}_q) at=$&t_open",
+              "meas tran state_other find v(xtop.xcol0.xcell0_q) at=$&t_open",
+              "let state_errors = (state_selected lt half) + (state_other gt half)"]
     lines += ["let lows = vector(16)"] + [f"let lows[{bit}] = rbl{bit}" for bit in range(BITS)]
     # An operating point that missed the trip spoils the figure rather than passing a wrong one
-    lines += ["let margin_mv = (vecmin(lows) - $trip_value) * 1000 - $servo_miss_value",
+    lines += ["let margin_mv = (vecmin(lows) - $trip_value) * 1000 - $servo_miss_value - 1e6 * state_errors",
               "let trip_mv = $trip_value * 1000",
               "print margin_mv trip_mv", ".endc", ".end", ""]
     (HERE / "rbl_margin.sp").write_text("\n".join(lines))
