@@ -4,6 +4,7 @@ block_decoder: row decoder alone, 16-column row loads
 * ----------------------------------------------------------------------------
 
 .include circuits/decoder.spice
+.include build/seq/mimro_seq.spice
 
 * cycle, go width and edge scale with the mode
 .param tc    = {vdd < 1.45 ? 70n : 10n}
@@ -17,10 +18,18 @@ block_decoder: row decoder alone, 16-column row loads
 .csparam v10   = {0.1*vdd}
 .csparam tstop = {(8+0.2)*tc}
 .csparam tstep = {tr/4}
+.csparam t0    = {0.2*tc}
+.csparam t1    = {8.2*tc}
 
-* supplies
-vvdd VDD 0 {vdd}
-vvss VSS 0 0
+* supplies, one for each part of the decoder
+vvdd   VDD       0 {vdd}
+vvss   VSS       0 0
+vpre   vdd_pre   0 {vdd}
+vdelay vdd_delay 0 {vdd}
+vwlen  vdd_wlen  0 {vdd}
+vpline vdd_pline 0 {vdd}
+vdummy vdd_dummy 0 {vdd}
+vrow   vdd_row   0 {vdd}
 
 * accesses: row 0 read, row 15 read, row 0 write, row 15 write, row 5 read, row 10 write, row 10 read, row 5 write
 vgo go_src 0 pwl(0 0
@@ -145,11 +154,15 @@ vaq3 aq3_src 0 pwl(0 {vdd}
 raq3 aq3_src aq3 {rsrc}
 
 * decoder
-xdec go rd wr aq0 aq1 aq2 aq3 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8
+vrst rst_src 0 {vdd}
+rrst rst_src rst {rsrc}
+
+xdec go rd wr rst aq0 aq1 aq2 aq3 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8
 + wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6
 + rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rfoot0 rfoot1 rfoot2
 + rfoot3 rfoot4 rfoot5 rfoot6 rfoot7 rfoot8 rfoot9 rfoot10 rfoot11 rfoot12
-+ rfoot13 rfoot14 rfoot15 drwl drfoot VDD VSS decoder
++ rfoot13 rfoot14 rfoot15 drwl drfoot vdd_pre vdd_delay vdd_wlen vdd_pline
++ vdd_dummy vdd_row VSS decoder
 
 * row load of 16 columns: 16 read stacks storing 0 with RBL held at VDD,
 * 32 write access gates as one 32-finger device, and the wire
@@ -210,7 +223,50 @@ xload15 wwl15 rwl15 rfoot15 VDD VSS rowload
 
 * next-stage load on the dummy row's lines is inside the decoder
 
-.save v(go) v(xdec.wlen) v(drwl) v(drfoot) v(xdec.pa0) v(xdec.pb0)
+* ----------------------------------------------------------------------------
+* Reset during a write
+* ----------------------------------------------------------------------------
+
+* A second decoder is driven by the sequencer's own kit-cell flops. Word 15
+* is written and RST_N falls while WLEN is high; the cleared address raises
+* PA0 while the old P-line PBW3 must already be low, or row 12 is written.
+.param tclk = {tc}
+.param trst = {1.2*tc}
+vclk  clk_src  0 pwl(0 0 {tclk} 0 {tclk+tr} {vdd} {tclk+tc/2} {vdd} {tclk+tc/2+tr} 0)
+rclk  clk_src  zclk {rsrc}
+vrstn rstn_src 0 pwl(0 0 {0.3*tc} 0 {0.3*tc+tr} {vdd} {trst} {vdd} {trst+tr} 0)
+rrstn rstn_src zrst_n {rsrc}
+xseq zclk VSS VSS VDD VDD VDD VDD VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS zrst_n VSS VSS zgo zrd zwr zaq3 zaq2 zaq1 zaq0 zdq15 zdq14 zdq13
++ zdq12 zdq11 zdq10 zdq9 zdq8 zdq7 zdq6 zdq5 zdq4 zdq3 zdq2 zdq1 zdq0 VDD VSS
++ mimro_seq
+xrdec zgo zrd zwr zrst_n zaq0 zaq1 zaq2 zaq3 zwwl0 zwwl1 zwwl2 zwwl3 zwwl4 zwwl5
++ zwwl6 zwwl7 zwwl8 zwwl9 zwwl10 zwwl11 zwwl12 zwwl13 zwwl14 zwwl15 zrwl0 zrwl1
++ zrwl2 zrwl3 zrwl4 zrwl5 zrwl6 zrwl7 zrwl8 zrwl9 zrwl10 zrwl11 zrwl12 zrwl13
++ zrwl14 zrwl15 zrfoot0 zrfoot1 zrfoot2 zrfoot3 zrfoot4 zrfoot5 zrfoot6 zrfoot7
++ zrfoot8 zrfoot9 zrfoot10 zrfoot11 zrfoot12 zrfoot13 zrfoot14 zrfoot15 zdrwl
++ zdrfoot VDD VDD VDD VDD VDD VDD VSS decoder
+xzload0  zwwl0    zrwl0    zrfoot0    VDD VSS rowload
+xzload1  zwwl1    zrwl1    zrfoot1    VDD VSS rowload
+xzload2  zwwl2    zrwl2    zrfoot2    VDD VSS rowload
+xzload3  zwwl3    zrwl3    zrfoot3    VDD VSS rowload
+xzload4  zwwl4    zrwl4    zrfoot4    VDD VSS rowload
+xzload5  zwwl5    zrwl5    zrfoot5    VDD VSS rowload
+xzload6  zwwl6    zrwl6    zrfoot6    VDD VSS rowload
+xzload7  zwwl7    zrwl7    zrfoot7    VDD VSS rowload
+xzload8  zwwl8    zrwl8    zrfoot8    VDD VSS rowload
+xzload9  zwwl9    zrwl9    zrfoot9    VDD VSS rowload
+xzload10 zwwl10   zrwl10   zrfoot10   VDD VSS rowload
+xzload11 zwwl11   zrwl11   zrfoot11   VDD VSS rowload
+xzload12 zwwl12   zrwl12   zrfoot12   VDD VSS rowload
+xzload13 zwwl13   zrwl13   zrfoot13   VDD VSS rowload
+xzload14 zwwl14   zrwl14   zrfoot14   VDD VSS rowload
+xzload15 zwwl15   zrwl15   zrfoot15   VDD VSS rowload
+
+.save v(go) v(xdec.wlen) v(drwl) v(drfoot)
+.save i(vpre) i(vdelay) i(vwlen) i(vpline) i(vdummy) i(vrow)
+.save v(zrst_n) v(zaq0) v(zwr) v(zgo) v(xrdec.wlen) v(xrdec.pa0) v(xrdec.pbw3) v(xrdec.pbw0)
+.save v(zwwl0) v(zwwl1) v(zwwl2) v(zwwl3) v(zwwl4) v(zwwl5) v(zwwl6) v(zwwl7) v(zwwl8) v(zwwl9) v(zwwl10) v(zwwl11) v(zwwl12) v(zwwl13) v(zwwl14) v(zwwl15)
 .save v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
 .save v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
 .save v(rfoot0) v(rfoot1) v(rfoot2) v(rfoot3) v(rfoot4) v(rfoot5) v(rfoot6) v(rfoot7) v(rfoot8) v(rfoot9) v(rfoot10) v(rfoot11) v(rfoot12) v(rfoot13) v(rfoot14) v(rfoot15)
@@ -263,15 +319,19 @@ meas tran dw7 trig v(xdec.wlen) val=$&vhalf rise=8 targ v(drwl) val=$&vhalf rise
 meas tran df7 trig v(xdec.wlen) val=$&vhalf rise=8 targ v(drfoot) val=$&vhalf fall=8
 
 * selected row on reads: RWL, RFOOT and the foot under 16 read currents,
-* taken once RWL is at 90 % and RFOOT has fallen below 10 %
+* taken from RWL at 90 % or the foot's first minimum, whichever is later,
+* to the end of the read
 meas tran wr0 trig v(xdec.wlen) val=$&vhalf rise=1 targ v(rwl0) val=$&vhalf rise=1
 meas tran wf0 trig v(xdec.wlen) val=$&vhalf rise=1 targ v(rfoot0) val=$&vhalf fall=1
 meas tran rh0 when v(rwl0)=$&v90 rise=1
 meas tran we0 when v(xdec.wlen)=$&vhalf fall=1
 meas tran rl0 when v(rfoot0)=$&v10 fall=1
+meas tran fm0 min v(rfoot0) from=$&rl0 to=$&we0
+let nm0 = (v(rfoot0) lt fm0 + 0.1m) * (time ge rl0) * (time le we0)
+let tm0 = vecmin(nm0 * time + (1 - nm0) * 1)
 let st0 = vector(2)
 let st0[0] = rh0
-let st0[1] = rl0
+let st0[1] = tm0
 let fs0 = vecmax(st0)
 meas tran fp0 max v(rfoot0) from=$&fs0 to=$&we0
 meas tran wr1 trig v(xdec.wlen) val=$&vhalf rise=2 targ v(rwl15) val=$&vhalf rise=1
@@ -279,9 +339,12 @@ meas tran wf1 trig v(xdec.wlen) val=$&vhalf rise=2 targ v(rfoot15) val=$&vhalf f
 meas tran rh1 when v(rwl15)=$&v90 rise=1
 meas tran we1 when v(xdec.wlen)=$&vhalf fall=2
 meas tran rl1 when v(rfoot15)=$&v10 fall=1
+meas tran fm1 min v(rfoot15) from=$&rl1 to=$&we1
+let nm1 = (v(rfoot15) lt fm1 + 0.1m) * (time ge rl1) * (time le we1)
+let tm1 = vecmin(nm1 * time + (1 - nm1) * 1)
 let st1 = vector(2)
 let st1[0] = rh1
-let st1[1] = rl1
+let st1[1] = tm1
 let fs1 = vecmax(st1)
 meas tran fp1 max v(rfoot15) from=$&fs1 to=$&we1
 meas tran wr4 trig v(xdec.wlen) val=$&vhalf rise=5 targ v(rwl5) val=$&vhalf rise=1
@@ -289,9 +352,12 @@ meas tran wf4 trig v(xdec.wlen) val=$&vhalf rise=5 targ v(rfoot5) val=$&vhalf fa
 meas tran rh4 when v(rwl5)=$&v90 rise=1
 meas tran we4 when v(xdec.wlen)=$&vhalf fall=5
 meas tran rl4 when v(rfoot5)=$&v10 fall=1
+meas tran fm4 min v(rfoot5) from=$&rl4 to=$&we4
+let nm4 = (v(rfoot5) lt fm4 + 0.1m) * (time ge rl4) * (time le we4)
+let tm4 = vecmin(nm4 * time + (1 - nm4) * 1)
 let st4 = vector(2)
 let st4[0] = rh4
-let st4[1] = rl4
+let st4[1] = tm4
 let fs4 = vecmax(st4)
 meas tran fp4 max v(rfoot5) from=$&fs4 to=$&we4
 meas tran wr6 trig v(xdec.wlen) val=$&vhalf rise=7 targ v(rwl10) val=$&vhalf rise=1
@@ -299,9 +365,12 @@ meas tran wf6 trig v(xdec.wlen) val=$&vhalf rise=7 targ v(rfoot10) val=$&vhalf f
 meas tran rh6 when v(rwl10)=$&v90 rise=1
 meas tran we6 when v(xdec.wlen)=$&vhalf fall=7
 meas tran rl6 when v(rfoot10)=$&v10 fall=1
+meas tran fm6 min v(rfoot10) from=$&rl6 to=$&we6
+let nm6 = (v(rfoot10) lt fm6 + 0.1m) * (time ge rl6) * (time le we6)
+let tm6 = vecmin(nm6 * time + (1 - nm6) * 1)
 let st6 = vector(2)
 let st6[0] = rh6
-let st6[1] = rl6
+let st6[1] = tm6
 let fs6 = vecmax(st6)
 meas tran fp6 max v(rfoot10) from=$&fs6 to=$&we6
 
@@ -311,10 +380,57 @@ meas tran ww3 trig v(xdec.wlen) val=$&vhalf rise=4 targ v(wwl15) val=$&vhalf ris
 meas tran ww5 trig v(xdec.wlen) val=$&vhalf rise=6 targ v(wwl10) val=$&vhalf rise=1
 meas tran ww7 trig v(xdec.wlen) val=$&vhalf rise=8 targ v(wwl5) val=$&vhalf rise=1
 
-* PA0 and PB0 rising as the address clears to row 0, which is what a reset
-* does, so WLEN must fall ahead of them
-meas tran ps0 trig v(go) val=$&vhalf rise=1 targ v(xdec.pa0) val=$&vhalf rise=1
-meas tran ps1 trig v(go) val=$&vhalf rise=1 targ v(xdec.pb0) val=$&vhalf rise=1
+* part currents over the eight accesses, as charge per access at 50 MHz
+meas tran ipre avg i(vpre) from=$&t0 to=$&t1
+meas tran idelay avg i(vdelay) from=$&t0 to=$&t1
+meas tran iwlen avg i(vwlen) from=$&t0 to=$&t1
+meas tran ipline avg i(vpline) from=$&t0 to=$&t1
+meas tran idummy avg i(vdummy) from=$&t0 to=$&t1
+meas tran irow avg i(vrow) from=$&t0 to=$&t1
+let scale = -1e+06 * tc * 50e+06
+let ipre_v = scale * ipre
+let idelay_v = scale * idelay
+let iwlen_v = scale * iwlen
+let ipline_v = scale * ipline
+let idummy_v = scale * idummy
+let irow_v = scale * irow
+let itotal_v = ipre_v + idelay_v + iwlen_v + ipline_v + idummy_v + irow_v
+
+* reset race: RST_N to the old P-line's fall against RST_N to the cleared
+* address at the row gates
+meas tran zrs when v(zrst_n)=$&vhalf fall=1
+meas tran zaf trig v(zrst_n) val=$&vhalf fall=1 targ v(zaq0) val=$&vhalf fall=1
+meas tran zwf trig v(zrst_n) val=$&vhalf fall=1 targ v(zwr) val=$&vhalf fall=1
+meas tran zgf trig v(zrst_n) val=$&vhalf fall=1 targ v(zgo) val=$&vhalf fall=1
+meas tran zef trig v(zrst_n) val=$&vhalf fall=1 targ v(xrdec.wlen) val=$&vhalf fall=1
+meas tran zpf trig v(zrst_n) val=$&vhalf fall=1 targ v(xrdec.pbw3) val=$&vhalf fall=1
+meas tran zpr trig v(zrst_n) val=$&vhalf fall=1 targ v(xrdec.pa0) val=$&vhalf rise=1
+meas tran zpw0 max v(xrdec.pbw0) from=$&zrs to=$&t1
+let zwp = vector(15)
+let zwp[0] = vecmax(v(zwwl0) * (time gt zrs))
+let zwp[1] = vecmax(v(zwwl1) * (time gt zrs))
+let zwp[2] = vecmax(v(zwwl2) * (time gt zrs))
+let zwp[3] = vecmax(v(zwwl3) * (time gt zrs))
+let zwp[4] = vecmax(v(zwwl4) * (time gt zrs))
+let zwp[5] = vecmax(v(zwwl5) * (time gt zrs))
+let zwp[6] = vecmax(v(zwwl6) * (time gt zrs))
+let zwp[7] = vecmax(v(zwwl7) * (time gt zrs))
+let zwp[8] = vecmax(v(zwwl8) * (time gt zrs))
+let zwp[9] = vecmax(v(zwwl9) * (time gt zrs))
+let zwp[10] = vecmax(v(zwwl10) * (time gt zrs))
+let zwp[11] = vecmax(v(zwwl11) * (time gt zrs))
+let zwp[12] = vecmax(v(zwwl12) * (time gt zrs))
+let zwp[13] = vecmax(v(zwwl13) * (time gt zrs))
+let zwp[14] = vecmax(v(zwwl14) * (time gt zrs))
+let zwp_v = 1000 * vecmax(zwp)
+let zaf_v = 1e+09 * zaf
+let zwf_v = 1e+09 * zwf
+let zgf_v = 1e+09 * zgf
+let zef_v = 1e+09 * zef
+let zpf_v = 1e+09 * zpf
+let zpr_v = 1e+09 * zpr
+let zrm_v = zpr_v - zpf_v
+let zpw0_v = 1000 * zpw0
 
 * worst of each
 let gw = vector(8)
@@ -381,11 +497,6 @@ let fp[1] = fp1
 let fp[2] = fp4
 let fp[3] = fp6
 let fp_v = 1000 * vecmax(fp)
-let ps = vector(2)
-let ps[0] = ps0
-let ps[1] = ps1
-let ps_v = 1e+09 * vecmin(ps)
-let wm_v = ps_v - gf_v
 
 * a line of the selected row that its access kind must not fire
 let wwlrd = vector(4)
@@ -485,8 +596,22 @@ echo "t_wlen_wwl_ns = $&ww_v"
 echo "t_wlen_drwl_ns = $&dw_v"
 echo "t_wlen_drfoot_ns = $&df_v"
 echo "t_go_fall_wlen_ns = $&gf_v"
-echo "t_clear_pa0_ns = $&ps_v"
-echo "wlen_fall_margin_ns = $&wm_v"
+echo "i_predecoder_ua = $&ipre_v"
+echo "i_delay_chain_ua = $&idelay_v"
+echo "i_wlen_line_ua = $&iwlen_v"
+echo "i_pline_gates_ua = $&ipline_v"
+echo "i_dummy_path_ua = $&idummy_v"
+echo "i_rows_ua = $&irow_v"
+echo "i_decoder_ua = $&itotal_v"
+echo "t_reset_aq0_fall_ns = $&zaf_v"
+echo "t_reset_wr_fall_ns = $&zwf_v"
+echo "t_reset_go_fall_ns = $&zgf_v"
+echo "t_reset_wlen_fall_ns = $&zef_v"
+echo "t_reset_pline_fall_ns = $&zpf_v"
+echo "t_reset_pa0_rise_ns = $&zpr_v"
+echo "reset_race_margin_ns = $&zrm_v"
+echo "reset_new_pline_peak_mv = $&zpw0_v"
+echo "reset_other_wwl_peak_mv = $&zwp_v"
 echo "rfoot_peak_mv = $&fp_v"
 echo "deselected_wl_peak_mv = $&dsw_v"
 echo "deselected_rfoot_min_mv = $&dsf_v"

@@ -252,6 +252,9 @@ CELLS = {
         ports=[("in", "A0"), ("in", "A1"), ("in", "A2"), ("in", "A3"), ("out", "PA0"),
                ("out", "PA1"), ("out", "PA2"), ("out", "PA3"), ("out", "PB0"), ("out", "PB1"),
                ("out", "PB2"), ("out", "PB3"), ("inout", "VDD"), ("inout", "VSS")],
+        notes=[
+            ("PB0..3 reach only the P-line gates, so they are small and switch with the address only.", -200, 4000),
+        ],
         devices="""
 # name  model      W     L  nf  shared  D     G     S     B       x     y  note
   M1    nfet_01v8  1  0.15   1  -       A0B   A0    VSS   VSS   200   100  2 NAND2 inputs + wire
@@ -262,143 +265,156 @@ CELLS = {
   M6    nfet_01v8  2  0.15   1  d       PA0N  A1B   VSS   VSS   620   360  drives output inverter
   M7    pfet_01v8  2.5  0.18   1  -       PA0B  A0B   VDD   VDD  1040   360  drives output inverter
   M8    pfet_01v8  2.5  0.18   1  -       PA0B  A1B   VDD   VDD  1460   360  drives output inverter
-  M9    nfet_01v8  4.5  0.15   1  -       PA0   PA0B  VSS   VSS   200   620  8 row NAND3 inputs + 8 fF
-  M10   pfet_01v8  11  0.18   2  -       PA0   PA0B  VDD   VDD   620   620  8 row NAND3 inputs + 8 fF
+  M9    nfet_01v8  3.5  0.15   1  -       PA0   PA0B  VSS   VSS   200   620  8 row NAND2 inputs + 8.5 fF
+  M10   pfet_01v8  8.5  0.18   2  -       PA0   PA0B  VDD   VDD   620   620  8 row NAND2 inputs + 8.5 fF
   M11   nfet_01v8  2  0.15   1  s       PA1B  A0    PA1N  VSS  1040   620  drives output inverter
   M12   nfet_01v8  2  0.15   1  d       PA1N  A1B   VSS   VSS  1460   620  drives output inverter
   M13   pfet_01v8  2.5  0.18   1  -       PA1B  A0    VDD   VDD   200   880  drives output inverter
   M14   pfet_01v8  2.5  0.18   1  -       PA1B  A1B   VDD   VDD   620   880  drives output inverter
-  M15   nfet_01v8  4.5  0.15   1  -       PA1   PA1B  VSS   VSS  1040   880  8 row NAND3 inputs + 8 fF
-  M16   pfet_01v8  11  0.18   2  -       PA1   PA1B  VDD   VDD  1460   880  8 row NAND3 inputs + 8 fF
+  M15   nfet_01v8  3.5  0.15   1  -       PA1   PA1B  VSS   VSS  1040   880  8 row NAND2 inputs + 8.5 fF
+  M16   pfet_01v8  8.5  0.18   2  -       PA1   PA1B  VDD   VDD  1460   880  8 row NAND2 inputs + 8.5 fF
   M17   nfet_01v8  2  0.15   1  s       PA2B  A0B   PA2N  VSS   200  1140  drives output inverter
   M18   nfet_01v8  2  0.15   1  d       PA2N  A1    VSS   VSS   620  1140  drives output inverter
   M19   pfet_01v8  2.5  0.18   1  -       PA2B  A0B   VDD   VDD  1040  1140  drives output inverter
   M20   pfet_01v8  2.5  0.18   1  -       PA2B  A1    VDD   VDD  1460  1140  drives output inverter
-  M21   nfet_01v8  4.5  0.15   1  -       PA2   PA2B  VSS   VSS   200  1400  8 row NAND3 inputs + 8 fF
-  M22   pfet_01v8  11  0.18   2  -       PA2   PA2B  VDD   VDD   620  1400  8 row NAND3 inputs + 8 fF
+  M21   nfet_01v8  3.5  0.15   1  -       PA2   PA2B  VSS   VSS   200  1400  8 row NAND2 inputs + 8.5 fF
+  M22   pfet_01v8  8.5  0.18   2  -       PA2   PA2B  VDD   VDD   620  1400  8 row NAND2 inputs + 8.5 fF
   M23   nfet_01v8  2  0.15   1  s       PA3B  A0    PA3N  VSS  1040  1400  drives output inverter
   M24   nfet_01v8  2  0.15   1  d       PA3N  A1    VSS   VSS  1460  1400  drives output inverter
   M25   pfet_01v8  2.5  0.18   1  -       PA3B  A0    VDD   VDD   200  1660  drives output inverter
   M26   pfet_01v8  2.5  0.18   1  -       PA3B  A1    VDD   VDD   620  1660  drives output inverter
-  M27   nfet_01v8  4.5  0.15   1  -       PA3   PA3B  VSS   VSS  1040  1660  8 row NAND3 inputs + 8 fF
-  M28   pfet_01v8  11  0.18   2  -       PA3   PA3B  VDD   VDD  1460  1660  8 row NAND3 inputs + 8 fF
-  M29   nfet_01v8  1  0.15   1  -       A2B   A2    VSS   VSS   200  1920  2 NAND2 inputs + wire
-  M30   pfet_01v8  2.5  0.18   1  -       A2B   A2    VDD   VDD   620  1920  2 NAND2 inputs + wire
-  M31   nfet_01v8  1  0.15   1  -       A3B   A3    VSS   VSS  1040  1920  2 NAND2 inputs + wire
-  M32   pfet_01v8  2.5  0.18   1  -       A3B   A3    VDD   VDD  1460  1920  2 NAND2 inputs + wire
-  M33   nfet_01v8  2  0.15   1  s       PB0B  A2B   PB0N  VSS   200  2180  drives output inverter
-  M34   nfet_01v8  2  0.15   1  d       PB0N  A3B   VSS   VSS   620  2180  drives output inverter
-  M35   pfet_01v8  2.5  0.18   1  -       PB0B  A2B   VDD   VDD  1040  2180  drives output inverter
-  M36   pfet_01v8  2.5  0.18   1  -       PB0B  A3B   VDD   VDD  1460  2180  drives output inverter
-  M37   nfet_01v8  4.5  0.15   1  -       PB0   PB0B  VSS   VSS   200  2440  8 row NAND3 inputs + 8 fF
-  M38   pfet_01v8  11  0.18   2  -       PB0   PB0B  VDD   VDD   620  2440  8 row NAND3 inputs + 8 fF
-  M39   nfet_01v8  2  0.15   1  s       PB1B  A2    PB1N  VSS  1040  2440  drives output inverter
-  M40   nfet_01v8  2  0.15   1  d       PB1N  A3B   VSS   VSS  1460  2440  drives output inverter
-  M41   pfet_01v8  2.5  0.18   1  -       PB1B  A2    VDD   VDD   200  2700  drives output inverter
-  M42   pfet_01v8  2.5  0.18   1  -       PB1B  A3B   VDD   VDD   620  2700  drives output inverter
-  M43   nfet_01v8  4.5  0.15   1  -       PB1   PB1B  VSS   VSS  1040  2700  8 row NAND3 inputs + 8 fF
-  M44   pfet_01v8  11  0.18   2  -       PB1   PB1B  VDD   VDD  1460  2700  8 row NAND3 inputs + 8 fF
-  M45   nfet_01v8  2  0.15   1  s       PB2B  A2B   PB2N  VSS   200  2960  drives output inverter
-  M46   nfet_01v8  2  0.15   1  d       PB2N  A3    VSS   VSS   620  2960  drives output inverter
-  M47   pfet_01v8  2.5  0.18   1  -       PB2B  A2B   VDD   VDD  1040  2960  drives output inverter
-  M48   pfet_01v8  2.5  0.18   1  -       PB2B  A3    VDD   VDD  1460  2960  drives output inverter
-  M49   nfet_01v8  4.5  0.15   1  -       PB2   PB2B  VSS   VSS   200  3220  8 row NAND3 inputs + 8 fF
-  M50   pfet_01v8  11  0.18   2  -       PB2   PB2B  VDD   VDD   620  3220  8 row NAND3 inputs + 8 fF
-  M51   nfet_01v8  2  0.15   1  s       PB3B  A2    PB3N  VSS  1040  3220  drives output inverter
-  M52   nfet_01v8  2  0.15   1  d       PB3N  A3    VSS   VSS  1460  3220  drives output inverter
-  M53   pfet_01v8  2.5  0.18   1  -       PB3B  A2    VDD   VDD   200  3480  drives output inverter
-  M54   pfet_01v8  2.5  0.18   1  -       PB3B  A3    VDD   VDD   620  3480  drives output inverter
-  M55   nfet_01v8  4.5  0.15   1  -       PB3   PB3B  VSS   VSS  1040  3480  8 row NAND3 inputs + 8 fF
-  M56   pfet_01v8  11  0.18   2  -       PB3   PB3B  VDD   VDD  1460  3480  8 row NAND3 inputs + 8 fF
+  M27   nfet_01v8  3.5  0.15   1  -       PA3   PA3B  VSS   VSS  1040  1660  8 row NAND2 inputs + 8.5 fF
+  M28   pfet_01v8  8.5  0.18   2  -       PA3   PA3B  VDD   VDD  1460  1660  8 row NAND2 inputs + 8.5 fF
+  M29   nfet_01v8  0.42  0.15   1  -       A2B   A2    VSS   VSS   200  1920  2 NAND2 inputs
+  M30   pfet_01v8  1.05  0.18   1  -       A2B   A2    VDD   VDD   620  1920  2 NAND2 inputs
+  M31   nfet_01v8  0.42  0.15   1  -       A3B   A3    VSS   VSS  1040  1920  2 NAND2 inputs
+  M32   pfet_01v8  1.05  0.18   1  -       A3B   A3    VDD   VDD  1460  1920  2 NAND2 inputs
+  M33   nfet_01v8  0.84  0.15   1  s       PB0B  A2B   PB0N  VSS   200  2180  drives output inverter
+  M34   nfet_01v8  0.84  0.15   1  d       PB0N  A3B   VSS   VSS   620  2180  drives output inverter
+  M35   pfet_01v8  0.63  0.18   1  -       PB0B  A2B   VDD   VDD  1040  2180  drives output inverter
+  M36   pfet_01v8  0.63  0.18   1  -       PB0B  A3B   VDD   VDD  1460  2180  drives output inverter
+  M37   nfet_01v8  0.84  0.15   1  -       PB0   PB0B  VSS   VSS   200  2440  2 P-line gate inputs + 2 fF
+  M38   pfet_01v8  2.1  0.18   1  -       PB0   PB0B  VDD   VDD   620  2440  2 P-line gate inputs + 2 fF
+  M39   nfet_01v8  0.84  0.15   1  s       PB1B  A2    PB1N  VSS  1040  2440  drives output inverter
+  M40   nfet_01v8  0.84  0.15   1  d       PB1N  A3B   VSS   VSS  1460  2440  drives output inverter
+  M41   pfet_01v8  0.63  0.18   1  -       PB1B  A2    VDD   VDD   200  2700  drives output inverter
+  M42   pfet_01v8  0.63  0.18   1  -       PB1B  A3B   VDD   VDD   620  2700  drives output inverter
+  M43   nfet_01v8  0.84  0.15   1  -       PB1   PB1B  VSS   VSS  1040  2700  2 P-line gate inputs + 2 fF
+  M44   pfet_01v8  2.1  0.18   1  -       PB1   PB1B  VDD   VDD  1460  2700  2 P-line gate inputs + 2 fF
+  M45   nfet_01v8  0.84  0.15   1  s       PB2B  A2B   PB2N  VSS   200  2960  drives output inverter
+  M46   nfet_01v8  0.84  0.15   1  d       PB2N  A3    VSS   VSS   620  2960  drives output inverter
+  M47   pfet_01v8  0.63  0.18   1  -       PB2B  A2B   VDD   VDD  1040  2960  drives output inverter
+  M48   pfet_01v8  0.63  0.18   1  -       PB2B  A3    VDD   VDD  1460  2960  drives output inverter
+  M49   nfet_01v8  0.84  0.15   1  -       PB2   PB2B  VSS   VSS   200  3220  2 P-line gate inputs + 2 fF
+  M50   pfet_01v8  2.1  0.18   1  -       PB2   PB2B  VDD   VDD   620  3220  2 P-line gate inputs + 2 fF
+  M51   nfet_01v8  0.84  0.15   1  s       PB3B  A2    PB3N  VSS  1040  3220  drives output inverter
+  M52   nfet_01v8  0.84  0.15   1  d       PB3N  A3    VSS   VSS  1460  3220  drives output inverter
+  M53   pfet_01v8  0.63  0.18   1  -       PB3B  A2    VDD   VDD   200  3480  drives output inverter
+  M54   pfet_01v8  0.63  0.18   1  -       PB3B  A3    VDD   VDD   620  3480  drives output inverter
+  M55   nfet_01v8  0.84  0.15   1  -       PB3   PB3B  VSS   VSS  1040  3480  2 P-line gate inputs + 2 fF
+  M56   pfet_01v8  2.1  0.18   1  -       PB3   PB3B  VDD   VDD  1460  3480  2 P-line gate inputs + 2 fF
+"""),
+
+    "pline_gate": cell(
+        layout="decoder",
+        title="P-line gate, AND of decode, WLEN and flag",
+        ports=[("in", "PB"), ("in", "WLEN"), ("in", "FLAG"), ("out", "P"), ("inout", "VDD"),
+               ("inout", "VSS")],
+        notes=[
+            ("WLEN sits next to the output because it arrives last and leaves first.", -200, 700),
+        ],
+        devices="""
+# name  model          W     L  nf  shared  D      G     S    B       x     y  note
+  M1    nfet_01v8    1.5  0.15   1  s       PN     WLEN  N1   VSS   200   100  NAND3, small: WLEN carries 9 of these
+  M2    nfet_01v8    1.5  0.15   1  ds      N1     FLAG  N2   VSS   620   100  NAND3, flag settles with the address
+  M3    nfet_01v8    1.5  0.15   1  d       N2     PB    VSS  VSS  1040   100  NAND3, static decode line
+  M4    pfet_01v8   1.05  0.18   1  -       PN     WLEN  VDD  VDD  1460   100  P fall ends the access
+  M5    pfet_01v8   1.05  0.18   1  -       PN     FLAG  VDD  VDD   200   360  light flag load
+  M6    pfet_01v8   1.05  0.18   1  -       PN     PB    VDD  VDD   620   360  light decode load
+  M7    nfet_01v8    2.5  0.15   1  -       P      PN    VSS  VSS  1040   360  fast P fall, deselects 4 rows
+  M8    pfet_01v8      5  0.18   1  -       P      PN    VDD  VDD  1460   360  4 row NAND2 inputs + up to 8.5 fF
+"""),
+
+    "pline_load": cell(
+        layout="decoder",
+        title="4 row NAND2 inputs as gate load",
+        ports=[("in", "P"), ("inout", "VDD"), ("inout", "VSS")],
+        devices="""
+# name  model          W     L  nf  shared  D      G     S    B       x     y  note
+  M1    nfet_01v8    6.8  0.15   4  -       VSS    P     VSS  VSS   200   100  4 NAND2 NMOS gates of 1.7 um
+  M2    pfet_01v8    4.2  0.18   4  -       VDD    P     VDD  VDD   620   100  4 NAND2 PMOS gates of 1.05 um
 """),
 
     "row_driver": cell(
         layout="decoder",
-        title="row NAND3 gates with WWL, RWL and RFOOT drivers",
-        ports=[("in", "PA"), ("in", "PB"), ("in", "WLR"), ("in", "WLW"),
+        title="row NAND2 gates with WWL, RWL and RFOOT drivers",
+        ports=[("in", "PA"), ("in", "PBR"), ("in", "PBW"),
                ("out", "WWL"), ("out", "RWL"), ("out", "RFOOT"), ("inout", "VDD"),
                ("inout", "VSS")],
         notes=[
-            ("WLR and WLW are the wordline enable gated by RD and WR, so no flag reaches a row.", -200, 240),
-            ("FG copies RWL from SELR, so the foot is not driven through RWL.", -200, 270),
+            ("PBR and PBW carry WLEN and the access flag, so the row gate needs two inputs only.", -200, 1500),
+            ("FG copies RWL from SELR, so the foot is not driven through RWL.", -200, 1530),
         ],
         devices="""
 # name  model          W     L  nf  shared  D      G     S    B       x     y  note
-  M1    nfet_01v8    2.5  0.15   1  s       SELR   WLR   N1   VSS   200   100  3-stack, drives RWL and FG inverters
-  M2    nfet_01v8    2.5  0.15   1  ds      N1     PB    N2   VSS   620   100  3-stack
-  M3    nfet_01v8    2.5  0.15   1  d       N2     PA    VSS  VSS  1040   100  3-stack
-  M4    pfet_01v8   1.05  0.18   1  -       SELR   PA    VDD  VDD  1460   100  deselect edge, light input load
-  M5    pfet_01v8   1.05  0.18   1  -       SELR   PB    VDD  VDD   200   360  deselect edge, light input load
-  M6    pfet_01v8   1.05  0.18   1  -       SELR   WLR   VDD  VDD   620   360  deselect edge, light input load
-  M7    nfet_01v8    2.5  0.15   1  s       SELW   WLW   N3   VSS  1040   360  3-stack, drives the WWL inverter
-  M8    nfet_01v8    2.5  0.15   1  ds      N3     PB    N4   VSS  1460   360  3-stack
-  M9    nfet_01v8    2.5  0.15   1  d       N4     PA    VSS  VSS   200   620  3-stack
-  M10   pfet_01v8   1.05  0.18   1  -       SELW   PA    VDD  VDD   620   620  deselect edge, light input load
-  M11   pfet_01v8   1.05  0.18   1  -       SELW   PB    VDD  VDD  1040   620  deselect edge, light input load
-  M12   pfet_01v8   1.05  0.18   1  -       SELW   WLW   VDD  VDD  1460   620  deselect edge, light input load
-  M13   pfet_01v8    2.5  0.18   1  -       RWL    SELR  VDD  VDD   200   880  16 lvt gates + 8 fF
-  M14   nfet_01v8    0.7  0.15   1  -       RWL    SELR  VSS  VSS   620   880  RWL fall, held low
-  M15   pfet_01v8      4  0.18   1  -       WWL    SELW  VDD  VDD  1040   880  32 write gates + 8 fF
-  M16   nfet_01v8      1  0.15   1  -       WWL    SELW  VSS  VSS  1460   880  WWL fall ends the write
-  M17   pfet_01v8      6  0.18   2  -       FG     SELR  VDD  VDD   200  1140  foot gate, 24 um, keeps up with RWL at 1.1 V
-  M18   nfet_01v8      1  0.15   1  -       FG     SELR  VSS  VSS   620  1140  foot release, held low
-  M19   nfet_01v8     24  0.15   6  -       RFOOT  FG    VSS  VSS  1040  1140  16 read currents under 100 mV at ss
-  M20   pfet_01v8    2.5  0.18   1  -       RFOOT  FG    VDD  VDD  1460  1140  holds RFOOT at VDD
-"""),
-
-    "wlen_gate": cell(
-        layout="decoder",
-        title="wordline enable gated by an access flag",
-        ports=[("in", "WLEN"), ("in", "FLAG"), ("out", "WLF"), ("inout", "VDD"), ("inout", "VSS")],
-        devices="""
-# name  model          W     L  nf  shared  D      G     S    B       x     y  note
-  M1    nfet_01v8      4  0.15   1  s       WLFB   WLEN  N1   VSS   200   100  NAND2, WLEN next to the output
-  M2    nfet_01v8      4  0.15   1  d       N1     FLAG  VSS  VSS   620   100  NAND2, flag settles first
-  M3    pfet_01v8   3.75  0.18   1  -       WLFB   WLEN  VDD  VDD  1040   100  NAND2, fast fall of WLF
-  M4    pfet_01v8   3.75  0.18   1  -       WLFB   FLAG  VDD  VDD  1460   100  NAND2
-  M5    nfet_01v8     10  0.15   2  -       WLF    WLFB  VSS  VSS   200   360  fast WLF fall, 17 NAND3 inputs
-  M6    pfet_01v8     15  0.18   4  -       WLF    WLFB  VDD  VDD   620   360  17 row NAND3 inputs + wire
-"""),
-
-    "wlen_load": cell(
-        layout="decoder",
-        title="16 row NAND3 inputs as gate load",
-        ports=[("in", "WL"), ("inout", "VDD"), ("inout", "VSS")],
-        devices="""
-# name  model          W     L  nf  shared  D      G     S    B       x     y  note
-  M1    nfet_01v8     40  0.15   8  -       VSS    WL    VSS  VSS   200   100  16 NAND3 NMOS gates of 2.5 um
-  M2    pfet_01v8   16.8  0.18   8  -       VDD    WL    VDD  VDD   620   100  16 NAND3 PMOS gates of 1.05 um
+  M1    nfet_01v8    1.7  0.15   1  s       SELR   PBR   N1   VSS   200   100  2-stack, drives RWL and FG inverters
+  M2    nfet_01v8    1.7  0.15   1  d       N1     PA    VSS  VSS   620   100  2-stack, 2/3 of the former 3-stack
+  M3    pfet_01v8   1.05  0.18   1  -       SELR   PA    VDD  VDD  1040   100  deselect edge, light input load
+  M4    pfet_01v8   1.05  0.18   1  -       SELR   PBR   VDD  VDD  1460   100  deselect edge, light input load
+  M5    nfet_01v8    1.7  0.15   1  s       SELW   PBW   N2   VSS   200   360  2-stack, drives the WWL inverter
+  M6    nfet_01v8    1.7  0.15   1  d       N2     PA    VSS  VSS   620   360  2-stack
+  M7    pfet_01v8   1.05  0.18   1  -       SELW   PA    VDD  VDD  1040   360  deselect edge, light input load
+  M8    pfet_01v8   1.05  0.18   1  -       SELW   PBW   VDD  VDD  1460   360  deselect edge, light input load
+  M9    pfet_01v8    2.5  0.18   1  -       RWL    SELR  VDD  VDD   200   620  16 lvt gates + 8 fF
+  M10   nfet_01v8    0.7  0.15   1  -       RWL    SELR  VSS  VSS   620   620  RWL fall, held low
+  M11   pfet_01v8      4  0.18   1  -       WWL    SELW  VDD  VDD  1040   620  32 write gates + 8 fF
+  M12   nfet_01v8      1  0.15   1  -       WWL    SELW  VSS  VSS  1460   620  WWL fall ends the write
+  M13   pfet_01v8    7.5  0.18   2  -       FG     SELR  VDD  VDD   200   880  scaled with the foot, keeps up with RWL
+  M14   nfet_01v8   1.25  0.15   1  -       FG     SELR  VSS  VSS   620   880  foot release, held low
+  M15   nfet_01v8     30  0.15   6  -       RFOOT  FG    VSS  VSS  1040   880  IR drop of 16 read currents under 85 mV at ff
+  M16   pfet_01v8    2.5  0.18   1  -       RFOOT  FG    VDD  VDD  1460   880  holds RFOOT at VDD
 """),
 
     "wlen_delay": cell(
         layout="decoder",
-        title="wordline enable after a predecoder copy",
-        ports=[("in", "GO"), ("out", "WLEN"), ("inout", "VDD"), ("inout", "VSS")],
+        title="wordline enable timing after a predecoder copy",
+        ports=[("in", "GO"), ("in", "RST_N"), ("out", "WLB"), ("inout", "VDD"), ("inout", "VSS")],
         notes=[
-            ("GD3 follows GO through a copy of the worst predecoder path and one more gate.", -200, 200),
+            ("GD3 follows GO through a quarter-size copy of the PA path and one more gate.", -200, 1400),
+            ("RST_N ends the enable one gate after a reset, ahead of the cleared address at the rows.", -200, 1430),
         ],
         devices="""
+# name  model       W     L  nf  shared  D     G     S    B       x     y  note
+  M1    nfet_01v8  0.42  0.15   1  -       GOB   GO     VSS  VSS   200   100  copy of input inverter, smallest device
+  M2    pfet_01v8  0.63  0.18   1  -       GOB   GO     VDD  VDD   620   100  copy of input inverter
+  M3    nfet_01v8   0.5  0.15   1  -       VSS   GOB    VSS  VSS  1040   100  second NAND2 input load, quarter
+  M4    pfet_01v8  0.63  0.18   1  -       VDD   GOB    VDD  VDD  1460   100  second NAND2 input load, quarter
+  M5    nfet_01v8   0.5  0.15   1  s       GD1   VDD    C1   VSS   200   360  copy of NAND2, quarter, GOB at the foot
+  M6    nfet_01v8   0.5  0.15   1  d       C1    GOB    VSS  VSS   620   360  copy of NAND2, quarter
+  M7    pfet_01v8  0.63  0.18   1  -       GD1   GOB    VDD  VDD  1040   360  copy of NAND2, quarter
+  M8    pfet_01v8  0.63  0.18   1  -       GD1   VDD    VDD  VDD  1460   360  copy of NAND2, off
+  M9    nfet_01v8  0.88  0.15   1  -       GD2   GD1    VSS  VSS   200   620  copy of PA driver, quarter
+  M10   pfet_01v8  2.12  0.18   1  -       GD2   GD1    VDD  VDD   620   620  copy of PA driver, quarter
+  M11   nfet_01v8   4.8  0.15   2  -       VSS   GD2    VSS  VSS  1040   620  quarter of 8 NAND2 inputs + 1.3 um for wire
+  M12   pfet_01v8   2.1  0.18   2  -       VDD   GD2    VDD  VDD  1460   620  quarter of 8 NAND2 PMOS inputs
+  M13   nfet_01v8     1  0.15   1  -       GD3   GD2    VSS  VSS   200   880  the extra gate
+  M14   pfet_01v8   2.5  0.18   1  -       GD3   GD2    VDD  VDD   620   880  the extra gate
+  M15   nfet_01v8     3  0.15   1  s       WLB   GD3    N1   VSS  1040   880  NAND3 of delayed GO, GO and RST_N
+  M16   nfet_01v8     3  0.15   1  ds      N1    GO     N2   VSS  1460   880  NAND3
+  M17   nfet_01v8     3  0.15   1  d       N2    RST_N  VSS  VSS   200  1140  NAND3
+  M18   pfet_01v8    1.5  0.18   1  -       WLB   GD3    VDD  VDD   620  1140  NAND3
+  M19   pfet_01v8      3  0.18   1  -       WLB   GO     VDD  VDD  1040  1140  fast WLEN fall, ahead of a new address
+  M20   pfet_01v8      3  0.18   1  -       WLB   RST_N  VDD  VDD  1460  1140  fast WLEN fall on reset
+"""),
+
+    "wlen_driver": cell(
+        layout="decoder",
+        title="wordline enable line driver",
+        ports=[("in", "WLB"), ("out", "WLEN"), ("inout", "VDD"), ("inout", "VSS")],
+        devices="""
 # name  model       W     L  nf  shared  D     G    S    B       x     y  note
-  M1    nfet_01v8   1  0.15   1  -       GOB   GO   VSS  VSS   200   100  copy of input inverter
-  M2    pfet_01v8   2.5  0.18   1  -       GOB   GO   VDD  VDD   620   100  copy of input inverter
-  M3    nfet_01v8   2  0.15   1  -       VSS   GOB  VSS  VSS  1040   100  second NAND2 input load
-  M4    pfet_01v8   2.5  0.18   1  -       VDD   GOB  VDD  VDD  1460   100  second NAND2 input load
-  M5    nfet_01v8   2  0.15   1  s       GD1   VDD  C1   VSS   200   360  copy of NAND2, GOB at the foot
-  M6    nfet_01v8   2  0.15   1  d       C1    GOB  VSS  VSS   620   360  copy of NAND2
-  M7    pfet_01v8   2.5  0.18   1  -       GD1   GOB  VDD  VDD  1040   360  copy of NAND2
-  M8    pfet_01v8   2.5  0.18   1  -       GD1   VDD  VDD  VDD  1460   360  copy of NAND2, off
-  M9    nfet_01v8   4.5  0.15   1  -       GD2   GD1  VSS  VSS   200   620  copy of PA driver
-  M10   pfet_01v8   11  0.18   2  -       GD2   GD1  VDD  VDD   620   620  copy of PA driver
-  M11   nfet_01v8  20  0.15   4  -       VSS   GD2  VSS  VSS  1040   620  load of 8 row NAND3 inputs + wire
-  M12   pfet_01v8  8.4  0.18   4  -       VDD   GD2  VDD  VDD  1460   620  load of 8 row NAND3 inputs + wire
-  M13   nfet_01v8   1  0.15   1  -       GD3   GD2  VSS  VSS   200   880  the extra gate
-  M14   pfet_01v8   2.5  0.18   1  -       GD3   GD2  VDD  VDD   620   880  the extra gate
-  M15   nfet_01v8   4  0.15   1  s       WLB   GD3  N1   VSS  1040   880  AND of GO and delayed GO
-  M16   nfet_01v8   4  0.15   1  d       N1    GO   VSS  VSS  1460   880  AND of GO and delayed GO
-  M17   pfet_01v8   7.5  0.18   2  -       WLB   GO   VDD  VDD   200  1140  fast WLEN fall, ahead of a new address
-  M18   pfet_01v8   3.75  0.18   1  -       WLB   GD3  VDD  VDD   620  1140  AND of GO and delayed GO
-  M19   nfet_01v8  10  0.15   2  -       WLEN  WLB  VSS  VSS  1040  1140  fast WLEN fall, 17 NAND3 inputs
-  M20   pfet_01v8  15  0.18   4  -       WLEN  WLB  VDD  VDD  1460  1140  17 row NAND3 inputs + wire
+  M1    nfet_01v8     4  0.15   1  -       WLEN  WLB  VSS  VSS   200   100  fast WLEN fall, 9 P-line gates
+  M2    pfet_01v8     7  0.18   2  -       WLEN  WLB  VDD  VDD   620   100  9 P-line gate inputs + 4 fF, fanout 3
 """),
 
     "dummy_cell": cell(

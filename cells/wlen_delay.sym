@@ -12,13 +12,16 @@ L 4 60 -40 60 40 {}
 L 4 60 40 -60 40 {}
 L 4 -60 40 -60 -40 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=GO dir=in}
-B 5 77.5 -22.5 82.5 -17.5 {name=WLEN dir=out}
+B 5 -82.5 -2.5 -77.5 2.5 {name=RST_N dir=in}
+B 5 77.5 -22.5 82.5 -17.5 {name=WLB dir=out}
 B 5 77.5 -2.5 82.5 2.5 {name=VDD dir=inout}
 B 5 77.5 17.5 82.5 22.5 {name=VSS dir=inout}
 L 4 -80 -20 -60 -20 {}
 T {GO} -56 -26 0 0 0.15 0.15 {}
+L 4 -80 0 -60 0 {}
+T {RST_N} -56 -6 0 0 0.15 0.15 {}
 L 4 60 -20 80 -20 {}
-T {WLEN} 56 -26 0 1 0.15 0.15 {}
+T {WLB} 56 -26 0 1 0.15 0.15 {}
 L 4 60 0 80 0 {}
 T {VDD} 56 -6 0 1 0.15 0.15 {}
 L 4 60 20 80 20 {}

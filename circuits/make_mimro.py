@@ -40,7 +40,8 @@ def top(name, column, split=False):
     lines.append(f"xseq CLK CEN WEN {bus('A', 4, True)} {bus('D', BITS, True)} RST_N SAE_RET DONE GO RD WR "
                  f"{bus('AQ', 4, True)} {bus('DQ', BITS, True)} {supply['seq']} VSS mimro_seq")
     lines += ["", "* decoder and timer"]
-    lines.append(f"xdec GO RD WR {bus('AQ', 4)} {rows} DRWL DRFOOT {supply['dec']} VSS decoder")
+    decoder_parts = " ".join([supply["dec"]] * 6)
+    lines.append(f"xdec GO RD WR RST_N {bus('AQ', 4)} {rows} DRWL DRFOOT {decoder_parts} VSS decoder")
     lines.append(f"xtimer DRWL DRFOOT GO RD LV PCH_N SAE0 DONE {supply['timer']} VSS timer")
     lines += ["", "* columns, bit 0 next to the timer"]
     for bit in range(BITS):

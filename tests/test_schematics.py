@@ -11,7 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["bitcell8t", "sense", "write_driver",
          "replica_cell", "replica_load", "lv_switch", "detector", "sae_driver", "pch_driver",
-         "predecoder", "row_driver", "wlen_delay", "wlen_gate", "wlen_load", "dummy_cell"]
+         "predecoder", "pline_gate", "pline_load", "row_driver", "wlen_delay", "wlen_driver",
+         "dummy_cell"]
 
 
 @pytest.fixture

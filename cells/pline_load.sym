@@ -11,11 +11,11 @@ L 4 -60 -30 60 -30 {}
 L 4 60 -30 60 30 {}
 L 4 60 30 -60 30 {}
 L 4 -60 30 -60 -30 {}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=WL dir=in}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=P dir=in}
 B 5 77.5 -12.5 82.5 -7.5 {name=VDD dir=inout}
 B 5 77.5 7.5 82.5 12.5 {name=VSS dir=inout}
 L 4 -80 -10 -60 -10 {}
-T {WL} -56 -16 0 0 0.15 0.15 {}
+T {P} -56 -16 0 0 0.15 0.15 {}
 L 4 60 -10 80 -10 {}
 T {VDD} 56 -16 0 1 0.15 0.15 {}
 L 4 60 10 80 10 {}
