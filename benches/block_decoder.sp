@@ -406,6 +406,8 @@ meas tran zef trig v(zrst_n) val=$&vhalf fall=1 targ v(xrdec.wlen) val=$&vhalf f
 meas tran zpf trig v(zrst_n) val=$&vhalf fall=1 targ v(xrdec.pbw3) val=$&vhalf fall=1
 meas tran zpr trig v(zrst_n) val=$&vhalf fall=1 targ v(xrdec.pa0) val=$&vhalf rise=1
 meas tran zpw0 max v(xrdec.pbw0) from=$&zrs to=$&t1
+meas tran zaw trig v(zaq0) val=$&vhalf rise=1 targ v(xrdec.wlen) val=$&vhalf rise=1
+meas tran zfw trig v(zwr) val=$&vhalf rise=1 targ v(xrdec.wlen) val=$&vhalf rise=1
 let zwp = vector(15)
 let zwp[0] = vecmax(v(zwwl0) * (time gt zrs))
 let zwp[1] = vecmax(v(zwwl1) * (time gt zrs))
@@ -431,6 +433,8 @@ let zpf_v = 1e+09 * zpf
 let zpr_v = 1e+09 * zpr
 let zrm_v = zpr_v - zpf_v
 let zpw0_v = 1000 * zpw0
+let zaw_v = 1e+09 * zaw
+let zfw_v = 1e+09 * zfw
 
 * worst of each
 let gw = vector(8)
@@ -603,6 +607,8 @@ echo "i_pline_gates_ua = $&ipline_v"
 echo "i_dummy_path_ua = $&idummy_v"
 echo "i_rows_ua = $&irow_v"
 echo "i_decoder_ua = $&itotal_v"
+echo "t_aq0_to_wlen_ns = $&zaw_v"
+echo "t_wr_to_wlen_ns = $&zfw_v"
 echo "t_reset_aq0_fall_ns = $&zaf_v"
 echo "t_reset_wr_fall_ns = $&zwf_v"
 echo "t_reset_go_fall_ns = $&zgf_v"

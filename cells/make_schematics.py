@@ -329,8 +329,8 @@ CELLS = {
   M2    nfet_01v8    1.5  0.15   1  ds      N1     FLAG  N2   VSS   620   100  NAND3, flag settles with the address
   M3    nfet_01v8    1.5  0.15   1  d       N2     PB    VSS  VSS  1040   100  NAND3, static decode line
   M4    pfet_01v8   1.05  0.18   1  -       PN     WLEN  VDD  VDD  1460   100  P fall ends the access
-  M5    pfet_01v8   1.05  0.18   1  -       PN     FLAG  VDD  VDD   200   360  light flag load
-  M6    pfet_01v8   1.05  0.18   1  -       PN     PB    VDD  VDD   620   360  light decode load
+  M5    pfet_01v8   0.63  0.18   1  -       PN     FLAG  VDD  VDD   200   360  never ends an access alone, light flag load
+  M6    pfet_01v8   0.63  0.18   1  -       PN     PB    VDD  VDD   620   360  PB moves only while WLEN is low
   M7    nfet_01v8    2.5  0.15   1  -       P      PN    VSS  VSS  1040   360  fast P fall, deselects 4 rows
   M8    pfet_01v8      5  0.18   1  -       P      PN    VDD  VDD  1460   360  4 row NAND2 inputs + up to 8.5 fF
 """),
@@ -359,11 +359,11 @@ CELLS = {
 # name  model          W     L  nf  shared  D      G     S    B       x     y  note
   M1    nfet_01v8    1.7  0.15   1  s       SELR   PBR   N1   VSS   200   100  2-stack, drives RWL and FG inverters
   M2    nfet_01v8    1.7  0.15   1  d       N1     PA    VSS  VSS   620   100  2-stack, 2/3 of the former 3-stack
-  M3    pfet_01v8   1.05  0.18   1  -       SELR   PA    VDD  VDD  1040   100  deselect edge, light input load
+  M3    pfet_01v8   0.63  0.18   1  -       SELR   PA    VDD  VDD  1040   100  PA moves only while the P-lines are low
   M4    pfet_01v8   1.05  0.18   1  -       SELR   PBR   VDD  VDD  1460   100  deselect edge, light input load
   M5    nfet_01v8    1.7  0.15   1  s       SELW   PBW   N2   VSS   200   360  2-stack, drives the WWL inverter
   M6    nfet_01v8    1.7  0.15   1  d       N2     PA    VSS  VSS   620   360  2-stack
-  M7    pfet_01v8   1.05  0.18   1  -       SELW   PA    VDD  VDD  1040   360  deselect edge, light input load
+  M7    pfet_01v8   0.63  0.18   1  -       SELW   PA    VDD  VDD  1040   360  PA moves only while the P-lines are low
   M8    pfet_01v8   1.05  0.18   1  -       SELW   PBW   VDD  VDD  1460   360  deselect edge, light input load
   M9    pfet_01v8    2.5  0.18   1  -       RWL    SELR  VDD  VDD   200   620  16 lvt gates + 8 fF
   M10   nfet_01v8    0.7  0.15   1  -       RWL    SELR  VSS  VSS   620   620  RWL fall, held low
@@ -396,7 +396,7 @@ CELLS = {
   M9    nfet_01v8  0.88  0.15   1  -       GD2   GD1    VSS  VSS   200   620  copy of PA driver, quarter
   M10   pfet_01v8  2.12  0.18   1  -       GD2   GD1    VDD  VDD   620   620  copy of PA driver, quarter
   M11   nfet_01v8   4.8  0.15   2  -       VSS   GD2    VSS  VSS  1040   620  quarter of 8 NAND2 inputs + 1.3 um for wire
-  M12   pfet_01v8   2.1  0.18   2  -       VDD   GD2    VDD  VDD  1460   620  quarter of 8 NAND2 PMOS inputs
+  M12   pfet_01v8  1.26  0.18   2  -       VDD   GD2    VDD  VDD  1460   620  quarter of 8 NAND2 PMOS inputs
   M13   nfet_01v8     1  0.15   1  -       GD3   GD2    VSS  VSS   200   880  the extra gate
   M14   pfet_01v8   2.5  0.18   1  -       GD3   GD2    VDD  VDD   620   880  the extra gate
   M15   nfet_01v8     3  0.15   1  s       WLB   GD3    N1   VSS  1040   880  NAND3 of delayed GO, GO and RST_N
@@ -414,7 +414,7 @@ CELLS = {
         devices="""
 # name  model       W     L  nf  shared  D     G    S    B       x     y  note
   M1    nfet_01v8     4  0.15   1  -       WLEN  WLB  VSS  VSS   200   100  fast WLEN fall, 9 P-line gates
-  M2    pfet_01v8     7  0.18   2  -       WLEN  WLB  VDD  VDD   620   100  9 P-line gate inputs + 4 fF, fanout 3
+  M2    pfet_01v8     7  0.18   2  -       WLEN  WLB  VDD  VDD   620   100  9 P-line gate inputs + 4 fF, fanout 3; wider buys under 5 ps
 """),
 
     "dummy_cell": cell(
