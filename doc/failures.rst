@@ -146,3 +146,84 @@ figures are from schematic runs of the named bench.
     deselect edge, from 1.88 um to 1.05 um, with the enable and predecoder
     copies in the dummy row and the WLEN delay scaled to match. The decoder
     then drew 65.8 uA and the macro 145.2 uA.
+
+5. Decoder rework
+=================
+
+The decoder now folds the wordline enable and the access flag into the
+high-order predecoder. PA0 to PA3 stay static decoded lines. Eight P-line
+gates make PBR_k = PB_k and WLEN and RD and PBW_k = PB_k and WLEN and WR, each
+a NAND3 and an inverter, so an access switches one line past 4 rows. Each row
+has a read NAND2 (PA, PBR) and a write NAND2 (PA, PBW). The dummy row takes a
+ninth P-line gate with its decode and flag inputs tied high, a copy of four
+row inputs and the farthest group's wire. The gated enable lines and their
+copy load are gone.
+
+5.1 Decoder supply current
+    The flag-gated enables (4.4) left the decoder at 65.8 uA of 145.2 uA in
+    the supply run at tt, 1.8 V. Each access switched an enable line past 16
+    rows, its copy for the dummy row and the full WLEN delay chain. The P-line
+    gates replace those lines, and the predecoder copy in the WLEN delay is a
+    quarter of the PA path. The decoder share is given in 5.5.
+
+5.2 Reset during a write
+    WLEN fell only after GO, so a reset during a write relied on WR's own
+    reset reaching the enable ahead of the cleared address. RST_N is now a
+    decoder input and the third input of the WLEN NAND, so WLEN falls one
+    gate after RST_N. The block testbench drives a second decoder from the
+    sequencer's kit-cell flops, writes word 15 and asserts RST_N while WLEN is
+    high. It prints RST_N to the fall of the old P-line (PBW3) and RST_N to the
+    rise of PA0 at the row gates, whose difference is the reset race margin.
+
+5.3 Read foot rise at ff
+    With a 24 um foot NMOS the foot settled at a plateau of about 103 mV at
+    ff, 1.98 V, 70 C with 16 read currents, an IR drop rather than an edge
+    spike. The foot NMOS is now 30 um in every row and in the dummy row, and
+    the foot-gate inverter was scaled with it. The block testbench takes the
+    rise from the foot's first minimum or RWL at 90 %, whichever is later, to
+    the end of the read.
+
+5.4 WLEN output stage sized down
+    The first WLEN driver (10 um NMOS, 15 um PMOS) drove 9 P-line gate inputs
+    at a fanout near 1, so its own input cost as much charge as the line. It is
+    now 4 um and 7 um. Widening it and its NAND3 by a third gained 3 ps of GO
+    to WLEN at ss and cost 1.3 uA in the supply run, so that change was
+    dropped. GO to WLEN is set by the predecoder copy, not by the output
+    stage.
+
+5.5 Results after the rework
+    The supply run at tt, 1.8 V (``supply``, schematic, estimated wire) drew
+    117.7 uA, of which the decoder drew 39.3 uA, the columns 37.4 uA, the
+    sequencer 22.4 uA and the timer 18.7 uA. The block testbench prints each
+    part's charge per access scaled to 50 MHz. Its eight accesses change more
+    address bits than the supply run, so its predecoder share reads high.
+
+    The block figures below come from ``block_decoder`` (schematic, estimated
+    wire). Currents are at 50 MHz, times are at 50 %, and the reset margin is
+    the PA0 rise minus the PBW3 fall after RST_N.
+
+    ============  ======  ======  ======  ======  =======  ======  =======
+    Figure        tt      ss      ss      ff      ff       sf      ss
+                  1.8 V   1.62 V  1.62 V  1.98 V  1.98 V   1.1 V   1.1 V
+                  25 C    0 C     70 C    70 C    0 C      0 C     0 C
+    ============  ======  ======  ======  ======  =======  ======  =======
+    Decoder uA    44.3    38.9    39.8    50.8    49.3     24.0    24.5
+    GO-WLEN ns    0.391   0.566   0.551   0.298   0.290    2.692   2.621
+    WLEN-RWL ns   0.264   0.378   0.377   0.209   0.201    1.950   1.925
+    Foot mV       62.4    43.7    45.3    96.3    77.8     36.5    22.8
+    Reset ns      0.107   0.154   0.167   0.087   0.079    1.557   1.183
+    ============  ======  ======  ======  ======  =======  ======  =======
+
+    In the same runs at tt the parts drew 8.4 uA (predecoder), 5.3 uA (delay
+    chain), 3.2 uA (WLEN line), 3.6 uA (P-line gates), 15.3 uA (dummy path)
+    and 8.5 uA (rows). The highest foot rise in low-voltage mode was 78.9 mV
+    at ff, 1.3 V, 70 C. No deselected or wrong-kind wordline rose above 2 mV
+    in any block run. ``pattern_fast`` at tt read back with 0 bit errors at 0,
+    25 and 70 C, with deselected wordlines at most 11.6 mV and wrong-kind
+    wordlines at most 4.2 mV.
+
+    GO to WLEN misses its 0.55 ns line in the access budget by 16 ps at ss,
+    1.62 V, 0 C, and WLEN to RFOOT stays 56 ps inside its 0.45 ns line. The
+    flags (RD, WR) now load 4 P-line gate inputs (1.35 um2 of gate) plus the
+    timer's SAE gate, about 20 % more than GO's load. The block testbench
+    shows WR settled 0.40 ns ahead of WLEN at tt and 0.43 ns at sf, 1.62 V.
