@@ -223,7 +223,8 @@ copy load are gone.
     wordlines at most 4.2 mV.
 
     GO to WLEN misses its 0.55 ns line in the access budget by 16 ps at ss,
-    1.62 V, 0 C, and WLEN to RFOOT stays 56 ps inside its 0.45 ns line. The
+    1.62 V, 0 C, and WLEN to RFOOT stays 57 ps inside its 0.45 ns line. The
     flags (RD, WR) now load 4 P-line gate inputs (1.35 um2 of gate) plus the
     timer's SAE gate, about 20 % more than GO's load. The block testbench
-    shows WR settled 0.40 ns ahead of WLEN at tt and 0.43 ns at sf, 1.62 V.
+    shows WR settled 0.40 ns ahead of WLEN at tt, and AQ0 at least 0.25 ns
+    ahead in every run (least at ff, 1.98 V, 0 C).
