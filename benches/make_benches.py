@@ -418,8 +418,10 @@ def access(mode):
              "let flop_trip_mv = $flop_trip_value * 1000",
              "let restore_hold_ns = (t_restore - t_sae_far) * 1e9",
              "let precharge_after_wl_ns = (t_pch_on - t_rwl_fall) * 1e9",
-             f"meas tran t_foot_low when v(xtop.RFOOT{far})=$&tenth fall=1 td={start}n",
+             # The rise is taken from the foot's lowest point, after its falling
+             # edge, so the edge itself is never read as a rise.
              f"meas tran t_read_end when v(xtop.RWL{far})=$&ninetenths fall=1 td={start}n",
+             f"meas tran t_foot_low min_at v(xtop.RFOOT{far}) from={start}n to=$&t_read_end",
              f"meas tran rfoot_max max v(xtop.RFOOT{far}) from=$&t_foot_low to=$&t_read_end",
              "let rfoot_peak_mv = rfoot_max * 1000"]
     saved = ["v(VDD)", "v(CLK)", *(f"v(Q{q})" for q in range(BITS)), f"v({sense}.{SENSE_OUT})",
@@ -477,7 +479,7 @@ def write_pulse(mode):
     lines += drivers(stimulus) + [""]
     lines += ["* Sequencer, decoder and timer as in the macro",
               f"xseq CLK CEN WEN {a} {d} RST_N SAE_RET DONE GO RD WR {aq} {dq} VDD 0 mimro_seq",
-              f"xdec GO RD WR AQ0 AQ1 AQ2 AQ3 {rows} DRWL DRFOOT VDD 0 decoder",
+              f"xdec GO RD WR RST_N AQ0 AQ1 AQ2 AQ3 {rows} DRWL DRFOOT VDD VDD VDD VDD VDD VDD 0 decoder",
               "xtimer DRWL DRFOOT GO RD LV PCH_N SAE DONE VDD 0 timer",
               f"rsaeret SAE SAE_RET sky130_fd_pr__res_generic_m1 w=0.14 l={5.0 * BITS}",
               "csaeret SAE_RET 0 5f", ""]

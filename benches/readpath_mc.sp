@@ -56,9 +56,10 @@ rdat  d_src   d 300
 * Decoder, timer and the far column
 * ----------------------------------------------------------------------------
 
-xdec go rd wr aq0 aq1 aq2 aq3 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
+xdec go rd wr rst_n aq0 aq1 aq2 aq3 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ rfoot0 rfoot1 rfoot2 rfoot3 rfoot4 rfoot5 rfoot6 rfoot7 rfoot8 rfoot9 rfoot10 rfoot11 rfoot12 rfoot13 rfoot14 rfoot15 drwl drfoot vdd vss decoder
++ rfoot0 rfoot1 rfoot2 rfoot3 rfoot4 rfoot5 rfoot6 rfoot7 rfoot8 rfoot9 rfoot10 rfoot11 rfoot12 rfoot13 rfoot14 rfoot15 drwl drfoot
++ vdd vdd vdd vdd vdd vdd vss decoder
 xtimer drwl drfoot go rd lv pch_n sae0 done vdd vss timer
 xcol wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15

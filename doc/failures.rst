@@ -148,44 +148,44 @@ figures are from schematic runs of the named bench.
     then drew 65.8 uA and the macro 145.2 uA.
 
 5. Drawn column
-========
+=
 
 The notes below come from drawing ``layout/column.tcl`` and from runs on its
 extraction (``signoff extract signoff/column.toml column``), unless a note
 names the schematic.
 
-5.1 Kit cell written in place of the write driver
+7.1 Kit cell written in place of the write driver
     The first script loaded ``write_driver`` and Magic found a cell of that
     name in the kit's SRAM macro library on its search path. The GDS then held
     the kit's cell instead of the drawn one. The script now keeps its search
     path to ``build/layout``.
 
-5.2 Earlier views painted over
+7.2 Earlier views painted over
     After a change of the sense flop's device order, Magic DRC reported about
     800 errors in the flop. ``load`` had read the previous run's ``sense.mag``
     and the new devices were painted over the old ones. The script deletes its
     cells' views before it draws them.
 
-5.3 Diffusion step between pull-down and access device
+7.3 Diffusion step between pull-down and access device
     The shared diffusion of a 0.64 um access device and a 0.6 um pull-down
     needs its step at least 0.25 um past the access gate (poly.7) and 0.075 um
     before the pull-down gate (poly.4). With 0.31 um between the two gates no
     step fits. The access devices moved out by 0.02 um, to 0.33 um.
 
-5.4 Poly contacts too close to P diffusion
+7.4 Poly contacts too close to P diffusion
     Poly contacts within 0.235 um of P diffusion or a P tap fail licon.9 with
     psdm.5a. The write wordline contacts moved up from the substrate tap, and
     the gate contacts of the periphery PMOS moved 0.025 um further from their
     diffusion.
 
-5.5 Ports shorted through facing stubs
+7.5 Ports shorted through facing stubs
     The first two-stack sense flop placed n and p devices at the same heights.
     An n device's stub running right and a p device's stub running left met
     where their tracks crossed over, and LVS found SAE shorted to VDD. Each
     stage now places its n devices and then its p devices above them, so no
     two stubs of the stacks share a height.
 
-5.6 Read bitline and flop wiring too heavy for the read timing
+7.6 Read bitline and flop wiring too heavy for the read timing
     In the first drawing the read bitline ran through the whole sense flop
     and the flop's inner nets ran on tracks over its full height. The
     extraction gave 20.8 fF of wiring on RBL and 15 to 24 fF on each inner
@@ -200,7 +200,7 @@ names the schematic.
     is static during a read. RBL then carries 12.0 fF of wiring, SN 5.8 fF,
     M1 4.4 fF, M2 7.9 fF and S1 7.4 fF.
 
-5.7 Reads still fail on the extracted column
+7.7 Reads still fail on the extracted column
     With the wiring of 5.6, ``access_fast`` at tt (``signoff sim
     signoff/mimro.toml access_fast --corner tt``, extracted column) still
     reads the second access wrong in all 16 bits, although the replica margin
@@ -216,7 +216,7 @@ names the schematic.
     allows for the drawn flop's setup, and replica loads that copy the drawn
     RBL.
 
-5.8 Sense flop redrawn as a standard-cell row
+7.8 Sense flop redrawn as a standard-cell row
     The flop of 5.6 is redrawn in the manner of a standard cell. Master,
     slave and output inverter share one row, with the n devices below and
     the p devices above on a 0.7 um gate grid and drains shared along each
@@ -253,7 +253,7 @@ names the schematic.
     violation and matches the schematic in LVS (161 devices, 55 ports), by
     ``signoff run signoff/column.toml``.
 
-5.9 Reads fail on the SAE edge
+7.9 Reads fail on the SAE edge
     ``access_fast`` at tt on the extraction of 5.8 still reads the second
     access wrong in all 16 bits. The first read takes 2.46 ns (2.93 ns in
     5.7) and the replica margin is 0.106 ns, 0.094 ns at 70 C and 1.62 V.
@@ -346,3 +346,85 @@ names the schematic.
     halves 0.07 % apart. The run takes 379 CPU-seconds against 342 before,
     because the 17 writes at 200 ns cost more than the idle cycles, so the
     standby transient could not be shortened.
+=======
+7. Decoder rework
+=================
+
+The decoder now folds the wordline enable and the access flag into the
+high-order predecoder. PA0 to PA3 stay static decoded lines. Eight P-line
+gates make PBR_k = PB_k and WLEN and RD and PBW_k = PB_k and WLEN and WR, each
+a NAND3 and an inverter, so an access switches one line past 4 rows. Each row
+has a read NAND2 (PA, PBR) and a write NAND2 (PA, PBW). The dummy row takes a
+ninth P-line gate with its decode and flag inputs tied high, a copy of four
+row inputs and the farthest group's wire. The gated enable lines and their
+copy load are gone.
+
+7.1 Decoder supply current
+    The flag-gated enables (4.4) left the decoder at 65.8 uA of 145.2 uA in
+    the supply run at tt, 1.8 V. Each access switched an enable line past 16
+    rows, its copy for the dummy row and the full WLEN delay chain. The P-line
+    gates replace those lines, and the predecoder copy in the WLEN delay is a
+    quarter of the PA path. The decoder share is given in 5.5.
+
+7.2 Reset during a write
+    WLEN fell only after GO, so a reset during a write relied on WR's own
+    reset reaching the enable ahead of the cleared address. RST_N is now a
+    decoder input and the third input of the WLEN NAND, so WLEN falls one
+    gate after RST_N. The block testbench drives a second decoder from the
+    sequencer's kit-cell flops, writes word 15 and asserts RST_N while WLEN is
+    high. It prints RST_N to the fall of the old P-line (PBW3) and RST_N to the
+    rise of PA0 at the row gates, whose difference is the reset race margin.
+
+7.3 Read foot rise at ff
+    With a 24 um foot NMOS the foot settled at a plateau of about 103 mV at
+    ff, 1.98 V, 70 C with 16 read currents, an IR drop rather than an edge
+    spike. The foot NMOS is now 30 um in every row and in the dummy row, and
+    the foot-gate inverter was scaled with it. The block testbench takes the
+    rise from the foot's first minimum or RWL at 90 %, whichever is later, to
+    the end of the read.
+
+7.4 WLEN output stage sized down
+    The first WLEN driver (10 um NMOS, 15 um PMOS) drove 9 P-line gate inputs
+    at a fanout near 1, so its own input cost as much charge as the line. It is
+    now 4 um and 7 um. Widening it and its NAND3 by a third gained 3 ps of GO
+    to WLEN at ss and cost 1.3 uA in the supply run, so that change was
+    dropped. GO to WLEN is set by the predecoder copy, not by the output
+    stage.
+
+7.5 Results after the rework
+    The supply run at tt, 1.8 V (``supply``, schematic, estimated wire) drew
+    117.7 uA, of which the decoder drew 39.3 uA, the columns 37.4 uA, the
+    sequencer 22.4 uA and the timer 18.7 uA. The block testbench prints each
+    part's charge per access scaled to 50 MHz. Its eight accesses change more
+    address bits than the supply run, so its predecoder share reads high.
+
+    The block figures below come from ``block_decoder`` (schematic, estimated
+    wire). Currents are at 50 MHz, times are at 50 %, and the reset margin is
+    the PA0 rise minus the PBW3 fall after RST_N.
+
+    ============  ======  ======  ======  ======  =======  ======  =======
+    Figure        tt      ss      ss      ff      ff       sf      ss
+                  1.8 V   1.62 V  1.62 V  1.98 V  1.98 V   1.1 V   1.1 V
+                  25 C    0 C     70 C    70 C    0 C      0 C     0 C
+    ============  ======  ======  ======  ======  =======  ======  =======
+    Decoder uA    44.3    38.9    39.8    50.8    49.3     24.0    24.5
+    GO-WLEN ns    0.391   0.566   0.551   0.298   0.290    2.692   2.621
+    WLEN-RWL ns   0.264   0.378   0.377   0.209   0.201    1.950   1.925
+    Foot mV       62.4    43.7    45.3    96.3    77.8     36.5    22.8
+    Reset ns      0.107   0.154   0.167   0.087   0.079    1.557   1.183
+    ============  ======  ======  ======  ======  =======  ======  =======
+
+    In the same runs at tt the parts drew 8.4 uA (predecoder), 5.3 uA (delay
+    chain), 3.2 uA (WLEN line), 3.6 uA (P-line gates), 15.3 uA (dummy path)
+    and 8.5 uA (rows). The highest foot rise in low-voltage mode was 78.9 mV
+    at ff, 1.3 V, 70 C. No deselected or wrong-kind wordline rose above 2 mV
+    in any block run. ``pattern_fast`` at tt read back with 0 bit errors at 0,
+    25 and 70 C, with deselected wordlines at most 11.6 mV and wrong-kind
+    wordlines at most 4.2 mV.
+
+    GO to WLEN misses its 0.55 ns line in the access budget by 16 ps at ss,
+    1.62 V, 0 C, and WLEN to RFOOT stays 57 ps inside its 0.45 ns line. The
+    flags (RD, WR) now load 4 P-line gate inputs (1.35 um2 of gate) plus the
+    timer's SAE gate, about 20 % more than GO's load. The block testbench
+    shows WR settled 0.40 ns ahead of WLEN at tt, and AQ0 at least 0.25 ns
+    ahead in every run (least at ff, 1.98 V, 0 C).
