@@ -186,7 +186,9 @@ finding with its fix and the run that covers it.
      - The margin is taken at the flop's master node: SAE at the column
        minus the master node crossing half supply, at least 0.1 ns and 10 %
        of RWL to DONE.
-     - FLOP_R14
+     - ``access_fast`` and ``access_lv`` (flop_margin rows, every
+       corner), both pattern benches (smallest flop margin over every
+       read), ``readpath_mc`` (mismatch mean and sigma at ss and ff)
    * - R15
      - ``access_fast`` at tt read the replica margin and the foot rise
        optimistic at the CI tolerance (0.345 against 0.320 ns, 89 against
@@ -195,21 +197,21 @@ finding with its fix and the run that covers it.
      - No option is changed without an accuracy record. The access decks
        resolve their read window with fine steps; ``make accuracy`` compares
        them and ``pattern_fast`` against reltol 1e-4.
-     - ACC_R15
+     - ``make accuracy`` (doc/accuracy.rst)
    * - R16
      - Supply current 145.2 uA against 150 uA, decoder 65.8 uA of it.
      - serious
      - The enable and the access kind are folded into the high-order
        predecoder, so an access switches one line past four rows (section
        4).
-     - SUP_R16
+     - ``supply`` with its block shares
    * - R17
      - The read-foot row ran at ss only; ff, 1.98 V gave 99.3 mV.
      - minor
      - The foot rows run at every corner in both modes, and the foot device
        is widened for the IR drop that sets the rise at ff (D2 in
        section 4).
-     - FOOT_R17
+     - ``rfoot_rise_fast`` and ``rfoot_rise_lv`` at every corner
    * - R18
      - CI took 231 CPU-minutes before the new benches; on 2 cores it would
        pass the 120-minute limit, and 8 whole-macro runs hold 22 GB.
@@ -217,7 +219,7 @@ finding with its fix and the run that covers it.
      - New benches stay within 2 CPU-minutes a corner point, the read-path
        mismatch run within 20 CPU-minutes, and CI's user and system time is
        recorded in the README.
-     - CPU_R18
+     - clean-clone run time in the README
    * - R19
      - ``rbl_margin`` swept the whole macro in DC to find one spare
        inverter's trip point (12 minutes).
@@ -260,7 +262,8 @@ build.
      - serious
      - RST_N enters the WLEN output gate, so WLEN falls one gate after
        RST_N, ahead of any decoded address change.
-     - DEC_D1
+     - ``block_decoder`` (reset race), ``reset_during_write`` at ff,
+       1.98 V, 0 C, ``make reset-sweep``
    * - D2
      - At ff, 1.98 V, 70 C the foot settles at 102.7 mV with 16 read
        currents and the foot fully on, an IR drop. The 143 mV at reltol 1e-4
@@ -270,14 +273,15 @@ build.
      - Foot NMOS widened to about 30 um in every row and the dummy row, FG
        driver scaled with it; the foot window starts at the foot's first
        minimum.
-     - DEC_D2
+     - ``block_decoder`` (foot rise), foot rows of ``access_fast`` and
+       ``access_lv``
    * - D3
      - The plan booked the WLEN delay chain at 60 fF an access; it measures
        154 fF plus 44 fF of WLEN line, so the plan projected to 46 to 48 uA.
      - serious
      - The predecoder copy in the WLEN delay is scaled to a quarter, with
        the same delay ratio.
-     - DEC_D3
+     - ``supply`` (decoder share), ``block_decoder`` (current of each part)
 
 Found sound by the same review: the other kind's line stays low in every
 access, back-to-back rows cannot overlap, address changes while WLEN is low
