@@ -418,10 +418,13 @@ def access(mode):
              "let flop_trip_mv = $flop_trip_value * 1000",
              "let restore_hold_ns = (t_restore - t_sae_far) * 1e9",
              "let precharge_after_wl_ns = (t_pch_on - t_rwl_fall) * 1e9",
-             # The rise is taken from the foot's lowest point, after its falling
-             # edge, so the edge itself is never read as a rise.
+             # The rise is taken from the foot's first minimum after its falling
+             # edge, so the edge itself is never read as a rise. The read
+             # current, and with it the rise, falls as the bitlines discharge.
              f"meas tran t_read_end when v(xtop.RWL{far})=$&ninetenths fall=1 td={start}n",
-             f"meas tran t_foot_low min_at v(xtop.RFOOT{far}) from={start}n to=$&t_read_end",
+             f"meas tran t_foot_fall when v(xtop.RFOOT{far})=$&tenth fall=1 td={start}n",
+             f"let foot_slope = deriv(v(xtop.RFOOT{far}))",
+             "meas tran t_foot_low when foot_slope=0 rise=1 td=$&t_foot_fall",
              f"meas tran rfoot_max max v(xtop.RFOOT{far}) from=$&t_foot_low to=$&t_read_end",
              "let rfoot_peak_mv = rfoot_max * 1000"]
     saved = ["v(VDD)", "v(CLK)", *(f"v(Q{q})" for q in range(BITS)), f"v({sense}.{SENSE_OUT})",
