@@ -87,10 +87,14 @@ build/bench/mimro_split.spice: circuits/make_mimro.py
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# Seven cores at most: eight whole-macro runs at once hold about 22 GB of the
+# machine's 24 GB.
+SIGNOFF_JOBS ?= 7
+
 signoff: all
 	signoff lock
-	signoff run signoff/mimro.toml
-	signoff run signoff/column.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/mimro.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/column.toml
 
 # The test command of the README
 check: test signoff

@@ -9,7 +9,8 @@ MIMRO input setup and hold at the sequencer pins
 * t2 is the access under test. Each test moves one input's change around
 * t2 and finds by bisection the smallest time from that change to t2
 * (setup, recovery) or from t2 to that change (hold) at which the access
-* still registers the intended value. Below 1.5 V every time is stretched
+* still registers the intended value. A write must also load the data
+* register, whose clock is gated by CEN and WEN through a latch. Below 1.5 V every time is stretched
 * 7 times, as the kit cells are about that much slower at 1.1 V.
 
 .include build/seq/mimro_seq.spice
@@ -184,6 +185,8 @@ alterparam cen0 = 0
 alterparam cen1 = 0
 alterparam wen0 = 1
 alterparam wen1 = 0
+alterparam dat0 = 1
+alterparam dat1 = 1
 let range = -2 * $scale_value
 set lo = $&range
 let range = 3 * $scale_value
@@ -197,6 +200,38 @@ repeat 10
   tran $step_value $tstop_value 0 $maxstep_value
   let vtop = v(vdd)[0]
   meas tran low find v(wr) at=$tcheck_value
+  meas tran bit find v(dq0) at=$tcheck_value
+  let low = min(low, bit)
+  meas tran bit find v(dq1) at=$tcheck_value
+  let low = min(low, bit)
+  meas tran bit find v(dq2) at=$tcheck_value
+  let low = min(low, bit)
+  meas tran bit find v(dq3) at=$tcheck_value
+  let low = min(low, bit)
+  meas tran bit find v(dq4) at=$tcheck_value
+  let low = min(low, bit)
+  meas tran bit find v(dq5) at=$tcheck_value
+  let low = min(low, bit)
+  meas tran bit find v(dq6) at=$tcheck_value
+  let low = min(low, bit)
+  meas tran bit find v(dq7) at=$tcheck_value
+  let low = min(low, bit)
+  meas tran bit find v(dq8) at=$tcheck_value
+  let low = min(low, bit)
+  meas tran bit find v(dq9) at=$tcheck_value
+  let low = min(low, bit)
+  meas tran bit find v(dq10) at=$tcheck_value
+  let low = min(low, bit)
+  meas tran bit find v(dq11) at=$tcheck_value
+  let low = min(low, bit)
+  meas tran bit find v(dq12) at=$tcheck_value
+  let low = min(low, bit)
+  meas tran bit find v(dq13) at=$tcheck_value
+  let low = min(low, bit)
+  meas tran bit find v(dq14) at=$tcheck_value
+  let low = min(low, bit)
+  meas tran bit find v(dq15) at=$tcheck_value
+  let low = min(low, bit)
   if low gt vtop / 2
     set hi = $mid_value
   else

@@ -44,9 +44,9 @@ the run that set it.
      - 2.406 (ss, 0 C)
      - -0.328 (ff, 70 C)
    * - WEN
-     - -0.081 (ff)
+     - 0.329 (ss, 0 C)
      - 0.163 (ss, 0 C)
-     - -0.260 (ff, 70 C)
+     - 3.329 (ss, 0 C)
      - 0.800 (ss, 0 C)
    * - A[3:0]
      - -0.101 (ff)
@@ -63,6 +63,15 @@ the run that set it.
      -
      - -0.157 (ff, 70 C)
      -
+
+The WEN setup is that of a write, which must also set the latch that gates
+the data register's clock. It was first taken from the write flag alone
+(-0.081 ns in fast mode), and the fast pattern at tt, with WEN presented
+0.1 ns ahead of the clock, then read 0xAAAA back from every row written
+0x5555. The bench now
+requires the data register to load, and that run was repeated at ss, tt and ff
+at 0 C in fast mode and at ss, 1.1 V, 0 C, where CEN's setup is also the
+largest. The other WEN figures are from the first runs.
 
 The hold times are positive because the clock reaches the registers through
 the gating latch and a lightly sized AND gate. The data register's clock
@@ -90,9 +99,9 @@ it, and its complement at all other times.
      - 3.0
      - 0.5
    * - WEN
-     - 0.1
+     - 0.6
      - 0.3
-     - 0.5
+     - 4.0
      - 1.0
    * - A[3:0]
      - 0.1
