@@ -194,7 +194,7 @@ def flop_margins(stimulus):
 
 
 def pattern(name, period_ns, edge_ns, lv, max_step_ns, title):
-    stimulus = Stimulus(period_ns, edge_ns, lv, limits=LIMITS_LV if lv else LIMITS_FAST)
+    stimulus = Stimulus(period_ns, edge_ns, lv)
     for inverse in (False, True):
         for row in ORDER:
             stimulus.add("write", row, checkerboard(row, inverse))

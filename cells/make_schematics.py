@@ -366,9 +366,9 @@ CELLS = {
   M7    pfet_01v8   0.63  0.18   1  -       SELW   PA    VDD  VDD  1040   360  PA moves only while the P-lines are low
   M8    pfet_01v8   1.05  0.18   1  -       SELW   PBW   VDD  VDD  1460   360  deselect edge, light input load
   M9    pfet_01v8    2.5  0.18   1  -       RWL    SELR  VDD  VDD   200   620  16 lvt gates + 8 fF
-  M10   nfet_01v8    0.7  0.15   1  -       RWL    SELR  VSS  VSS   620   620  RWL fall, held low
+  M10   nfet_01v8      3  0.15   1  -       RWL    SELR  VSS  VSS   620   620  holds RWL low against 20 fF of drawn coupling from WWL
   M11   pfet_01v8      4  0.18   1  -       WWL    SELW  VDD  VDD  1040   620  32 write gates + 8 fF
-  M12   nfet_01v8      1  0.15   1  -       WWL    SELW  VSS  VSS  1460   620  WWL fall ends the write
+  M12   nfet_01v8      4  0.15   1  -       WWL    SELW  VSS  VSS  1460   620  holds WWL low against 20 fF of drawn coupling from RWL
   M13   pfet_01v8    7.5  0.18   2  -       FG     SELR  VDD  VDD   200   880  scaled with the foot, keeps up with RWL
   M14   nfet_01v8   1.25  0.15   1  -       FG     SELR  VSS  VSS   620   880  foot release, held low
   M15   nfet_01v8     30  0.15   6  -       RFOOT  FG    VSS  VSS  1040   880  IR drop of 16 read currents under 85 mV at ff
