@@ -45,9 +45,10 @@ rd    d_src    d 300
 * Driver cells
 * ----------------------------------------------------------------------------
 
-* selected row, and one driver holding the 15 unselected rows
-xrow15 hi hi wlr lo wwl15 rwl15 rfoot15 vdd vss row_driver
-xrowx  lo lo wlr lo wwlx  rwlx  rfootx  vdd vss row_driver
+* selected row, and one driver holding the 15 unselected rows; the read
+* P-line of their group carries the enable
+xrow15 hi wlr lo wwl15 rwl15 rfoot15 vdd vss row_driver
+xrowx  lo wlr lo wwlx  rwlx  rfootx  vdd vss row_driver
 
 xpch go lo pch_n vdd vss pch_driver
 xsae done hi sae vdd vss sae_driver

@@ -181,15 +181,15 @@ def flop_margins(stimulus):
         for bit in range(BITS):
             if (word >> bit) & 1:
                 continue
-            lines += [f"meas tran m{index}b{bit} when v(xtop.xcol{bit}.xsense_m1)=$flop_trip_value rise=1 {at}",
+            lines += [f"meas tran m{index}b{bit} when v(xtop.xcol{bit}.xsense_m2)=$&half fall=1 {at}",
                       f"meas tran s{index}b{bit} when v(xtop.SAE{bit})=$&half rise=1 {at}"]
             margins.append((index, bit))
     lines += [f"let margins = vector({len(margins)})", f"let shares = vector({len(margins)})"]
     for slot, (index, bit) in enumerate(margins):
         lines += [f"let margins[{slot}] = s{index}b{bit} - m{index}b{bit}",
                   f"let shares[{slot}] = margins[{slot}] / (done{index} - rwl{index})"]
-    lines += ["let flop_margin_min_ns = vecmin(margins) * 1e9 - $flop_miss_value",
-              "let flop_margin_min_pct = vecmin(shares) * 100 - $flop_miss_value"]
+    lines += ["let flop_margin_min_ns = vecmin(margins) * 1e9",
+              "let flop_margin_min_pct = vecmin(shares) * 100"]
     return lines
 
 
@@ -202,7 +202,7 @@ def pattern(name, period_ns, edge_ns, lv, max_step_ns, title):
             stimulus.add("read", row, checkerboard(row, inverse))
     lines = [title] + banner(f"{name}.sp", "checkerboard and inverse, whole macro")
     lines += [".include circuits/mimro.spice", "", stimulus.supply_source(), ""]
-    lines += drivers(stimulus) + [""] + macro() + [""] + flop_trip()
+    lines += drivers(stimulus) + [""] + macro() + [""]
     lines += ["* Row masks, high while a row is read or written (measurement only)"]
     for kind in ("read", "write"):
         lines += [f"vmask{kind[0]}{row} mask{kind[0]}{row} 0 pwl({wave})" for row, wave in stimulus.masks(kind).items()]
@@ -212,10 +212,10 @@ def pattern(name, period_ns, edge_ns, lv, max_step_ns, title):
     saved = " ".join([f"v(Q{bit})" for bit in range(BITS)] + ["v(VDD)"]
                      + [f"v(xtop.{line}{row})" for row in range(WORDS) for line in ("wwl", "rwl")]
                      + [f"v(mask{kind}{row})" for row in range(WORDS) for kind in "rw"]
-                     + [f"v(xtop.xcol{bit}.xsense_m1)" for bit in range(BITS)]
+                     + [f"v(xtop.xcol{bit}.xsense_m2)" for bit in range(BITS)]
                      + [f"v(xtop.SAE{bit})" for bit in range(BITS)]
-                     + ["v(xtop.DONE)", "v(xflop.m1)", "v(xflop.m2)", "v(VDD_FLOP)"])
-    lines += [f"save {saved}", *flop_trip_op(), "run", "let half = vecmax(v(VDD)) / 2", "let errors = 0"]
+                     + ["v(xtop.DONE)"])
+    lines += [f"save {saved}", "run", "let half = vecmax(v(VDD)) / 2", "let errors = 0"]
 
     # Q sampled late in every cycle
     lines += [f"meas tran {check} find v(Q{bit}) at={at:.4f}n" for check, at, bit, _ in checks]
@@ -331,24 +331,6 @@ ACCESS = {
 }
 
 
-def flop_trip(name="xflop"):
-    """A spare sense cell held at the master NOR's trip, on a supply of its own."""
-    return ["* Master NOR trip: a spare sense cell whose RBL is servoed until M2 sits at VDD/2,",
-            "* so M1 settles at the trip. Bench fixture only, on its own supply.",
-            "vflop VDD_FLOP 0 {vdd}", "vflop_half flop_half 0 {vdd/2}",
-            f"{name} flop_rbl 0 VDD_FLOP flop_q VDD_FLOP 0 sense",
-            f"eflop flop_rbl flop_half flop_half {name}.m2 100", ""]
-
-
-def flop_trip_op(name="xflop"):
-    """Control lines: the trip from one operating point, then the servo opened for the transient."""
-    # A servo this fast is stiff in a transient and would cut every time step.
-    # An operating point that missed the trip spoils every flop margin rather than passing a wrong one
-    return ["op", f"let flop_trip = v({name}.m1)", "set flop_trip_value = $&flop_trip",
-            f"let flop_miss = (abs(v({name}.m2) - v(VDD_FLOP) / 2) gt 0.005) * 1e6",
-            "set flop_miss_value = $&flop_miss", "alter eflop gain = 0"]
-
-
 def fine_steps(windows):
     """Flat PWL whose corners are breakpoints, so the time step stays short inside each window."""
     points, times = ["0 0"], set()
@@ -380,7 +362,7 @@ def access(mode):
     lines += [".include circuits/mimro.spice", ".include build/bench/mimro_weak.spice",
               ".include benches/bitcell8t_weak.spice", "", stimulus.supply_source(), ""]
     lines += drivers(stimulus) + [""] + macro("mimro_weak") + [""]
-    lines += flop_trip() + fine_steps(windows)
+    lines += fine_steps(windows)
     lines += [f".tran {setting['edge'] / 10:g}n {stimulus.stop:.4f}n 0 {setting['max_step']}n", ""]
 
     # Clock edge at 50 % to every Q bit at 50 %, both reads
@@ -393,11 +375,10 @@ def access(mode):
     # Read of 0x0000: weak cell's sense output and flop master, SAE at the far column
     start = reads[1]
     sense = f"xtop.xcol{bit}.xsense"
-    body += ["* flop margin from M1 crossing the master NOR's trip; nor_margin_ns takes M2 at VDD/2",
-             "* instead, which is later and so pessimistic, and is printed for comparison only",
+    body += ["* flop margin from the master NOR's output M2 crossing VDD/2, one gate after M1",
+             "* has passed the NOR's trip, so it errs on the safe side",
              f"meas tran t_clock when v(CLK)=$&half rise=1 td={start - 1}n",
              f"meas tran t_sense when v({sense}.{SENSE_OUT})=$&half rise=1 td={start}n",
-             f"meas tran t_master when v({sense}.m1)=$flop_trip_value rise=1 td={start}n",
              f"meas tran t_nor when v({sense}.m2)=$&half fall=1 td={start}n",
              f"meas tran t_sae_far when v(xtop.SAE{bit})=$&half rise=1 td={start}n",
              f"meas tran t_rwl_rise when v(xtop.RWL{far})=$&half rise=1 td={start}n",
@@ -411,11 +392,9 @@ def access(mode):
     body += [f"let times[{16 * index + q}] = access{index}b{q}" for index in range(2) for q in range(BITS)]
     body += ["let t_access_ns = vecmax(times) * 1e9",
              "let replica_margin_ns = (t_sae_far - t_sense) * 1e9",
-             "let flop_margin_ns = (t_sae_far - t_master) * 1e9 - $flop_miss_value",
-             "let flop_margin_pct = (t_sae_far - t_master) / (t_done - t_rwl_rise) * 100 - $flop_miss_value",
-             "let nor_margin_ns = (t_sae_far - t_nor) * 1e9",
+             "let flop_margin_ns = (t_sae_far - t_nor) * 1e9",
+             "let flop_margin_pct = (t_sae_far - t_nor) / (t_done - t_rwl_rise) * 100",
              "let rwl_to_done_ns = (t_done - t_rwl_rise) * 1e9",
-             "let flop_trip_mv = $flop_trip_value * 1000",
              "let restore_hold_ns = (t_restore - t_sae_far) * 1e9",
              "let precharge_after_wl_ns = (t_pch_on - t_rwl_fall) * 1e9",
              # The rise is taken from the foot's first minimum after its falling
@@ -428,11 +407,11 @@ def access(mode):
              f"meas tran rfoot_max max v(xtop.RFOOT{far}) from=$&t_foot_low to=$&t_read_end",
              "let rfoot_peak_mv = rfoot_max * 1000"]
     saved = ["v(VDD)", "v(CLK)", *(f"v(Q{q})" for q in range(BITS)), f"v({sense}.{SENSE_OUT})",
-             f"v({sense}.m1)", f"v({sense}.m2)", "v(xflop.m1)", "v(xflop.m2)", "v(VDD_FLOP)",
+             f"v({sense}.m2)",
              f"v(xtop.SAE{bit})", "v(xtop.DONE)",
              f"v(xtop.RWL{far})", f"v(xtop.RFOOT{far})", "v(xtop.PCH_N)"]
-    prints = ["t_access_ns", "replica_margin_ns", "flop_margin_ns", "flop_margin_pct", "nor_margin_ns", "rwl_to_done_ns",
-              "flop_trip_mv", "restore_hold_ns", "precharge_after_wl_ns", "rfoot_peak_mv"]
+    prints = ["t_access_ns", "replica_margin_ns", "flop_margin_ns", "flop_margin_pct", "rwl_to_done_ns",
+              "restore_hold_ns", "precharge_after_wl_ns", "rfoot_peak_mv"]
 
     # Whole access: bitline and replica restored, DONE and SAE_RET low again
     if mode == "lv":
@@ -445,7 +424,7 @@ def access(mode):
                  "let access_end_ns = (vecmax(ends) - t_clock) * 1e9"]
         saved += [f"v(xtop.xcol{bit}.rbl)", "v(xtop.xtimer.rrbl)", "v(xtop.SAE_RET)"]
         prints.insert(1, "access_end_ns")
-    lines += control(saved, body, prints, flop_trip_op())
+    lines += control(saved, body, prints)
     (HERE / f"{name}.sp").write_text("\n".join(lines))
 
 
