@@ -183,9 +183,10 @@ finding with its fix and the run that covers it.
        row 2 after row 14), so SAE could close the master before it had
        switched.
      - serious
-     - The margin is taken at the flop's master node: SAE at the column
-       minus the master node crossing half supply, at least 0.1 ns and 10 %
-       of RWL to DONE.
+     - The margin is taken at the flop's master latch: SAE at the column
+       minus the master NOR's output crossing VDD/2, at least 0.1 ns and
+       10 % of RWL to DONE. The replica was retuned to M/N = 2.5 (3.5 with
+       LV = 1) for the drawn column.
      - ``access_fast`` and ``access_lv`` (flop_margin rows, every
        corner), both pattern benches (smallest flop margin over every
        read), ``readpath_mc`` (mismatch mean and sigma at ss and ff)
@@ -203,7 +204,8 @@ finding with its fix and the run that covers it.
      - serious
      - The enable and the access kind are folded into the high-order
        predecoder, so an access switches one line past four rows (section
-       4).
+       4). This gave 117.7 uA on the schematic column, but the drawn column
+       brings the macro to 165.5 uA, and the row is open.
      - ``supply`` with its block shares
    * - R17
      - The read-foot row ran at ss only; ff, 1.98 V gave 99.3 mV.

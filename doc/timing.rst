@@ -9,7 +9,10 @@ Timing bench results
 Every figure below comes from the schematic (leaf cells netlisted from xschem,
 estimated wire loads, the sequencer as kit cells) with the CI simulator
 options, run one bench at a time by ``signoff sim signoff/mimro.toml BENCH
---corner C``. No figure is from an extracted layout yet.
+--corner C``. They were taken before the column was drawn, the decoder
+reworked and the replica retuned, and with the flop margin taken at M1's trip
+from a servoed spare cell, which the benches no longer use (doc/failures.rst
+8.6). The README gives the figures of the present design.
 
 1. Read margin at the output flop
 =================================

@@ -11,8 +11,15 @@ regular-threshold devices sized for hold and write margin only, and its read sta
 low-threshold NMOS devices. The source of each row's read stacks is a driven read foot
 (RFOOT), held at VDD and pulled low only for the row being read, so an unselected cell has no
 voltage across its read stack and can neither discharge nor leak from a read bitline. A
-replica bitline with N = 4 replica cells and M real-bitline loads times the read, with one
-load setting for each mode.
+replica bitline with N = 4 replica cells and M real-bitline loads (M = 10 in fast mode, 14 in
+low-voltage mode, each a copy of the drawn read bitline) times the read.
+
+The row decoder folds the wordline enable and the access kind into the high-order predecoded
+lines, so an access switches one line that runs past four rows, and each row has one NAND2
+for its read wordline and read foot and one for its write wordline. RST_N ends the wordline
+enable directly, so a reset during a write cannot select another row. The bit column of 16
+cells with its precharge, sense flop and write driver is drawn by a Magic script
+(`layout/column.tcl`), and every whole-macro bench simulates its extracted netlist.
 
 ## 1. Block diagram
 
@@ -21,7 +28,7 @@ load setting for each mode.
   |   |   |    |       |     |   |
  +-----------------------------+  GO RD WR AQ  +--------------------------------+
  | mimro_seq (kit cells):      |-------------->| decoder: WLEN delay, predecoder,|
- | clock-gated registers,      |               | 16 row drivers, dummy row       |
+ | clock-gated registers,      |               | P-line gates, 16 rows, dummy row|
  | go flop, RD and WR flags    |               +--------------------------------+
  +-----------------------------+                 | WWL RWL RFOOT     | DRWL DRFOOT
     | DQ       ^ DONE ^ SAE_RET                  v                   v
@@ -35,43 +42,21 @@ load setting for each mode.
 
 ## 2. Results
 
-All figures below come from the schematic (leaf cells netlisted from xschem, estimated wire
-loads, the sequencer as its synthesized kit-cell netlist) in one whole run of `signoff run
-signoff/mimro.toml` on a clean clone, as `.ci/run` makes it. The column is not drawn yet, so
-no figure is from an extracted layout, and the rows that the specification sets on the
-extracted column are met on the schematic only. The table lists the worst value over the
-row's corners and temperatures.
+All figures below come from one whole run of `signoff run` on a clean clone, as `.ci/run`
+makes it, with the bit column extracted from its layout (`signoff/column.toml` and the
+`column` cell's layout key in `signoff/mimro.toml`). The decoder, timer and sequencer are
+schematics (the sequencer as its synthesized kit-cell netlist), so signoff labels every
+whole-macro row "schematic". The table lists the worst value over the row's corners and
+temperatures.
 
-| Row | Limit | Worst | Where | Bench |
-|-----|-------|-------|-------|-------|
-| Pattern, fast mode, 50 MHz, typical corner | 0 bits | 0 bits | tt | pattern_fast |
-| Pattern, fast mode, every corner, 0 and 70 C | 0 bits | 0 bits | all 10 | pattern_fast |
-| Pattern, low-voltage mode, 1.1 V, 5 MHz, every corner, 0 and 70 C | 0 bits | 0 bits | all 10 | pattern_lv |
-| Pattern at 1.0 V, ss, 0 C (stretch) | 0 bits | 0 bits | ss, 0 C | pattern_lv |
-| Read access, fast mode | 5 ns | 3.34 ns | ss, 1.62 V, 70 C | access_fast |
-| Read-bitline margin over the sense trip | 200 mV min | 568 mV | ff, 1.1 V, 70 C | rbl_margin |
-| Standby current, clock stopped | 1.5 uA | 0.151 uA | ff, 1.3 V, 70 C | standby |
-| Supply current, reads and writes alternating at 50 MHz | 150 uA | 145.2 uA | tt, 1.8 V | supply |
-| Hold SNM at 1.1 V, mean minus 4 sigma (30 samples) | 120 mV min | 267 mV | sf, 0 C | hold_snm |
-| Write margin at 1.1 V, mean minus 4 sigma (30 samples) | 80 mV min | 222 mV | fs, 0 C | write_margin |
-| Weakest cell's sense output ahead of SAE at the far column | 0.1 ns min | 0.25 ns | ff | access_fast |
-| Bitline restore after SAE at the far column | 0 ns min | 0.94 ns | ff | access_fast |
-| Precharge on after the read wordline falls | 0 ns min | 0.18 ns | ff | access_fast |
-| Read foot rise with 16 read currents (word 0x0000) | 100 mV | 49 mV | ss | access_fast |
-| Unselected wordline peak during accesses, fast mode | 100 mV | 13 mV | ff, 70 C | pattern_fast |
-| Unselected wordline peak during accesses, low-voltage mode | 100 mV | 7.4 mV | fs, 70 C | pattern_lv |
-| Wrong-kind wordline peak of the accessed row, fast mode | 100 mV | 4.7 mV | ff, 70 C | pattern_fast |
-| Wrong-kind wordline peak of the accessed row, low-voltage mode | 100 mV | 1.2 mV | sf, 0 C | pattern_lv |
+RESULTS_TABLE
 
-The real-number model, the sequencer's bench, reset test and OpenROAD flow, the drawn column
-and the planted faults are not built yet. Their rows and every other open item are listed in
-`signoff/pending`, so the run ends in `SIGNOFF OPEN`. The last eight rows of the table are the
-project's own, from the design review in `doc/design_review.rst`.
+Rows that are not met stand in `signoff/pending` with their reasons, so the run ends in
+`SIGNOFF OPEN`. The real-number model, the sequencer's bench, reset test and OpenROAD flow,
+two planted circuit faults and the planted logic fault are not built yet and are listed
+there too.
 
-Run times were taken on this machine. One whole-macro pattern run at tt takes 12.1 minutes on
-one core in fast mode and about 11.7 minutes in low-voltage mode, against a budget of 5
-minutes, and the whole `.ci/run` took 45 minutes on 8 cores, against an aim of 30. Both are on
-the open list.
+RUNTIME_PARAGRAPH
 
 ## 3. Pins
 
@@ -90,16 +75,33 @@ The macro's pins are listed below. All inputs are sampled at the rising edge of 
 | LV      | input     | Mode select: 0 is fast mode, 1 is low-voltage mode, changed only with CEN high |
 | RST_N   | input     | Asynchronous reset of the sequencer and the output flops, active low |
 
+Setup and hold times of the inputs are given below in ns, from the sequencer netlist at ss,
+tt and ff, 0 and 70 C (doc/input_timing.rst). Negative measured times are given as 0.1 ns.
+LV is changed only while CEN is high, at least one cycle ahead of the next access. The
+pattern benches still change their inputs at the falling clock edge, so these limits are not
+yet exercised by a whole-macro run.
+
+| Input            | Fast mode setup | Fast mode hold | Low-voltage setup | Low-voltage hold |
+|------------------|-----------------|----------------|-------------------|------------------|
+| CEN              | 0.4             | 0.1            | 3.0               | 0.5              |
+| WEN              | 0.6             | 0.3            | 4.0               | 1.0              |
+| A[3:0]           | 0.1             | 0.3            | 0.5               | 1.2              |
+| D[15:0]          | 0.1             | 0.6            | 0.5               | 4.5              |
+| RST_N (recovery) | 0.1             |                | 0.5               |                  |
+
 ## 4. Building and testing
 
 The test command is `make check`. It netlists the leaf cells from xschem, synthesizes the
-sequencer with Yosys to sky130_fd_sc_hd cells and writes its SPICE netlist, builds the bench
-variants of the top level, runs the pytest tests, and then runs `signoff run
-signoff/mimro.toml` on the whole configuration. `.ci/run` installs what it needs and calls
-`make check`.
+sequencer with Yosys to sky130_fd_sc_hd cells and writes its SPICE netlist, draws the column
+with Magic and extracts it (`signoff extract`), builds the bench variants of the top level,
+runs the pytest tests, and then runs `signoff run` on `signoff/mimro.toml` (the whole macro)
+and `signoff/column.toml` (the drawn column: DRC, LVS, extraction and its read-bitline row).
+`.ci/run` installs what it needs and calls `make check`. Records that CI does not run are make
+targets: `accuracy`, `reset-sweep`, `input-timing`, `sense-trip`, `crossings` and `plot`
+(the layout picture below).
 
-The project needs these tools on the PATH: xschem, Yosys (with read_slang), ngspice, and
-signoff, the project's sign-off tool. The PDK is sky130A under PDK_ROOT. Only a last line of
+The project needs these tools on the PATH: xschem, Yosys (with read_slang), ngspice, Magic,
+Netgen, KLayout, and signoff, the project's sign-off tool. The PDK is sky130A under PDK_ROOT. Only a last line of
 `SIGNOFF PASS` from signoff is signed off. `SIGNOFF OPEN` means that every failing item is on
 the open list in `signoff/pending`, which CI prints.
 
@@ -110,10 +112,16 @@ The sources are arranged as follows.
 | Folder | Contents |
 |--------|----------|
 | cells/ | Leaf cells as xschem schematics and symbols, typed out by `make_schematics.py` (precharge is drawn directly) |
+| layout/ | Magic Tcl script that draws the bit column |
 | circuits/ | Hand-written SPICE levels (column, decoder, timer); the top level `mimro.spice` is typed out by `make_mimro.py` |
 | rtl/ | The sequencer in SystemVerilog |
-| scripts/ | Yosys script and the netlist writer for the synthesized sequencer |
+| scripts/ | Yosys script, the netlist writer for the synthesized sequencer, and the layout plot |
 | benches/ | ngspice testbenches; the whole-macro decks are typed out by `make_benches.py` |
 | tools/ | Hold SNM and write-margin measurement |
 | signoff/ | Sign-off configuration, the locked limits and the open list |
-| doc/ | Design review table and design failure notes |
+| doc/ | Design review table, design failure notes, records of the hand-run targets, layout picture |
+
+The drawn column (`doc/column_layout.png`, made by `make plot` from the built layout) is shown
+below: 16 bit cells mirrored in pairs, then the precharge, the sense flop and the write driver.
+
+![Drawn bit column](doc/column_layout.png)
