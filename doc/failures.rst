@@ -497,3 +497,10 @@ signoff/mimro.toml BENCH``).
     extracted column it had not finished after 30 minutes while seven other
     runs shared the machine. It has 30 minutes before its time-out is
     tripled.
+
+8.9 Stretch pattern at 1.0 V no longer passes
+    In the clean-clone run, ``pattern_lv`` at ss, 1.0 V, 0 C read 16 wrong
+    bits and an unselected wordline reached 1.27 V, where the first circuit
+    passed. The row is a stretch row and gates nothing. The cause has not
+    been looked into; the decoder rework and the stronger row pull-downs are
+    the changes at that level.

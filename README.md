@@ -49,14 +49,50 @@ schematics (the sequencer as its synthesized kit-cell netlist), so signoff label
 whole-macro row "schematic". The table lists the worst value over the row's corners and
 temperatures.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Bench |
+|-----|-------|-------|-------|-------|
+| Pattern, fast mode, 50 MHz, typical corner | 0 bits | 0 bits | tt | pattern_fast |
+| Pattern, fast mode, every corner, 0 and 70 C | 0 bits | 0 bits | all 10 | pattern_fast |
+| Pattern, low-voltage mode, 1.1 V, 5 MHz, every corner, 0 and 70 C | 0 bits | 0 bits | all 10 | pattern_lv |
+| Pattern at 1.0 V, ss, 0 C (stretch, not met) | 0 bits | 16 bits | ss, 0 C | pattern_lv |
+| Read access, fast mode | 5 ns | 3.82 ns | ss, 1.62 V, 70 C | access_fast |
+| Read-bitline margin over the sense trip, whole macro | 200 mV min | 576 mV | ff, 1.1 V, 70 C | rbl_margin |
+| Read-bitline margin over the sense trip, column alone | 200 mV min | 581 mV | ff, 1.1 V, 70 C | column_read |
+| Standby current, clock stopped (not met) | 1.5 uA | no figure (not met: the run did not finish in 30 minutes) | ff, 1.3 V, 70 C | standby |
+| Supply current, reads and writes alternating at 50 MHz (not met) | 150 uA | 165.5 uA | tt, 1.8 V | supply |
+| Hold SNM at 1.1 V, mean minus 4 sigma (30 samples) | 120 mV min | 267 mV | sf, 0 C | hold_snm |
+| Write margin at 1.1 V, mean minus 4 sigma (30 samples) | 80 mV min | 222 mV | fs, 0 C | write_margin |
+| Flop margin of the weakest cell, fast mode | 0.1 ns and 10 % min | 0.171 ns, 30.6 % | ff; ss | access_fast |
+| Flop margin of the weakest cell, low-voltage mode | 0.1 ns and 10 % min | 0.550 ns, 24.9 % | ff, 70 C; fs, 0 C | access_lv |
+| Smallest flop margin over every read, fast mode | 0.1 ns and 10 % min | 0.136 ns, 29.6 % | ff, 0 C; fs, 70 C | pattern_fast |
+| Smallest flop margin over every read, low-voltage mode | 0.1 ns and 10 % min | 0.618 ns, 29.1 % | ff, 70 C; fs, 0 C | pattern_lv |
+| Flop margin under mismatch, mean minus 4 sigma (30 samples) | 0.1 ns min | 0.426 ns | ff, fast mode | readpath_mc |
+| Read access and whole access, low-voltage mode | 100 ns, 150 ns | 23.2 ns, 44.7 ns | ss, 0 C | access_lv |
+| Read foot rise with word 0x0000, fast mode | 100 mV | 72.4 mV | ff | access_fast |
+| Read foot rise with word 0x0000, low-voltage mode | 100 mV | 29.9 mV | ff, 70 C | access_lv |
+| Write pulse over the flip time of a cell at the margin limit, fast mode | 3 min | 9.35 | sf, 70 C | write_pulse_fast |
+| Write pulse over the flip time of a cell at the margin limit, low-voltage mode (not met) | 3 min | 1.78 | ff, 0 C | write_pulse_lv |
+| Words disturbed by a reset 0.3 ns into a write | 0 bits | 0 bits | ff, 1.98 V, 0 C | reset_during_write |
+| Unselected wordline peak during accesses, fast and low-voltage mode | 100 mV | 14.3 mV, 5.8 mV | ff, 70 C | pattern benches |
+| Wrong-kind wordline peak of the accessed row, fast and low-voltage mode | 100 mV | 64.5 mV, 27.1 mV | ff, 70 C; fs, 70 C | pattern benches |
+| Weakest cell's sense output ahead of SAE at the far column | 0.1 ns min | 0.245 ns | ff | access_fast |
+| Bitline restore after SAE at the far column | 0 ns min | 0.966 ns | ff | access_fast |
+| Precharge on after the read wordline falls | 0 ns min | 0.190 ns | ff | access_fast |
+| DRC errors and LVS of the drawn column | 0, match | 0, match | | column |
 
 Rows that are not met stand in `signoff/pending` with their reasons, so the run ends in
 `SIGNOFF OPEN`. The real-number model, the sequencer's bench, reset test and OpenROAD flow,
 two planted circuit faults and the planted logic fault are not built yet and are listed
 there too.
 
-RUNTIME_PARAGRAPH
+The clean-clone `.ci/run` (commit 9ec8770 with this README's table, `time bash .ci/run`) took
+69 minutes on 8 cores, with 377 minutes of user time and 6 minutes of system time, over the
+300 CPU-minute budget. A whole-macro pattern run on the extracted column takes 17 to 19
+minutes on one core. That run ended in `SIGNOFF FAIL` because the standby bench did not
+finish within its time-out, which was not yet in the open list; the open list now names it,
+and the column configuration, which `make` did not reach after that failure, was run apart
+with the same result as its open row (`column_rbl_margin` 581 mV, judged on the schematic of
+its driver cells). Only `SIGNOFF PASS` is signed off.
 
 ## 3. Pins
 
