@@ -201,13 +201,6 @@ def pattern(name, period_ns, edge_ns, lv, max_step_ns, title):
     lines = [title] + banner(f"{name}.sp", "checkerboard and inverse, whole macro")
     lines += [".include circuits/mimro.spice", "", stimulus.supply_source(), ""]
     lines += drivers(stimulus) + [""] + macro() + [""]
-    # At 1.1 V the time step grew to 3 ns across GO, WLEN and the word lines
-    # of a read, which moved the flop margin of a read by 2 ns with the
-    # placement of the steps (doc/failures.rst 8.13), so every read's window
-    # has breakpoints every 0.5 ns.
-    if lv:
-        lines += fine_steps([(stimulus.rise(index) + 1.0, stimulus.rise(index) + 26.0, 0.5)
-                             for index, (kind, _, _) in enumerate(stimulus.cycles) if kind == "read"])
     lines += [f".tran {edge_ns / 5:.4f}n {stimulus.stop:.4f}n 0 {max_step_ns}n", ""]
     checks = stimulus.checks()
     lines += [".control"]
@@ -738,7 +731,10 @@ def main():
     if len(sys.argv) != 1:
         raise SystemExit("usage: make_benches.py [--accuracy DIR OUT | --reset-sweep DIR OUT]")
     pattern("pattern_fast", 20.0, 0.1, 0, 1.0, "MIMRO pattern, fast mode, 50 MHz")
-    pattern("pattern_lv", 200.0, 0.5, 1, 10.0, "MIMRO pattern, low-voltage mode, 5 MHz")
+    # At 1.1 V steps of 3 to 5 ns across GO, WLEN and DONE_W moved the flop
+    # margin and once flipped the output flops within a write, so the
+    # low-voltage deck keeps every step within 2 ns (doc/failures.rst 8.14).
+    pattern("pattern_lv", 200.0, 0.5, 1, 2.0, "MIMRO pattern, low-voltage mode, 5 MHz")
     supply()
     standby()
     standby("standby_shares", shares=True)

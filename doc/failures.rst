@@ -579,9 +579,18 @@ signoff/mimro.toml BENCH``).
     edge of every write as well read no wrong bit either (smallest flop
     margin 1.59 ns, 45.4 %), so the fall comes from the long steps across
     the end of a write, not from the circuit. That run took 28 CPU-minutes
-    against 18, and the nine other low-voltage points were not run with it,
-    so the bench generator keeps the read breakpoints only and the row stays
-    open until the write breakpoints are run at every point.
+    against 18.
+
+    Breakpoints cost a short step and a first-order step each, so the
+    low-voltage deck now has none and keeps every step within 2 ns
+    instead of 10 ns. Run by hand on the decks of the e41f957 clean-clone
+    run with only the step setting changed, it read no wrong bit at sf,
+    1.1 V, 0 C (smallest flop margin 1.50 ns, 15.2 CPU-minutes), at ss,
+    1.1 V, 0 C (1.73 ns, 35.5 %), at ff, 1.1 V, 70 C (0.63 ns, 38.0 %) and
+    at ss, 1.0 V, 0 C (3.74 ns), each in 14.3 to 15.2 CPU-minutes. The
+    flop margins are 0.1 to 0.4 ns below those of the read breakpoints,
+    and the wordline peaks agree within 0.5 mV. With every step within
+    1 ns the sf point gave 1.44 ns in 20.1 CPU-minutes.
 
 9. Model and logic bench
 ========================
