@@ -90,12 +90,35 @@ difference, read_access_fast at ff, 1.62 V, 70 C, is 57 ps on the long side,
 which is pessimistic for that row. The foot rise now agrees within 0.1 mV.
 pattern_fast reads the same bits at both settings. Its smallest flop margin
 is 51 ps (20 %) smaller at the CI options, and its wordline peaks are 1.6
-and 5.7 mV higher, so each of these rows errs on the pessimistic side. The
-pattern_fast run with reltol 2e-3 has not been made.
+and 5.7 mV higher, so each of these rows errs on the pessimistic side.
+
+Later runs were made by hand on the pattern_fast decks of the clean-clone
+run at commit e41f957 (the circuit of the table below), with only reltol
+changed and one ngspice thread each. They are given in the next table.
+
+==============  ===========  ====  ==============  ==============  ================  ============
+Point           reltol       Bits  Flop margin     Deselected      Wrong-kind        CPU minutes
+                                   (ns, %)         wordline (mV)   wordline (mV)
+==============  ===========  ====  ==============  ==============  ================  ============
+tt, 1.8 V, 25C  1e-3 (CI)    0     0.207, 35.7     10.90           49.38             11.5
+tt, 1.8 V, 25C  2e-3         0     0.170, 30.6     8.82            45.74             8.2
+ff, 1.98 V, 70C 1e-3 (CI)    0     0.167, 39.3     14.29           64.57             (CI run)
+ff, 1.98 V, 70C 1e-4         0     0.198, 46.2     12.56           58.55             27.9
+ff, 1.98 V, 70C 2e-3         7     0.113, 31.2     11.55           65.00             7.9
+==============  ===========  ====  ==============  ==============  ================  ============
+
+At ff, 1.98 V, 70 C the CI options read the flop margin 31 ps low and both
+wordline peaks higher than reltol 1e-4, so they err on the pessimistic side
+there as well. With reltol 2e-3 the pattern passes at tt but reads 7 wrong
+bits at ff, 70 C, in the fourth read of each polarity (cycles 19 and 51,
+the same row), where SAE came ahead of the flop masters of the discharging
+columns. Raising reltol is therefore no way to shorten the pattern runs
+(doc/failures.rst 8.15).
 
 The low-voltage pattern was found to depend on the placement of its time
-steps (doc/failures.rst 8.13), so its deck now has breakpoints over every
-read. It has no run at reltol 1e-4.
+steps (doc/failures.rst 8.13 and 8.14). Its deck keeps every step within
+2 ns, and the figures of that setting against 1 ns steps are given in 8.14.
+It has no run at reltol 1e-4.
 
 .. Table written by make accuracy; everything below this line is replaced.
 

@@ -203,8 +203,12 @@ finding with its fix and the run that covers it.
      - serious
      - No option is changed without an accuracy record. The access decks
        resolve their read window with fine steps; ``make accuracy`` compares
-       them and ``pattern_fast`` against reltol 1e-4.
-     - ``make accuracy`` (doc/accuracy.rst)
+       them and ``pattern_fast`` against reltol 1e-4. After R14's repair
+       ``pattern_fast`` passes at reltol 2e-3 at tt but reads 7 wrong bits
+       at ff, 1.98 V, 70 C, where reltol 1e-4 reads none and a 0.198 ns
+       flop margin against 0.167 ns at the CI setting, so reltol stays
+       1e-3 (open under ``accuracy_record``).
+     - ``make accuracy`` and hand runs (doc/accuracy.rst 3)
    * - R16
      - Supply current 145.2 uA against 150 uA, decoder 65.8 uA of it.
      - serious

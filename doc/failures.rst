@@ -592,6 +592,35 @@ signoff/mimro.toml BENCH``).
     and the wordline peaks agree within 0.5 mV. With every step within
     1 ns the sf point gave 1.44 ns in 20.1 CPU-minutes.
 
+8.15 CPU time of the pattern runs
+    CI needs 300 CPU-minutes at most, and its 22 pattern runs alone took
+    about 350 in the clean-clone run at commit e41f957. ``rusage`` of
+    ``pattern_fast`` at tt counted 7,593 time points (1,479 rejected),
+    41,751 Newton iterations and 679 s, 477 s of it in device evaluation.
+    The circuit has 21,584 equations, because the kit's transistor models
+    carry a body resistance network and series resistances, about five
+    internal nodes for each transistor. Four ways to cut the run were
+    tried by hand on the decks of that run, each with one thread.
+
+    * Inputs driven by behavioural sources, whose corners are no
+      breakpoints: 1,410 time points and 2.3 CPU-minutes, but 384 wrong
+      bits, because 1 ns steps crossed the 0.1 ns input edges. The edges
+      need their breakpoints.
+    * An iteration limit of 20 a time point instead of 10, on the first
+      200 ns: the same 1,102 time points and 6,041 iterations, so no step
+      is cut for want of convergence.
+    * reltol 2e-3: 8.2 CPU-minutes against 11.5 at tt with no wrong bit,
+      but 7 wrong bits at ff, 1.98 V, 70 C (doc/accuracy.rst 3). Not used.
+    * The low-voltage deck with every step within 2 ns and no breakpoints,
+      in place of breakpoints every 0.5 ns over the reads: 14.3 to 15.2
+      CPU-minutes against 17.7 to 20.4, with the same bits (8.14). This is
+      the bench's setting now.
+
+    The fast pattern thus stays at about 11.5 CPU-minutes and the
+    low-voltage pattern at about 15, about 290 CPU-minutes for the 22 runs,
+    and CI cannot fit within 300 CPU-minutes with the other benches. The
+    runtime item stays open.
+
 9. Model and logic bench
 ========================
 
