@@ -33,16 +33,12 @@ def figures(log):
     return found
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("work", type=Path, help="folder for the netlists and runs")
-    args = parser.parse_args()
-    root = Path(__file__).resolve().parent.parent
-    pdk = os.environ.get("PDK_ROOT") or fail("PDK_ROOT is not set")
-    kit = f"{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+def routed_netlists(root, kit, work):
+    """Write routed.spice and routed_rc.spice, the second with net caps."""
     results = root / "build/flow/results/sky130hd/mimro_seq/base"
-    work = args.work.resolve()
-    work.mkdir(parents=True, exist_ok=True)
+    for name in ("6_final.v", "6_final.spef"):
+        if not (results / name).is_file():
+            fail(f"no {results / name}, run make flow first")
 
     # routed netlist through the same SPICE writer, then with its net caps
     subprocess.run([sys.executable, root / "scripts/flow_netlist.py", "--cells", kit,
@@ -55,9 +51,22 @@ def main():
         fail("routed.spice has no single .ends")
     caps = (work / "routed_caps.spice").read_text()
     (work / "routed_rc.spice").write_text(routed.replace(".ends mimro_seq", caps + ".ends mimro_seq"))
+    return work / "routed.spice", work / "routed_rc.spice"
 
-    netlists = {"synthesized": root / "build/seq/mimro_seq.spice", "routed": work / "routed.spice",
-                "routed_c": work / "routed_rc.spice"}
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("work", type=Path, help="folder for the netlists and runs")
+    args = parser.parse_args()
+    root = Path(__file__).resolve().parent.parent
+    pdk = os.environ.get("PDK_ROOT") or fail("PDK_ROOT is not set")
+    kit = f"{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    work = args.work.resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    routed, routed_c = routed_netlists(root, kit, work)
+
+    netlists = {"synthesized": root / "build/seq/mimro_seq.spice", "routed": routed,
+                "routed_c": routed_c}
     (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     template = (root / "flow/seq_compare.sp").read_text()
     rows = []
