@@ -9,6 +9,9 @@ GO to WLEN delay of the decoder's enable path
 .param vdd = @VDD@
 .csparam vhalf = {vdd/2}
 
+* GO to WLEN reaches 3 ns at 1.1 V, past the fast mode's 4 ns window
+.csparam tstop = {vdd < 1.45 ? 10n : 4n}
+
 vvdd vdd 0 {vdd}
 
 * GO steps faster than any kit-cell output can drive it
@@ -35,7 +38,7 @@ cpbd  pbd 0 8.5f
 
 .save v(go) v(wlen)
 .control
-tran 1p 4n
+tran 1p $&tstop
 meas tran go_to_wlen trig v(go) val=$&vhalf rise=1 targ v(wlen) val=$&vhalf rise=1
 let go_to_wlen_ns = go_to_wlen * 1e9
 print go_to_wlen_ns
