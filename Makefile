@@ -204,7 +204,7 @@ datasheet-plots:
 # Sequencer flow, reset test and netlist comparison (doc/flow.rst)
 # ----------------------------------------------------------------------------
 
-.PHONY: flow logic-reset seq-compare flow-loads
+.PHONY: flow logic-reset seq-compare settle-lv flow-loads
 
 flow: cells seq
 	bash flow/run.sh
@@ -217,6 +217,13 @@ seq-compare: flow
 	@mkdir -p build/records
 	$(PYTHON) scripts/flow_compare.py build/seq_compare > build/records/seq_compare.log; \
 	    status=$$?; cat build/records/seq_compare.log; exit $$status
+
+# Low-voltage settle margin of the routed sequencer in ngspice, a record run
+# by hand, because the kit has no Liberty at 1.1 V
+settle-lv: flow
+	@mkdir -p build/records
+	$(PYTHON) scripts/flow_settle_lv.py build/settle_lv > build/records/settle_lv.log; \
+	    status=$$?; cat build/records/settle_lv.log; exit $$status
 
 # Gate loads of the sequencer's outputs for the SDC, a record run by hand
 LOADS_DIR := build/flow_loads
