@@ -4,13 +4,10 @@
 # ----------------------------------------------------------------------------
 """Low-voltage counterpart of the flow's wlen_settle_margin_ns, in ngspice.
 
-flow/settle_lv.sp runs the routed sequencer with its extracted net
-capacitance over a read, a write and a read, and prints CLK to GO and to
-every A_Q, RD and WR edge of each access. flow/wlen_delay.sp gives GO to
-WLEN at the same point. The margin of an access is CLK to GO plus GO to
-WLEN less the latest of its A_Q, RD and WR edges, all at the sequencer's
-pins as in the flow's data checks. Prints each point's worst access and the
-worst point as "name = number". A failed run or a missing figure stops the
+The margin of an access is CLK to GO plus the decoder's GO to WLEN delay at
+the same point, less the latest A_Q, RD or WR edge, all at the sequencer's
+pins as in the flow's data checks. The sequencer is the routed netlist with
+its extracted net capacitance. A failed run or a missing figure stops the
 script with a non-zero exit.
 """
 
