@@ -143,7 +143,9 @@ table gives the state of each.
        deselected_wl_peak_mv; ``flow`` checks with routed delays at the
        slow and fast Liberty corners that A_Q, RD and WR settle before GO
        plus the decoder's shortest GO-to-WLEN delay (wlen_settle row,
-       doc/flow.rst)
+       doc/flow.rst 3.2); ``make settle-lv`` simulates the same margin at
+       1.1 V (0.561 ns or more, doc/flow.rst 3.3). The predecoder delay
+       after A_Q is not counted by either (open under ``flow``)
    * - C2
      - No bench checks that the write pulse is long enough for a cell at the
        write-margin limit.

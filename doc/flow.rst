@@ -143,7 +143,7 @@ In this run the hold repair put a dlygate4sd3_1 between WEN and the RD and
 WR registers, because WEN's slack was under the repair margin, and WEN then
 needs 0.163 ns of hold. Without the cell it needed 1.118 ns (attempt 6).
 The repair does not always insert it, so the limit stays at 1.15 ns. The
-low-voltage limits are not checked by the flow, because the kit has no
+low-voltage pin limits are not checked by the flow, because the kit has no
 Liberty at 1.1 V.
 
 3.2 Address and flags before WLEN
@@ -183,8 +183,51 @@ Settle margin           0.300         0.140
 RD is the last to settle at the slow corner because its register drives
 26.4 fF. The flow sized it to dfrtp_2 while the slow corner was still
 checked against the fast corner's delay, which left -0.060 ns (attempt 6).
-The low-voltage mode is not checked here, because the kit has no Liberty at
-1.1 V.
+The low-voltage mode is checked by simulation instead (3.3).
+
+The check takes A_Q at the sequencer's pin. A_Q then passes the predecoder
+before it meets WLEN at the P-line and row gates, which takes 0.05 to
+0.10 ns at ff, 1.98 V, 0 C and 0.12 to 0.25 ns at ss, 1.62 V, 70 C
+(a step-driven predecoder deck run by hand, not committed). A_Q's own
+slack in this check has not been read, so whether it covers the predecoder
+in fast mode is open. The pattern benches, which simulate the synthesized
+netlist, print no deselected wordline above 14.3 mV.
+
+3.3 Address and flags before WLEN at 1.1 V
+------------------------------------------
+
+The kit has no Liberty at 1.1 V, so ``scripts/flow_settle_lv.py`` (``make
+settle-lv``) simulates the low-voltage settle margin in ngspice.
+``flow/settle_lv.sp`` runs the routed sequencer with each net's capacitance
+from the SPEF (the third netlist of section 5), with the pins and loads of
+section 5 and a 200 ns cycle: a read of A = 1111, a write of A = 0000 and a
+second read of A = 1111, so A_Q, RD and WR each move both ways. The margin
+of an access is CLK to GO plus the GO to WLEN delay of
+``flow/wlen_delay.sp`` at the same process corner and temperature, less the
+latest A_Q, RD or WR edge of that access, all at 50 % at the sequencer's
+pins as in 3.2. No derate is applied, because the sequencer and the decoder
+are simulated at the same transistor corner. The enable delay reaches
+3.0 ns at ss, 1.1 V, 0 C, so ``flow/wlen_delay.sp`` runs for 10 ns below
+1.45 V.
+
+The figures below come from one run of ``make settle-lv`` at commit 7fcc7a3
+on the flow output of section 3, schematic kit and decoder cells. They are
+given in ns from the CLK pin edge for the worst access of each point.
+
+================  =========  ==========  ==================  ======
+Point             CLK to GO  GO to WLEN  Latest output       Margin
+================  =========  ==========  ==================  ======
+ss, 1.1 V, 0 C    10.476     3.007       11.430 (WR, write)  2.053
+ss, 1.1 V, 70 C   6.237      1.927       6.668 (RD, write)   1.496
+ff, 1.1 V, 0 C    2.786      0.851       2.976 (WR, write)   0.660
+ff, 1.1 V, 70 C   2.164      0.682       2.284 (WR, write)   0.561
+================  =========  ==========  ==================  ======
+
+The write sets the margin at every point, because RD falls and WR rises in
+the same access. The reads give 0.63 to 2.60 ns. With the predecoder's
+delay at 1.1 V (1.45, 0.87, 0.50 and 0.37 ns at the four points, the same
+hand deck) added to A_Q, A_Q's own margin stays at 0.377 ns or more. The
+kit cells at 1.1 V are slower cold than hot at the slow corner.
 
 4. Attempts
 ===========
