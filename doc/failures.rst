@@ -589,8 +589,9 @@ signoff/mimro.toml BENCH``).
     1.1 V, 0 C (1.73 ns, 35.5 %), at ff, 1.1 V, 70 C (0.63 ns, 38.0 %) and
     at ss, 1.0 V, 0 C (3.74 ns), each in 14.3 to 15.2 CPU-minutes. The
     flop margins are 0.1 to 0.4 ns below those of the read breakpoints,
-    and the wordline peaks agree within 0.5 mV. ff, 0 C, sf, 70 C and tt,
-    70 C read no wrong bit either (0.95, 1.09 and 0.84 ns). With every step
+    and the wordline peaks agree within 0.5 mV. The seven other points read
+    no wrong bit either, with flop margins of 0.84 to 1.35 ns, in 14.4 to
+    16.4 CPU-minutes (several runs at once). With every step
     within 1 ns the sf, 0 C point gave 1.44 ns in 20.1 CPU-minutes and the
     ff, 70 C point 0.65 ns in 19.6, so the 2 ns setting reads the flop
     margin within 4 % of the finer one, on either side.
