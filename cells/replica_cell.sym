@@ -21,7 +21,7 @@ L 4 60 0 80 0 {}
 T {DRFOOT} 55 -6 0 1 0.15 0.15 {}
 B 5 77.5 -2.5 82.5 2.5 {name=DRFOOT dir=inout}
 L 4 0 -60 0 -40 {}
-B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
+B 5 -2.5 -62.5 2.5 -57.5 {name=EN dir=in}
 L 4 0 20 0 40 {}
 B 5 -2.5 37.5 2.5 42.5 {name=VSS dir=inout}
 T {@symname} -40 4 0 0 0.2 0.2 {}

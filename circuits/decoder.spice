@@ -67,35 +67,17 @@ xrow13  PA1 PBR3 PBW3 WWL13  RWL13  RFOOT13  VDD_ROW VSS row_driver
 xrow14  PA2 PBR3 PBW3 WWL14  RWL14  RFOOT14  VDD_ROW VSS row_driver
 xrow15  PA3 PBR3 PBW3 WWL15  RWL15  RFOOT15  VDD_ROW VSS row_driver
 
-* Dummy path: the same stages as a read row. Its P-line carries the farthest
-* group's wire and one row input more than PBR3, so DRWL never leads an RWL.
-xpbd    VDD_DUMMY WLEN VDD_DUMMY PBD VDD_DUMMY VSS pline_gate
+* Dummy path: the stages of a read row from WLEN on, every device a quarter
+* of its counterpart, on a quarter of a row's loads. Its P-line carries a
+* quarter of the farthest group's wire and a quarter row input more than PBR3,
+* so DRWL keeps the edges of a full row at a quarter of the charge.
+xdummy   WLEN PBD DRWL DRFOOT VDD_DUMMY VSS dummy_cell
 xpbdload PBD VDD_DUMMY VSS pline_load
-cpbd    PBD    VSS 8.5f
-xdummy  VDD_DUMMY PBD VSS DWWL DRWL DRFOOT VDD_DUMMY VSS row_driver
+cpbd     PBD    VSS 2.125f
 
-* a full row's load on DRWL and DRFOOT
-xdcell0   DRWL DRFOOT VDD_DUMMY VSS dummy_cell
-xdcell1   DRWL DRFOOT VDD_DUMMY VSS dummy_cell
-xdcell2   DRWL DRFOOT VDD_DUMMY VSS dummy_cell
-xdcell3   DRWL DRFOOT VDD_DUMMY VSS dummy_cell
-xdcell4   DRWL DRFOOT VDD_DUMMY VSS dummy_cell
-xdcell5   DRWL DRFOOT VDD_DUMMY VSS dummy_cell
-xdcell6   DRWL DRFOOT VDD_DUMMY VSS dummy_cell
-xdcell7   DRWL DRFOOT VDD_DUMMY VSS dummy_cell
-xdcell8   DRWL DRFOOT VDD_DUMMY VSS dummy_cell
-xdcell9   DRWL DRFOOT VDD_DUMMY VSS dummy_cell
-xdcell10  DRWL DRFOOT VDD_DUMMY VSS dummy_cell
-xdcell11  DRWL DRFOOT VDD_DUMMY VSS dummy_cell
-xdcell12  DRWL DRFOOT VDD_DUMMY VSS dummy_cell
-xdcell13  DRWL DRFOOT VDD_DUMMY VSS dummy_cell
-xdcell14  DRWL DRFOOT VDD_DUMMY VSS dummy_cell
-xdcell15  DRWL DRFOOT VDD_DUMMY VSS dummy_cell
-* drawn row wire of 16 extracted columns: 3.04 fF of RWL and 2.18 fF of RFOOT each
-cdrwl   DRWL   VSS 48.6f
-cdrfoot DRFOOT VSS 35f
-
-* DWWL stays low because its write gate is tied off, so it carries only its wire
-cdwwl   DWWL   VSS 8f
+* quarter of the drawn row wire of 16 extracted columns (3.04 fF of RWL and
+* 2.18 fF of RFOOT each); the replica cells add their gates and feet
+cdrwl    DRWL   VSS 12.15f
+cdrfoot  DRFOOT VSS 8.75f
 
 .ends decoder

@@ -8,11 +8,11 @@
 xpre    PCH_N RRBL    VDD precharge
 xprelv  PCH_N RRBL_LV VDD precharge
 
-* replica cells, N = 4
-xcell0  DRWL RRBL DRFOOT VDD VSS replica_cell
-xcell1  DRWL RRBL DRFOOT VDD VSS replica_cell
-xcell2  DRWL RRBL DRFOOT VDD VSS replica_cell
-xcell3  DRWL RRBL DRFOOT VDD VSS replica_cell
+* replica cells, N = 4, enabled by REN until DONE has risen
+xcell0  DRWL RRBL DRFOOT REN VSS replica_cell
+xcell1  DRWL RRBL DRFOOT REN VSS replica_cell
+xcell2  DRWL RRBL DRFOOT REN VSS replica_cell
+xcell3  DRWL RRBL DRFOOT REN VSS replica_cell
 
 * bitline loads, M = 10
 xload0  RRBL VDD VSS replica_load
@@ -28,8 +28,8 @@ xload9  RRBL VDD VSS replica_load
 * wire of the drawn read bitline, 11.7 fF per load (extracted column)
 cwire   RRBL VSS 117f
 
-* low-voltage loads, 4 more (M = 14 with LV = 1)
-xlv     LV RRBL RRBL_LV VDD VSS lv_switch
+* low-voltage loads, 4 more (M = 14 with LV = 1), and the discharge stop
+xlv     LV DONE RRBL RRBL_LV REN VDD VSS lv_switch
 xload10 RRBL_LV VDD VSS replica_load
 xload11 RRBL_LV VDD VSS replica_load
 xload12 RRBL_LV VDD VSS replica_load
