@@ -92,10 +92,10 @@ detector      M3   DONE_N TRIP   VDD     VDD  pfet_01v8      1.05  0.18  1   0.3
 detector      M4   DONE_N TRIP   VSS     VSS  nfet_01v8      0.84  0.15  1   0.2436  0.2436  2.26   2.26   0.3452  0.3452
 detector      M5   DONE   DONE_N VDD     VDD  pfet_01v8      2.5   0.18  1   0.725   0.725   5.58   5.58   0.116   0.116
 detector      M6   DONE   DONE_N VSS     VSS  nfet_01v8      1.0   0.15  1   0.29    0.29    2.58   2.58   0.29    0.29
-sae_driver    M1   SAE_N  DONE   VDD     VDD  pfet_01v8      2     0.18  1   0.58    0.58    4.58   4.58   0.145   0.145
-sae_driver    M2   SAE_N  RD     VDD     VDD  pfet_01v8      2     0.18  1   0.58    0.58    4.58   4.58   0.145   0.145
+sae_driver    M1   SAE_N  DONE   VDD     VDD  pfet_01v8      1     0.18  1   0.29    0.29    2.58   2.58   0.29    0.29
+sae_driver    M2   SAE_N  RD     VDD     VDD  pfet_01v8      1     0.18  1   0.29    0.29    2.58   2.58   0.29    0.29
 sae_driver    M3   SAE_N  DONE   X       VSS  nfet_01v8      8     0.15  2   1.16    1.16    8.58   8.58   0.0362  0.0362
-sae_driver    M4   X      RD     VSS     VSS  nfet_01v8      8     0.15  2   0.58    2.32    4.29   17.16  0.0362  0.0362
+sae_driver    M4   X      RD     VSS     VSS  nfet_01v8      4     0.15  2   0.29    1.16    2.29   9.16   0.0725  0.0725
 sae_driver    M5   SAE    SAE_N  VDD     VDD  pfet_01v8      30    0.18  6   4.35    5.8     31.74  42.32  0.0097  0.0097
 sae_driver    M6   SAE    SAE_N  VSS     VSS  nfet_01v8      4     0.15  1   1.16    1.16    8.58   8.58   0.0725  0.0725
 pch_driver    M1   Y      GO     VDD     VDD  pfet_01v8      1.88  0.18  1   0.2726  0.5452  2.17   4.34   0.1543  0.1543
