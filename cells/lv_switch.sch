@@ -6,8 +6,8 @@ S {}
 E {}
 T {lv_switch.sch: replica bitline switches, LV loads and discharge stop} -160 -320 0 0 0.4 0.4 {}
 T {REN drives the gates of the replica read drivers. It falls one gate after DONE,
-so the replica stops discharging RRBL once it has fired and RRBL is restored from
-about a third of VDD instead of from ground.} -160 900 0 0 0.25 0.25 {}
+so the replica stops discharging RRBL once it has fired, and RRBL is restored
+from about 0.33 V instead of from ground (tt, 1.8 V).} -160 900 0 0 0.25 0.25 {}
 T {stop inverter: 4 lvt
 gates, light DONE load} 130 475 0 0 0.2 0.2 {}
 T {REN fall stops the
