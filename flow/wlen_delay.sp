@@ -32,9 +32,11 @@ xpbw1 0   wlen 0   pbw1 vdd 0 pline_gate
 xpbw2 0   wlen 0   pbw2 vdd 0 pline_gate
 xpbw3 vdd wlen 0   pbw3 vdd 0 pline_gate
 cpbr3 pbr3 0 8f
-xpbd  vdd wlen vdd pbd vdd 0 pline_gate
-xpbdl pbd vdd 0 pline_load
-cpbd  pbd 0 8.5f
+xdummy wlen pbd drwl drfoot vdd 0 dummy_cell
+xpbdl  pbd vdd 0 pline_load
+cpbd   pbd 0 2.125f
+cdrwl  drwl 0 12.15f
+cdrft  drfoot 0 8.75f
 
 .save v(go) v(wlen)
 .control
