@@ -29,8 +29,10 @@ cover a finding is not built yet, the row names the open item in
      - Timer started at GO, before the decoder-matched wordline, so SAE sampled
        precharged bitlines (ss, 1.62 V, 70 C).
      - fatal
-     - The dummy row driver, fed by WLEN with a full row's load, drives the
-       replica's DRWL and DRFOOT.
+     - The dummy row, fed by WLEN, drives the replica's DRWL and DRFOOT. It
+       is a quarter-scale copy of a read row's stages on a quarter of a
+       row's loads, so DRWL keeps a row's edges (doc/failures.rst 8.16 and
+       8.17).
      - ``access_fast`` (replica_margin_ns), ``pattern_fast``
    * - R2
      - k mean replica cells always cross before a mean minus 4 sigma cell.
@@ -217,7 +219,9 @@ finding with its fix and the run that covers it.
      - The enable and the access kind are folded into the high-order
        predecoder, so an access switches one line past four rows (section
        4). This gave 117.7 uA on the schematic column, but the drawn column
-       brings the macro to 165.5 uA, and the row is open.
+       brought the macro to 168.5 uA. The dummy row at quarter scale and the
+       replica stopped by DONE then gave 147.8 uA at tt, decoder 35.9 uA
+       (doc/failures.rst 8.16), within 150 uA but above the 120 uA aim.
      - ``supply`` with its block shares
    * - R17
      - The read-foot row ran at ss only; ff, 1.98 V gave 99.3 mV.

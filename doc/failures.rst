@@ -625,6 +625,40 @@ signoff/mimro.toml BENCH``).
     and CI cannot fit within 300 CPU-minutes with the other benches. The
     runtime item stays open.
 
+8.16 Supply current of the dummy path and the replica
+    With the stage supplies of a copy of the tt supply deck split by kind,
+    the full-size dummy path (P-line gate, row driver and foot, firing on
+    every access) drew 22.7 uA, more than the 16 real rows together
+    (14.3 uA), and restoring the replica bitline, which fell to 0 V on every
+    access, drew 15.3 uA. The dummy path is now one ``dummy_cell`` with
+    every device a quarter of its counterpart on a quarter of a row's
+    loads (devices that would fall below 0.42 um stay at 0.42 um, and its
+    two deselect PMOS take L = 0.3 um to stay about as weak as a quarter),
+    and the replica cells' driver gates take REN, the inverse of DONE, from
+    ``lv_switch``, so the replica bitline stops at about 0.33 V at tt
+    instead of 0 V. The SAE gate's RD device went from 8 to 4 um and its
+    reset PMOS from 2 to 1 um. ``signoff sim supply`` at tt then gave
+    147.8 uA (decoder 35.9, timer 34.9, columns 53.6, sequencer 23.5 uA)
+    against 168.5. Doubling the detector's later stages raised it to
+    150.0 uA, because the faster DONE raised the replica's stop level less
+    than the larger stages cost, so that was not kept.
+
+8.17 Dummy wordline ahead of the read wordline
+    On the extracted column (``access_fast`` at tt, 25 C), the full-size
+    dummy row crossed half supply 80 ps before RWL15 (1.439 against
+    1.518 ns after the clock edge), against the rule that DRWL never leads
+    an RWL. Its 48.6 fF lumped to ground does not copy the drawn RWL's
+    coupling. The quarter-scale dummy row crosses within 2 ps of RWL15, and
+    its foot now rises 48 mV at tt, as the real foot does with word 0x0000
+    (47 mV), against 12 mV before. The replica fires 120 to 130 ps later at
+    tt, and ``read_access_fast`` at ss, 1.62 V, 70 C went from 3.85 to
+    4.11 ns.
+
+8.18 Quarter-size load below the finger width
+    The first quarter-size P-line load, a 1.05 um PMOS in four fingers,
+    gave "could not find a valid modelname" in ngspice, because each finger
+    fell below the kit's smallest width. It is one finger.
+
 9. Model and logic bench
 ========================
 
