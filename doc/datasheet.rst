@@ -26,7 +26,10 @@ standby. Every access uses all 16 columns, and no cell is ever half-selected.
 
 A read is timed by a replica bitline: N = 4 replica cells discharge M copies of
 the drawn read bitline (M = 10 in fast mode, 14 in low-voltage mode), and the
-detector's DONE makes SAE in the timer at transistor level. SAE clocks the
+detector's DONE makes SAE in the timer at transistor level. The replica cells
+are driven by the dummy row, a quarter-scale copy of a read row's stages, and
+are switched off once DONE rises, so the replica bitline stops just below the
+detector's trip point. SAE clocks the
 output flops along the 16 columns and returns from the far column as SAE_RET,
 which ends the access. A write ends on DONE_W, which follows DONE after two
 slow inverters, so the write pulse is at least three times the flip time of a

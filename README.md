@@ -12,7 +12,8 @@ low-threshold NMOS devices. The source of each row's read stacks is a driven rea
 (RFOOT), held at VDD and pulled low only for the row being read, so an unselected cell has no
 voltage across its read stack and can neither discharge nor leak from a read bitline. A
 replica bitline with N = 4 replica cells and M real-bitline loads (M = 10 in fast mode, 14 in
-low-voltage mode, each a copy of the drawn read bitline) times the read.
+low-voltage mode, each a copy of the drawn read bitline) times the read. A quarter-scale copy
+of a read row drives the replica cells, which are switched off once DONE rises.
 
 The row decoder folds the wordline enable and the access kind into the high-order predecoded
 lines, so an access switches one line that runs past four rows, and each row has one NAND2
