@@ -431,7 +431,13 @@ def access(mode):
              f"meas tran t_foot_fall when v(xtop.RFOOT{far})=$&tenth fall=1 td={start}n",
              f"let foot_slope = deriv(v(xtop.RFOOT{far}))",
              "meas tran t_foot_low when foot_slope=0 rise=1 td=$&t_foot_fall",
-             f"meas tran rfoot_max max v(xtop.RFOOT{far}) from=$&t_foot_low to=$&t_read_end",
+             # A foot still falling when the read ends has not risen, and its
+             # level at the end is its highest after the minimum.
+             "if t_foot_low < t_read_end",
+             f"  meas tran rfoot_max max v(xtop.RFOOT{far}) from=$&t_foot_low to=$&t_read_end",
+             "else",
+             f"  meas tran rfoot_max find v(xtop.RFOOT{far}) at=$&t_read_end",
+             "end",
              "let rfoot_peak_mv = rfoot_max * 1000"]
     saved = ["v(VDD)", "v(CLK)", *(f"v(Q{q})" for q in range(BITS)), f"v({sense}.{SENSE_OUT})",
              f"v({sense}.m2)",
