@@ -20,8 +20,8 @@ MIMRO read path under mismatch, one column with its timer and dummy row
 .param ts    = {vdd < 1.5 ? 7 : 1}
 .param tedge = {100p * ts}
 .param tgo0  = {1.0n * ts}
-.param tgo1  = {3.5n * ts}
-.param tstop = {3.8n * ts}
+.param tgo1  = {4.5n * ts}
+.param tstop = {4.8n * ts}
 
 vdd  vdd 0 {vdd}
 vss  vss 0 0
@@ -31,6 +31,8 @@ vss  vss 0 0
 * ----------------------------------------------------------------------------
 
 * Row 15 is addressed and RD is set before GO, as the access clock leaves them.
+* GO falls at a fixed time here, where the sequencer clears it from DONE, so it
+* is held past the slowest DONE of the quarter-scale dummy row (3.7 ns at ss).
 vgo   go_src  0 pwl(0 0 {tgo0} 0 {tgo0 + tedge} {vdd} {tgo1} {vdd} {tgo1 + tedge} 0)
 rgo   go_src  go 300
 vrd   rd_src  0 {vdd}

@@ -175,12 +175,12 @@ ss at 1.62 V, 70 C for the specification's row.
 ==================  =============  ================  ================  ===============
 Point               Access (ns)    Flop margin (ns)  Flop share (%)    Foot rise (mV)
 ==================  =============  ================  ================  ===============
-tt, 1.8 V, 25 C     2.548          0.230             38.2              47.0
-ss, 1.62 V, 0 C     3.994          0.327             33.0              33.2
-ss, 1.62 V, 70 C    3.851          0.325             33.2              35.3
-ff, 1.98 V, 70 C    1.881          0.183             43.2              72.4
-sf, 1.62 V, 70 C    3.092          0.265             39.2              44.0
-fs, 1.62 V, 0 C     3.149          0.279             33.7              35.0
+tt, 1.8 V, 25 C     2.680          0.369             50.8              47.0
+ss, 1.62 V, 0 C     4.291          0.611             49.0              33.2
+ss, 1.62 V, 70 C    4.112          0.578             47.8              35.3
+ff, 1.98 V, 70 C    1.961          0.261             53.3              72.4
+sf, 1.62 V, 70 C    3.238          0.417             51.7              43.9
+fs, 1.62 V, 0 C     3.327          0.468             46.9              35.0
 ==================  =============  ================  ================  ===============
 
 The low-voltage points are every corner at 1.1 V, 0 and 70 C.
@@ -188,16 +188,16 @@ The low-voltage points are every corner at 1.1 V, 0 and 70 C.
 ==================  =============  =================  ================  ================
 Point               Access (ns)    Whole access (ns)  Flop margin (ns)   Flop share (%)
 ==================  =============  =================  ================  ================
-tt, 0 C             14.87          28.01              1.032             32.4
-tt, 70 C            10.05          18.69              0.804             33.3
-ss, 0 C             23.31          44.98              1.497             29.3
-ss, 70 C            14.34          26.41              1.098             30.0
-ff, 0 C             10.03          18.88              0.746             35.6
-ff, 70 C            7.442          13.90              0.615             36.3
-sf, 0 C             22.29          43.72              1.042             30.9
-sf, 70 C            11.20          21.73              0.873             38.3
-fs, 0 C             13.10          23.38              0.970             27.0
-fs, 70 C            10.32          18.09              0.943             30.7
+tt, 0 C             14.99          30.93              1.265             37.6
+tt, 70 C            10.32          19.63              1.093             41.3
+ss, 0 C             23.85          48.04              2.308             39.4
+ss, 70 C            15.04          28.00              1.827             42.2
+ff, 0 C             10.11          20.76              0.823             38.7
+ff, 70 C            7.570          14.62              0.729             41.6
+sf, 0 C             22.84          50.29              1.577             40.9
+sf, 70 C            11.49          23.78              1.165             46.1
+fs, 0 C             13.85          25.09              1.706             40.0
+fs, 70 C            10.87          18.97              1.658             44.5
 ==================  =============  =================  ================  ================
 
 The flop margin is the time from the master latch of the far column's output
@@ -215,11 +215,11 @@ transistors as given below (``model`` bench; limit 15 %).
 ==================  ==========  ================  ==========  ==========  ================  ==========
 Corner              Model fast  Transistors fast  Error fast  Model LV    Transistors LV    Error LV
 ==================  ==========  ================  ==========  ==========  ================  ==========
-tt, 1.8 V, 25 C     2.478 ns    2.548 ns          2.75 %      12.02 ns    11.94 ns          0.71 %
-ss, 1.62 V, 0 C     3.850       3.994             3.60        22.82       23.31             2.12
-ff, 1.98 V, 70 C    1.826       1.881             2.91        7.284       7.442             2.13
-sf, 1.62 V, 70 C    3.004       3.092             2.83        11.18       11.20             0.13
-fs, 1.62 V, 0 C     3.066       3.149             2.63        12.59       13.10             3.90
+tt, 1.8 V, 25 C     2.592 ns    2.681 ns          3.30 %      12.20 ns    12.20 ns          0.01 %
+ss, 1.62 V, 0 C     4.104       4.291             4.36        23.47       23.85             1.56
+ff, 1.98 V, 70 C    1.890       1.961             3.62        7.394       7.570             2.32
+sf, 1.62 V, 70 C    3.129       3.238             3.35        11.40       11.49             0.79
+fs, 1.62 V, 0 C     3.223       3.327             3.12        13.21       13.85             4.64
 ==================  ==========  ================  ==========  ==========  ================  ==========
 
 The low-voltage columns run at 1.1 V and the corner's temperature.
@@ -236,17 +236,18 @@ whose word is the complement of the 15 other rows, in both polarities
 =====================  ============  =======================
 Block                  Supply (uA)   Standby
 =====================  ============  =======================
-Sequencer              23.8
-Decoder and dummy row  52.8
-Timer                  38.2
-16 columns             53.7
-Total (limit)          168.5 (150)   0.072 uA (1.5 uA)
+Sequencer              23.5
+Decoder and dummy row  35.9
+Timer                  34.9
+16 columns             53.6
+Total (limit)          147.8 (150)   0.072 uA (1.5 uA)
 =====================  ============  =======================
 
-The supply current misses the 150 uA limit. The drawn column is 10.8 um wide,
-set by its periphery, so the row lines, the SAE line and the dummy row that
-copies a row carry about twice the wire a compact cell would, and the replica
-copies the drawn read bitline (doc/failures.rst 8.2). The standby shares by
+The supply current meets the 150 uA limit with 2.2 uA to spare. The dummy
+row is a quarter-scale copy of a read row, and the replica bitline stops just
+below the detector's trip (doc/failures.rst 8.16). The drawn column is
+10.8 um wide, set by its periphery, so the row lines and the SAE line carry
+about twice the wire a compact cell would. The standby shares by
 block come from ``make standby-shares`` and were not run on the present
 design.
 
