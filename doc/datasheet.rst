@@ -203,10 +203,10 @@ fs, 70 C            10.87          18.97              1.658             44.5
 The flop margin is the time from the master latch of the far column's output
 flop taking the weakest cell's value to SAE at that column, and the share is
 that margin over RWL to DONE (limits 0.1 ns and 10 %). Over every read of
-the pattern benches the smallest flop margin is 0.159 ns (ff, 0 C) in fast
-mode and 0.823 ns (ff, 70 C, 1.1 V) in low-voltage mode. Under mismatch of
+the pattern benches the smallest flop margin is 0.227 ns (ff, 0 C) in fast
+mode and 0.730 ns (ff, 70 C, 1.1 V) in low-voltage mode. Under mismatch of
 every device of the read path (30 samples), its mean minus 4 sigma is at
-least 0.425 ns (ff, fast mode).
+least 0.482 ns (ff, fast mode; ss in fast mode from the rerun of section 10).
 
 The access time of the real-number model (``model/mimro_model.sv``, with its
 parameters from block simulations at the same corner) agrees with the
@@ -267,9 +267,9 @@ Hold SNM, mean - 4 sigma        120 mV min     267 mV              sf, 0 C
 Write margin, mean - 4 sigma    80 mV min      222 mV              fs, 0 C
 ==============================  =============  ==================  ==========
 
-A write pulse is at least 3.63 times the flip time of a cell at the 80 mV
-write-margin limit at 1.1 V (ss, 0 C) and 14.7 times in fast mode (sf,
-0 C).
+A write pulse is at least 3.15 times the flip time of a cell at the 80 mV
+write-margin limit at 1.1 V (ss, 0 C) and 15.2 times in fast mode (sf,
+70 C).
 
 .. image:: butterfly.png
 
@@ -316,15 +316,18 @@ read bitline's wire.
 =======================
 
 The figures of this datasheet come from one run of ``.ci/run`` on a clean
-clone at commit e41f957, which runs ``signoff run`` on ``signoff/mimro.toml`` and
+clone at commit 6c7b7f1, which runs ``signoff run`` on ``signoff/mimro.toml`` and
 ``signoff/column.toml``. The decoder, timer and sequencer are schematics in
 every whole-macro bench (the sequencer as its synthesized kit-cell netlist),
 so signoff labels those rows "schematic" even where they simulate the
 extracted column. The run ended in SIGNOFF FAIL for ``signoff/mimro.toml``,
-because the low-voltage pattern's miss at sf, 1.1 V, 0 C was not yet on the
-open list; that row now stands in ``signoff/pending`` with the supply row,
-and the CI was not run again on the commit that adds it. Only SIGNOFF PASS is
-signed off.
+because the read-path mismatch bench at ss in fast mode gave no figure in 23
+of 30 samples (its GO source fell before the later DONE of the quarter-scale
+dummy row). Every other row passed. The bench was mended at commit 5297206
+and rerun alone: mean 1.267 ns and sigma 0.037 ns at ss in fast mode. The
+column, run apart on the same clone, ended in SIGNOFF OPEN (column_rbl_margin
+judged on the schematic of its driver cells). CI was not run again on the
+mended bench. Only SIGNOFF PASS is signed off.
 
 The rows and their worst figures over their corners are given below.
 
@@ -332,15 +335,15 @@ The rows and their worst figures over their corners are given below.
 Row                                                       Limit           Worst                  Status
 ========================================================  ==============  =====================  ========================
 Pattern, fast mode, 50 MHz, tt and every corner            0 bits          0 bits                 met
-Pattern, low-voltage mode, 1.1 V, 5 MHz, every corner     0 bits          16 bits (sf, 0 C)      not met, open
+Pattern, low-voltage mode, 1.1 V, 5 MHz, every corner     0 bits          0 bits                 met
 Pattern at 1.0 V, ss, 0 C (stretch)                        0 bits          0 bits                 met, gates nothing
-Read access, fast mode, ss, 1.62 V, 70 C                   5 ns            3.851 ns               met
+Read access, fast mode, ss, 1.62 V, 70 C                   5 ns            4.112 ns               met
 Read-bitline margin, ff, 1.1 V, 70 C                       200 mV min      576 mV                 met
 Standby current, ff, 1.3 V, 70 C                           1.5 uA          0.072 uA               met
-Supply current, tt, 1.8 V, 50 MHz                          150 uA          168.5 uA               not met, open
+Supply current, tt, 1.8 V, 50 MHz                          150 uA          147.8 uA               met
 Hold SNM at 1.1 V, mean - 4 sigma                          120 mV min      267 mV                 met
 Write margin at 1.1 V, mean - 4 sigma                      80 mV min       222 mV                 met
-Model against transistors, fast and low-voltage mode       15 %            3.60 %, 3.90 %         met
+Model against transistors, fast and low-voltage mode       15 %            4.36 %, 4.64 %         met
 Logic bench failures, reset test unknown outputs           0, 0            0, 0                   met
 Flow: route violations, derate                             0, 5 % min      0, 5 %                 met
 Flow: setup and hold slack, slow and fast corners          0 ns min        0.00 ns                met
@@ -349,7 +352,8 @@ Drawn column: DRC, LVS                                     0, match        0, ma
 
 The project rows from the design review (flop margins, foot rise, write
 pulse, wordline peaks, reset during a write, settle before WLEN) are all
-met in that run. The three planted faults of the macro (a precharge driver
+met in that run, and the read-path mismatch rows are met with the rerun
+above. The three planted faults of the macro (a precharge driver
 whose DRWL input is tied low, the replica wire typed as 1.17 pF, the address
 register loaded on the write clock) were each caught, and the layout fault
 is caught by the column's LVS.

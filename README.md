@@ -44,55 +44,60 @@ datasheet is doc/datasheet.rst.
 
 ## 2. Results
 
-All figures below come from one whole run of `.ci/run` on a clean clone at commit e41f957,
+All figures below come from one whole run of `.ci/run` on a clean clone at commit 6c7b7f1,
 with the bit column extracted from its layout (`signoff/column.toml` and the `column` cell's
-layout key in `signoff/mimro.toml`). The decoder, timer and sequencer are schematics (the
-sequencer as its synthesized kit-cell netlist), so signoff labels every whole-macro row
-"schematic". The table lists the worst value over the row's corners and temperatures; the
-datasheet (doc/datasheet.rst) gives every point.
+layout key in `signoff/mimro.toml`), except the read-path mismatch row at ss in fast mode,
+which comes from `signoff sim signoff/mimro.toml readpath_mc` at commit 5297206 (see below).
+The decoder, timer and sequencer are schematics (the sequencer as its synthesized kit-cell
+netlist), so signoff labels every whole-macro row "schematic". The table lists the worst value
+over the row's corners and temperatures; the datasheet (doc/datasheet.rst) gives every point.
 
 | Row | Limit | Worst | Where | Bench |
 |-----|-------|-------|-------|-------|
 | Pattern, fast mode, 50 MHz, typical corner and every corner, 0 and 70 C | 0 bits | 0 bits | all 11 | pattern_fast |
-| Pattern, low-voltage mode, 1.1 V, 5 MHz, every corner, 0 and 70 C (not met) | 0 bits | 16 bits | sf, 0 C | pattern_lv |
+| Pattern, low-voltage mode, 1.1 V, 5 MHz, every corner, 0 and 70 C | 0 bits | 0 bits | all 10 | pattern_lv |
 | Pattern at 1.0 V, ss, 0 C (stretch) | 0 bits | 0 bits | ss, 0 C | pattern_lv |
-| Read access, fast mode | 5 ns | 3.85 ns | ss, 1.62 V, 70 C | access_fast |
+| Read access, fast mode | 5 ns | 4.11 ns | ss, 1.62 V, 70 C | access_fast |
 | Read-bitline margin over the sense trip, whole macro | 200 mV min | 576 mV | ff, 1.1 V, 70 C | rbl_margin |
 | Read-bitline margin over the sense trip, column alone | 200 mV min | 581 mV | ff, 1.1 V, 70 C | column_read |
 | Standby current, clock stopped | 1.5 uA | 0.072 uA | ff, 1.3 V, 70 C | standby |
-| Supply current, reads and writes alternating at 50 MHz (not met) | 150 uA | 168.5 uA | tt, 1.8 V | supply |
+| Supply current, reads and writes alternating at 50 MHz | 150 uA | 147.8 uA | tt, 1.8 V | supply |
 | Hold SNM at 1.1 V, mean minus 4 sigma (30 samples) | 120 mV min | 267 mV | sf, 0 C | hold_snm |
 | Write margin at 1.1 V, mean minus 4 sigma (30 samples) | 80 mV min | 222 mV | fs, 0 C | write_margin |
-| Model access against the transistors, fast and low-voltage mode | 15 % | 3.60 %, 3.90 % | ss; fs | model |
+| Model access against the transistors, fast and low-voltage mode | 15 % | 4.36 %, 4.64 % | ss; fs | model |
 | Logic bench failures and reset-test unknown outputs | 0, 0 | 0, 0 | | logic_bench, logic_reset |
 | Flow: route violations, derate | 0, 5 % min | 0, 5 % | | flow |
 | Flow: setup and hold slack at the slow and fast corners | 0 ns min | 0.00, 0.02, 0.00, 0.12 ns | | flow |
 | A_Q, RD and WR settled before the earliest WLEN, routed | 0 ns min | 0.140 ns | fast corner | flow |
-| Flop margin of the weakest cell, fast mode | 0.1 ns and 10 % min | 0.183 ns, 33.0 % | ff; ss | access_fast |
-| Flop margin of the weakest cell, low-voltage mode | 0.1 ns and 10 % min | 0.615 ns, 27.0 % | ff, 70 C; fs, 0 C | access_lv |
-| Smallest flop margin over every read, fast mode | 0.1 ns and 10 % min | 0.159 ns, 30.6 % | ff, 0 C; fs, 70 C | pattern_fast |
-| Smallest flop margin over every read, low-voltage mode | 0.1 ns and 10 % min | 0.823 ns, 41.9 % | ff, 70 C; ss, 0 C | pattern_lv |
-| Flop margin under mismatch, mean minus 4 sigma (30 samples) | 0.1 ns min | 0.425 ns | ff, fast mode | readpath_mc |
-| Read access and whole access, low-voltage mode | 100 ns, 150 ns | 23.3 ns, 45.0 ns | ss, 0 C | access_lv |
-| Read foot rise with word 0x0000, fast and low-voltage mode | 100 mV | 72.4 mV, 29.6 mV | ff; ff, 70 C | access benches |
-| Write pulse over the flip time of a cell at the margin limit, fast and low-voltage mode | 3 min | 14.7, 3.63 | sf, 0 C; ss, 0 C | write_pulse benches |
+| Flop margin of the weakest cell, fast mode | 0.1 ns and 10 % min | 0.261 ns, 46.9 % | ff; fs | access_fast |
+| Flop margin of the weakest cell, low-voltage mode | 0.1 ns and 10 % min | 0.729 ns, 37.6 % | ff, 70 C; tt, 0 C | access_lv |
+| Smallest flop margin over every read, fast mode | 0.1 ns and 10 % min | 0.227 ns, 43.2 % | ff, 0 C; sf, 70 C | pattern_fast |
+| Smallest flop margin over every read, low-voltage mode | 0.1 ns and 10 % min | 0.730 ns, 42.7 % | ff, 70 C; sf, 70 C | pattern_lv |
+| Flop margin under mismatch, mean minus 4 sigma (30 samples) | 0.1 ns min | 0.482 ns | ff, fast mode | readpath_mc |
+| Read access and whole access, low-voltage mode | 100 ns, 150 ns | 23.8 ns, 50.3 ns | ss, 0 C; sf, 0 C | access_lv |
+| Read foot rise with word 0x0000, fast and low-voltage mode | 100 mV | 72.4 mV, 30.0 mV | ff; ff, 70 C | access benches |
+| Write pulse over the flip time of a cell at the margin limit, fast and low-voltage mode | 3 min | 15.2, 3.15 | sf, 70 C; ss, 0 C | write_pulse benches |
 | Words disturbed by a reset 0.3 ns into a write | 0 bits | 0 bits | ff, 1.98 V, 0 C | reset_during_write |
-| Unselected wordline peak during accesses, fast and low-voltage mode | 100 mV | 14.3 mV, 6.0 mV | ff, 70 C; fs, 70 C | pattern benches |
-| Wrong-kind wordline peak of the accessed row, fast and low-voltage mode | 100 mV | 64.6 mV, 27.6 mV | ff, 70 C; fs, 70 C | pattern benches |
-| Weakest cell's sense output ahead of SAE at the far column | 0.1 ns min | 0.257 ns | ff | access_fast |
-| Bitline restore after SAE, precharge after the read wordline | 0 ns min | 0.962 ns, 0.191 ns | ff | access_fast |
+| Unselected wordline peak during accesses, fast and low-voltage mode | 100 mV | 14.4 mV, 5.9 mV | ff, 70 C; fs, 70 C | pattern benches |
+| Wrong-kind wordline peak of the accessed row, fast and low-voltage mode | 100 mV | 64.8 mV, 27.6 mV | ff, 70 C; fs, 70 C | pattern benches |
+| Weakest cell's sense output ahead of SAE at the far column | 0.1 ns min | 0.335 ns | ff | access_fast |
+| Bitline restore after SAE, precharge after the read wordline | 0 ns min | 1.010 ns, 0.240 ns | ff | access_fast |
 | DRC errors and LVS of the drawn column | 0, match | 0, match | | column |
 | Planted faults caught (three in the macro, one in the layout) | all | all | | faults |
 
 Rows that are not met stand in `signoff/pending` with their reasons. The clean-clone run took
-70.5 minutes on 8 cores (`time bash .ci/run`), with 453.8 minutes of user time and 7.2 minutes
+66.8 minutes on 8 cores (`time bash .ci/run`), with 387.7 minutes of user time and 5.8 minutes
 of system time, over the 300 CPU-minute budget: the 22 pattern runs on the extracted column
-alone take over 300 CPU-minutes. That run ended in `SIGNOFF FAIL` for `signoff/mimro.toml`,
-because the low-voltage pattern's miss at sf, 0 C was not yet on the open list, and make
-stopped there; `signoff/column.toml`, run apart on the same clone, ended in `SIGNOFF OPEN`
-(only `column_rbl_margin`, 581 mV, judged on the schematic of its driver cells). The open
-list was then given the pattern row, and CI was not run again after that, so the expected
-verdict, `SIGNOFF OPEN`, is not shown by a run. Only `SIGNOFF PASS` is signed off.
+take about 290 CPU-minutes (doc/failures.rst 8.15). That run ended in `SIGNOFF FAIL` for
+`signoff/mimro.toml`, because the read-path mismatch bench at ss in fast mode gave no figure
+in 23 of 30 samples: its GO source fell at a fixed 3.5 ns, before the later DONE of the
+quarter-scale dummy row. Every other row and goal of that run passed, including the supply
+row. make stopped there. The bench now holds GO to 4.5 ns; rerun alone at commit 5297206
+(3.2 minutes on 8 cores, 17.8 CPU-minutes), it gives every sample, a mean of 1.267 ns and a
+sigma of 0.037 ns at ss, 0.531 and 0.012 ns at ff, and unchanged low-voltage figures.
+`signoff/column.toml` was then run apart on the same clone and ended in `SIGNOFF OPEN` (only `column_rbl_margin`, 581 mV, judged on the schematic of its driver cells). CI
+was not run again after the bench change, so the expected verdict, `SIGNOFF OPEN`, is not
+shown by a whole run. Only `SIGNOFF PASS` is signed off.
 
 ## 3. Pins
 
