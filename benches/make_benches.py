@@ -5,9 +5,9 @@
 """Type out the long stimulus of the whole-macro benches.
 
 Each bench drives every pin of MIMRO through a source resistance with finite
-edges. In the pattern benches each input holds its value only from its setup
-limit before the clock edge to its hold limit after it; elsewhere inputs change
-at the falling clock edge. The outputs are written
+edges. Inputs change at the falling clock edge; with limits, Stimulus holds
+each input's value only from its setup limit before the clock edge to its hold
+limit after it, which no committed bench uses yet. The outputs are written
 beside this script and committed with it. With --accuracy or --reset-sweep it
 writes the record of that make target from its signoff runs instead.
 """
