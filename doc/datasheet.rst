@@ -145,7 +145,10 @@ those that the routed sequencer meets at the flow's slow (ss_100C_1v60) and
 fast (ff_n40C_1v95) Liberty corners with a 5 % derate (``flow`` bench). The
 low-voltage limits come from transistor runs of the synthesized sequencer at
 ss, tt and ff, 0 and 70 C, with a guard band, because the kit has no Liberty
-at 1.1 V.
+at 1.1 V. Short runs of the macro at ss, 1.1 V, 0 C with inputs held only
+within these limits showed the low-voltage CEN setup too short, and indicate
+6.5 ns of setup for CEN and WEN and 2.5 ns of hold for WEN and A[3:0]. Those
+limits are not yet confirmed by a whole-macro run.
 
 ================  ================  ===============  =================  ================
 Input             Fast mode, setup  Fast mode, hold  Low-voltage setup  Low-voltage hold

@@ -122,7 +122,11 @@ Liberty corners with a 5 % derate (`flow` bench); the low-voltage limits come fr
 runs of the synthesized sequencer at ss, tt and ff, 0 and 70 C, because the kit has no Liberty
 at 1.1 V. LV is changed only while CEN is high, at least one cycle ahead of the next access.
 The pattern benches still change their inputs at the falling clock edge, so these limits are
-not yet exercised by a whole-macro run.
+not yet exercised by a whole-macro run. Short runs of the macro at ss, 1.1 V, 0 C with inputs
+held only within these limits showed the low-voltage CEN setup too short (the gating latch
+took CEN after CLK had risen), and indicate CEN and WEN setup of 6.5 ns and WEN and A[3:0]
+hold of 2.5 ns; those larger limits are not yet confirmed by a whole-macro run
+(`signoff/pending`, `input_timing`).
 
 | Input            | Fast mode setup | Fast mode hold | Low-voltage setup | Low-voltage hold |
 |------------------|-----------------|----------------|-------------------|------------------|
