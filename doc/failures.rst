@@ -659,6 +659,15 @@ signoff/mimro.toml BENCH``).
     gave "could not find a valid modelname" in ngspice, because each finger
     fell below the kit's smallest width. It is one finger.
 
+8.19 Read-path mismatch bench without SAE at ss
+    In the clean-clone run at commit 6c7b7f1, ``readpath_mc`` at ss in fast
+    mode gave no SAE in 23 of 30 samples. Its GO source fell at a fixed
+    3.5 ns, where the sequencer clears GO from DONE, and the quarter-scale
+    dummy row of 8.16 brought DONE to 3.67 ns in sample 1, so the SAE driver
+    was released before DONE rose. GO now falls at 4.5 ns (31.5 ns in
+    low-voltage mode). Rerun alone, the bench gave every sample: mean 1.267
+    and sigma 0.037 ns at ss, 0.531 and 0.012 ns at ff, in 17.8 CPU-minutes.
+
 9. Model and logic bench
 ========================
 
