@@ -7,6 +7,13 @@ MIMRO column block, write and read back through the sense flop
 * value each time, so its stack sits on the same RBL with its foot high.
 * Timing is scaled by ts, about seven times slower in the low-voltage mode.
 
+* SAE rises 1.2 ns (times ts) after RWL. At ss, 0 C, 1.62 V the extracted
+* column's sense node crosses 0.44 ns after RWL and the flop still needs about
+* 0.3 ns after that, so an earlier SAE misses a read of 0 there. A later SAE only
+* gives the read bitline more time to leak on a read of 1, which is the harder
+* case for that read. RWL and the foot are held until SAE has risen, and the
+* precharge returns after RWL has fallen, as in the macro.
+
 .param ts = {vdd < 1.4 ? 7 : 1}
 
 .include circuits/column.spice
@@ -32,16 +39,16 @@ rwwl6    wwl6_src wwl6 300
 vwwl5    wwl5_src 0 pwl(0 0 {11.8e-9*ts} 0 {11.9e-9*ts} {vdd} {12.8e-9*ts} {vdd} {12.9e-9*ts} 0 {41.8e-9*ts} 0 {41.9e-9*ts} {vdd} {42.8e-9*ts} {vdd} {42.9e-9*ts} 0)
 rwwl5    wwl5_src wwl5 300
 
-vpch_n   pch_n_src 0 pwl(0 0 {1.2e-9*ts} 0 {1.3e-9*ts} {vdd} {2.9e-9*ts} {vdd} {3e-9*ts} 0 {11.2e-9*ts} 0 {11.3e-9*ts} {vdd} {12.9e-9*ts} {vdd} {13e-9*ts} 0 {21.2e-9*ts} 0 {21.3e-9*ts} {vdd} {22.9e-9*ts} {vdd} {23e-9*ts} 0 {31.2e-9*ts} 0 {31.3e-9*ts} {vdd} {32.9e-9*ts} {vdd} {33e-9*ts} 0 {41.2e-9*ts} 0 {41.3e-9*ts} {vdd} {42.9e-9*ts} {vdd} {43e-9*ts} 0 {51.2e-9*ts} 0 {51.3e-9*ts} {vdd} {52.9e-9*ts} {vdd} {53e-9*ts} 0)
+vpch_n   pch_n_src 0 pwl(0 0 {1.2e-9*ts} 0 {1.3e-9*ts} {vdd} {2.9e-9*ts} {vdd} {3e-9*ts} 0 {11.2e-9*ts} 0 {11.3e-9*ts} {vdd} {12.9e-9*ts} {vdd} {13e-9*ts} 0 {21.2e-9*ts} 0 {21.3e-9*ts} {vdd} {23.4e-9*ts} {vdd} {23.5e-9*ts} 0 {31.2e-9*ts} 0 {31.3e-9*ts} {vdd} {32.9e-9*ts} {vdd} {33e-9*ts} 0 {41.2e-9*ts} 0 {41.3e-9*ts} {vdd} {42.9e-9*ts} {vdd} {43e-9*ts} 0 {51.2e-9*ts} 0 {51.3e-9*ts} {vdd} {53.4e-9*ts} {vdd} {53.5e-9*ts} 0)
 rpch_n   pch_n_src pch_n 300
 
-vrwl5    rwl5_src 0 pwl(0 0 {21.5e-9*ts} 0 {21.6e-9*ts} {vdd} {22.7e-9*ts} {vdd} {22.8e-9*ts} 0 {51.5e-9*ts} 0 {51.6e-9*ts} {vdd} {52.7e-9*ts} {vdd} {52.8e-9*ts} 0)
+vrwl5    rwl5_src 0 pwl(0 0 {21.5e-9*ts} 0 {21.6e-9*ts} {vdd} {23.2e-9*ts} {vdd} {23.3e-9*ts} 0 {51.5e-9*ts} 0 {51.6e-9*ts} {vdd} {53.2e-9*ts} {vdd} {53.3e-9*ts} 0)
 rrwl5    rwl5_src rwl5 300
 
-vfoot5   foot5_src 0 pwl(0 {vdd} {21.5e-9*ts} {vdd} {21.6e-9*ts} 0 {22.7e-9*ts} 0 {22.8e-9*ts} {vdd} {51.5e-9*ts} {vdd} {51.6e-9*ts} 0 {52.7e-9*ts} 0 {52.8e-9*ts} {vdd})
+vfoot5   foot5_src 0 pwl(0 {vdd} {21.5e-9*ts} {vdd} {21.6e-9*ts} 0 {23.2e-9*ts} 0 {23.3e-9*ts} {vdd} {51.5e-9*ts} {vdd} {51.6e-9*ts} 0 {53.2e-9*ts} 0 {53.3e-9*ts} {vdd})
 rfoot5   foot5_src foot5 300
 
-vsae     sae_src 0 pwl(0 0 {22.1e-9*ts} 0 {22.2e-9*ts} {vdd} {23.3e-9*ts} {vdd} {23.4e-9*ts} 0 {52.1e-9*ts} 0 {52.2e-9*ts} {vdd} {53.3e-9*ts} {vdd} {53.4e-9*ts} 0)
+vsae     sae_src 0 pwl(0 0 {22.7e-9*ts} 0 {22.8e-9*ts} {vdd} {23.9e-9*ts} {vdd} {24e-9*ts} 0 {52.7e-9*ts} 0 {52.8e-9*ts} {vdd} {53.9e-9*ts} {vdd} {54e-9*ts} 0)
 rsae     sae_src sae 300
 
 * ----------------------------------------------------------------------------
