@@ -157,4 +157,9 @@ timer, not by SAE_RET at the far end of the SAE wire, so it falls a little
 earlier than in the macro. The 16 read stacks on row 15 stand in for the
 extracted columns, with the extracted wire added.
 
-No run of the two benches misses at the crossings or at tt.
+No run of the two benches misses at the crossings or at tt. The three points
+that missed are now project rows of signoff/mimro.toml, run in CI:
+``crossing_column_read`` (no read error at ss, 0 C, 1.62 V),
+``crossing_timer_margin`` (weak stack at least 0.1 ns ahead of DONE at the
+same point) and ``crossing_timer_foot`` (foot rise at most 100 mV at ff,
+70 C, 1.62 V). They take about 15 CPU-seconds each.

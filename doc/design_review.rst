@@ -37,8 +37,9 @@ cover a finding is not built yet, the row names the open item in
    * - R2
      - k mean replica cells always cross before a mean minus 4 sigma cell.
      - fatal
-     - M real-RBL loads discharged by N = 4 cells, M/N = 1.75 in fast mode and
-       2.5 with LV = 1, against 1.3 times I_mean/I_weak.
+     - M real-RBL loads discharged by N = 4 cells, M/N = 2.5 in fast mode and
+       3.5 with LV = 1 (first 1.75 and 2.5, raised in doc/failures.rst 8.1), against
+       1.3 times I_mean/I_weak.
      - ``access_fast`` with the weakened cell (project row ``replica_margin``,
        every corner); ``block_timer`` for both modes
    * - R3
