@@ -29,7 +29,7 @@ SENSE_OUT = "sn"
 
 # Input setup and hold limits in ns, (setup, hold), doc/input_timing.rst
 LIMITS_FAST = {"CEN": (0.5, 0.2), "WEN": (0.6, 1.15), "A": (0.1, 1.15), "D": (0.1, 1.2)}
-LIMITS_LV = {"CEN": (3.0, 0.5), "WEN": (4.0, 1.0), "A": (0.5, 1.2), "D": (0.5, 4.5)}
+LIMITS_LV = {"CEN": (6.5, 0.5), "WEN": (6.5, 2.5), "A": (0.5, 2.5), "D": (0.5, 4.5)}
 
 # Complementary rows back to back: 0, 15, 1, 14, ...
 ORDER = [row for pair in zip(range(8), range(15, 7, -1)) for row in pair]
@@ -95,13 +95,20 @@ class Stimulus:
 
         # An input holds its value from its setup limit before the edge to its
         # hold limit after it, and the complement at all other times. Without
-        # limits, inputs change at the falling clock edge.
+        # limits, inputs change at the falling clock edge. Inputs and the clock
+        # ramp over the same edge time from their start, so the limits hold
+        # between 50 % points.
         def present(changes, group, index, level):
             if self.limits:
                 setup, hold = self.limits[group]
                 changes += [(self.rise(index) - setup, level), (self.rise(index) + hold, 1 - level)]
             else:
                 changes.append((self.rise(index) - half, level))
+
+        # A window that ran into the next cycle's would merge the two values
+        for group, (setup, hold) in (self.limits or {}).items():
+            if setup + hold <= 0 or setup + hold + self.edge > self.period:
+                raise ValueError(f"{group} window of {setup} + {hold} ns does not fit a {self.period} ns cycle")
 
         for index, (kind, row, word) in enumerate(self.cycles):
             if kind == "idle":
@@ -192,7 +199,7 @@ def flop_margins(stimulus):
 
 
 def pattern(name, period_ns, edge_ns, lv, max_step_ns, title):
-    stimulus = Stimulus(period_ns, edge_ns, lv)
+    stimulus = Stimulus(period_ns, edge_ns, lv, limits=LIMITS_LV if lv else LIMITS_FAST)
     for inverse in (False, True):
         for row in ORDER:
             stimulus.add("write", row, checkerboard(row, inverse))
