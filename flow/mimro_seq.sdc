@@ -69,11 +69,22 @@ foreach {port load} $out_loads {
 # ----------------------------------------------------------------------------
 
 # WLEN rises after GO through the decoder's transistor-level enable delay.
-# A_Q, RD and WR must reach the decoder before it, so each is checked against
-# GO's rise with the enable delay that flow/run.sh simulates. The repair sees
-# the shorter of the two corners' delays, and the final report sets each
-# corner's own.
-set go_to_wlen [expr {min($::env(MIMRO_GO_TO_WLEN_SLOW_NS), $::env(MIMRO_GO_TO_WLEN_FAST_NS))}]
-foreach port {rd wr a_q[0] a_q[1] a_q[2] a_q[3]} {
-    set_data_check -rise_from [get_ports go] -to [get_ports $port] -setup [expr {-$go_to_wlen}]
+# RD and WR meet WLEN at the P-line gates and are checked against GO's rise
+# with that delay. A_Q passes the predecoder first, so A_Q[3:2] (PB lines, at
+# the P-line gates) get the delay less the slowest PB line, and A_Q[1:0] (PA
+# lines, at the row drivers) get GO to PBR less the slowest PA line. The
+# limits come from flow/run.sh. The repair sees the shorter of the two
+# corners' limits, and the final report sets each corner's own.
+proc min_corner { name } {
+    return [expr {min($::env(MIMRO_${name}_SLOW_NS), $::env(MIMRO_${name}_FAST_NS))}]
+}
+#                 ports              limit
+set settle_limits [list \
+                  {rd wr}            [min_corner GO_TO_WLEN] \
+                  {a_q[0] a_q[1]}    [min_corner PA_ALLOWANCE] \
+                  {a_q[2] a_q[3]}    [min_corner PB_ALLOWANCE]]
+foreach {ports limit} $settle_limits {
+    foreach port $ports {
+        set_data_check -rise_from [get_ports go] -to [get_ports $port] -setup [expr {-$limit}]
+    }
 }

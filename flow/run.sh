@@ -15,7 +15,7 @@ export MIMRO_SLOW_LIB=$kit_lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export MIMRO_FAST_LIB=$kit_lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export MIMRO_FLOW_WORK=$work
 
-# decoder's GO to WLEN delay at each corner, for the settle check
+# decoder's enable and predecoder delays at each corner, for the settle checks
 rm -rf "$work"
 mkdir -p "$work/spice"
 printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > "$work/spice/.spiceinit"
@@ -23,7 +23,13 @@ python3 "$root/scripts/flow_cells.py" "$work/spice/cells.spice" "$root"/build/ce
 python3 "$root/scripts/flow_wlen.py" "$work/spice"
 MIMRO_GO_TO_WLEN_SLOW_NS=$(cat "$work/spice/go_to_wlen_slow_ns.txt")
 MIMRO_GO_TO_WLEN_FAST_NS=$(cat "$work/spice/go_to_wlen_fast_ns.txt")
+MIMRO_PA_ALLOWANCE_SLOW_NS=$(cat "$work/spice/pa_allowance_slow_ns.txt")
+MIMRO_PA_ALLOWANCE_FAST_NS=$(cat "$work/spice/pa_allowance_fast_ns.txt")
+MIMRO_PB_ALLOWANCE_SLOW_NS=$(cat "$work/spice/pb_allowance_slow_ns.txt")
+MIMRO_PB_ALLOWANCE_FAST_NS=$(cat "$work/spice/pb_allowance_fast_ns.txt")
 export MIMRO_GO_TO_WLEN_SLOW_NS MIMRO_GO_TO_WLEN_FAST_NS
+export MIMRO_PA_ALLOWANCE_SLOW_NS MIMRO_PA_ALLOWANCE_FAST_NS
+export MIMRO_PB_ALLOWANCE_SLOW_NS MIMRO_PB_ALLOWANCE_FAST_NS
 
 # synthesis to detailed route, two threads
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \

@@ -7,9 +7,11 @@
 Slacks and GO's arrivals come from the per-corner report that the flow's
 final step writes (flow/final_report.tcl), the derate from the flow's final
 SDC and the route violations from the detailed router's metrics. The settle
-margin is the worse corner's worst slack of the data checks of A_Q, RD and
-WR against GO plus that corner's enable delay from flow_wlen.py. The setup
-and hold that each input needs (flow/input_needs.tcl) are printed as well.
+margin is the smallest slack over both corners of the data checks of A_Q, RD
+and WR against GO plus each port's limit at that corner from flow_wlen.py,
+taken from the per-port list of the final report and checked against the
+report's worst settle path. The setup and hold that each input needs
+(flow/input_needs.tcl) are printed as well.
 Anything missing or unreadable stops the script with a non-zero exit.
 """
 
@@ -21,6 +23,12 @@ from pathlib import Path
 
 CORNERS = ("slow", "fast")
 INPUTS = ("cen", "wen", "a[*]", "d[*]", "rst_n")
+# settle ports and the file of flow_wlen.py that holds each one's limit
+SETTLE_PORTS = {"rd": "go_to_wlen", "wr": "go_to_wlen", "a_q[0]": "pa_allowance",
+                "a_q[1]": "pa_allowance", "a_q[2]": "pb_allowance", "a_q[3]": "pb_allowance"}
+
+# The worst settle path's slack is printed to 0.01 ns.
+PRINTED_SLACK = 0.005
 
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
@@ -85,6 +93,39 @@ def input_needs(body):
     return needs
 
 
+def settle_ports(body):
+    """{port: (limit, slack)} in ns from one corner's settle ports section."""
+    ports = {}
+    for line in body.splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(rf"\s*(\S+)\s+limit\s+({NUMBER})\s+slack\s+({NUMBER})\s*", line)
+        if not match:
+            raise ReportError(f"unreadable settle line {line.strip()!r}")
+        if match[1] in ports:
+            raise ReportError(f"port {match[1]} appears twice")
+        ports[match[1]] = (float(match[2]), float(match[3]))
+    if set(ports) != set(SETTLE_PORTS):
+        raise ReportError(f"settle ports {sorted(ports)} are not {sorted(SETTLE_PORTS)}")
+    return ports
+
+
+def check_limits(ports, limits):
+    """Each port's limit in the report must be the one flow_wlen.py wrote."""
+    for port, (limit, _) in ports.items():
+        expected = limits[SETTLE_PORTS[port]]
+        if abs(limit - expected) > 1e-4:
+            raise ReportError(f"{port} was checked against {limit} ns, not {expected} ns")
+
+
+def settle_margin(ports, worst_path):
+    """Smallest slack of the ports, which must agree with the worst path's."""
+    slack = min(slack for _, slack in ports.values())
+    if abs(slack - worst_path) > PRINTED_SLACK + 1e-9:
+        raise ReportError(f"worst port slack {slack:.4f} ns disagrees with the worst path's {worst_path} ns")
+    return slack
+
+
 def derate_pct(sdc):
     """Smallest early and late derate of cells and nets, in percent."""
     factors = {}
@@ -143,14 +184,18 @@ def main():
 
         margins = []
         for corner in CORNERS:
-            delay = float((args.work / f"spice/go_to_wlen_{corner}_ns.txt").read_text())
-            for title in (f"settle {corner}", f"earliest go {corner}", f"latest go {corner}"):
+            for title in (f"settle {corner}", f"settle ports {corner}", f"earliest go {corner}",
+                          f"latest go {corner}"):
                 if title not in report:
                     raise ReportError(f"no section {title!r}")
-            margins.append(worst_slack(report[f"settle {corner}"]))
+            ports = settle_ports(report[f"settle ports {corner}"])
+            check_limits(ports, {name: float((args.work / f"spice/{name}_{corner}_ns.txt").read_text())
+                                 for name in set(SETTLE_PORTS.values())})
+            margins.append(settle_margin(ports, worst_slack(report[f"settle {corner}"])))
             print(f"{corner} corner: GO at {arrival(report[f'earliest go {corner}']):.2f} to "
-                  f"{arrival(report[f'latest go {corner}']):.2f} ns from the CLK pin edge, "
-                  f"A_Q, RD and WR {margins[-1]:.3f} ns ahead of GO plus {delay:.3f} ns")
+                  f"{arrival(report[f'latest go {corner}']):.2f} ns from the CLK pin edge")
+            for port, (limit, slack) in ports.items():
+                print(f"{corner} corner: {port} settles {slack:.3f} ns ahead of GO plus {limit:.3f} ns")
 
         inputs = sections((args.work / "reports" / base / "6_mimro_inputs.rpt").read_text())
         for corner in CORNERS:

@@ -4,14 +4,17 @@
 # ----------------------------------------------------------------------------
 """Low-voltage counterpart of the flow's wlen_settle_margin_ns, in ngspice.
 
-The margin of an access is CLK to GO plus the decoder's GO to WLEN delay at
-the same point, less the latest A_Q, RD or WR edge, all at the sequencer's
-pins as in the flow's data checks. The sequencer is the routed netlist with
-its extracted net capacitance. A failed run or a missing figure stops the
-script with a non-zero exit.
+The margin of an output is CLK to GO plus its limit from flow_wlen.py at the
+same point, less its own edge, all at the sequencer's pins as in the flow's
+data checks: GO to WLEN for RD and WR, and the allowances that take off the
+predecoder for A_Q[1:0] and A_Q[3:2]. The margin of an access is that of its
+worst output. The sequencer is the routed netlist with its extracted net
+capacitance. A failed run or a missing figure stops the script with a
+non-zero exit.
 """
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -20,6 +23,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import flow_compare  # noqa: E402
+import flow_deck  # noqa: E402
 import flow_wlen  # noqa: E402
 
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
@@ -34,12 +38,15 @@ ACCESSES = (
 
 PINS = {"rd": "RD", "wr": "WR", "aq0": "A_Q[0]", "aq1": "A_Q[1]", "aq2": "A_Q[2]", "aq3": "A_Q[3]"}
 
+# limit of each output, a key of flow_wlen.corner_limits
+LIMITS = {"rd": "go_to_wlen", "wr": "go_to_wlen", "aq0": "pa", "aq1": "pa", "aq2": "pb", "aq3": "pb"}
+
 # DONE clears GO a fifth of a cycle after the edge, so every edge of an
 # access must come before it
 LATEST_FRACTION = 0.2
 
 
-class SettleError(Exception):
+class SettleError(flow_deck.DeckError):
     pass
 
 
@@ -70,20 +77,37 @@ def crossings(log):
     return found
 
 
-def access_margins(delays, go_to_wlen):
-    """(kind, margin, latest output) of each access, in ns."""
-    if not 0 < go_to_wlen < 10:
-        raise SettleError(f"GO to WLEN of {go_to_wlen} ns is not a delay")
+def output_limits(limits):
+    """{output: ns after GO} from GO to WLEN and the A_Q allowances."""
+    if not 0 < limits.get("go_to_wlen", 0) < flow_wlen.LONGEST:
+        raise SettleError(f"GO to WLEN of {limits.get('go_to_wlen')} ns is not a delay")
+    for key in ("pa", "pb"):
+        if key not in limits or not math.isfinite(limits[key]) or abs(limits[key]) >= flow_wlen.LONGEST:
+            raise SettleError(f"allowance {key} of {limits.get(key)} ns is not a limit")
+    return {signal: limits[key] for signal, key in LIMITS.items()}
+
+
+def access_margins(delays, limits):
+    """[{output: margin}] of each access, in ns."""
+    allowed = output_limits(limits)
     margins = []
-    for index, (kind, outputs) in enumerate(ACCESSES, start=1):
+    for index, (_, outputs) in enumerate(ACCESSES, start=1):
         try:
             go = delays[f"clk_to_go_{index}_ns"]
-            settle = {signal: delays[f"clk_to_{signal}_{index}_ns"] for signal in outputs}
+            margins.append({signal: go + allowed[signal] - delays[f"clk_to_{signal}_{index}_ns"]
+                            for signal in outputs})
         except KeyError as missing:
             raise SettleError(f"no delay {missing}")
-        latest = max(settle, key=settle.get)
-        margins.append((kind, go + go_to_wlen - settle[latest], latest))
     return margins
+
+
+def worst_output(margins, signals=None):
+    """(output, margin) of the smallest margin, among signals if given."""
+    chosen = {signal: margin for signal, margin in margins.items() if signals is None or signal in signals}
+    if not chosen:
+        raise SettleError("no output to choose from")
+    signal = min(chosen, key=chosen.get)
+    return signal, chosen[signal]
 
 
 def worst(items):
@@ -95,24 +119,9 @@ def worst(items):
 
 def simulate(root, work, netlist, process, vdd, temp):
     """Run settle_lv.sp at one point and return its delays."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise SettleError("PDK_ROOT is not set")
-    deck = (root / "flow/settle_lv.sp").read_text()
-    for key, value in {"MODELS": f"{pdk}/sky130A/libs.tech/ngspice/sky130.lib.spice",
-                       "KIT": f"{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-                       "NETLIST": str(netlist), "PROCESS": process, "TEMP": str(temp),
-                       "VDD": str(vdd)}.items():
-        deck = deck.replace(f"@{key}@", value)
-    if "@" in deck:
-        raise SettleError("settle_lv.sp keeps a placeholder")
-    stem = f"settle_{process}_{vdd}_{temp}"
-    (work / f"{stem}.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=work, capture_output=True, text=True)
-    (work / f"{stem}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise SettleError(f"ngspice failed on {stem}.sp, see {work / stem}.log")
-    return crossings(run.stdout)
+    log = flow_deck.run_deck(root / "flow/settle_lv.sp", work, f"settle_{process}_{vdd}_{temp}",
+                             {"NETLIST": netlist, "PROCESS": process, "TEMP": temp, "VDD": vdd})
+    return crossings(log)
 
 
 def main():
@@ -139,18 +148,29 @@ def main():
         (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
         points = []
+        groups = {"A_Q": ("aq0", "aq1", "aq2", "aq3"), "RD and WR": ("rd", "wr")}
         for process, vdd, temp in POINTS:
             delays = simulate(root, work, netlist, process, vdd, temp)
-            go_to_wlen = flow_wlen.simulate(root, work, process, vdd, temp)
-            margins = access_margins(delays, go_to_wlen)
-            for index, (kind, margin, latest) in enumerate(margins, start=1):
+            decoder = flow_wlen.simulate(root, work, process, vdd, temp)
+            limits = flow_wlen.corner_limits([decoder])
+            print(flow_wlen.describe(process, vdd, temp, decoder), flush=True)
+            margins = access_margins(delays, limits)
+            for index, ((kind, _), access) in enumerate(zip(ACCESSES, margins), start=1):
                 go = delays[f"clk_to_go_{index}_ns"]
-                settle = delays[f"clk_to_{latest}_{index}_ns"]
-                print(f"{process} {vdd} V {temp} C access {index} ({kind}): GO {go:.3f} + WLEN "
-                      f"{go_to_wlen:.3f} - {PINS[latest]} {settle:.3f} = {margin:.3f} ns", flush=True)
-            kind, margin, latest = worst(margins)
-            points.append((f"{process}_{temp}c", margin))
-    except (OSError, subprocess.CalledProcessError, SettleError, flow_wlen.SimulationError) as error:
+                text = []
+                for group, signals in groups.items():
+                    signal, margin = worst_output(access, signals)
+                    settle = delays[f"clk_to_{signal}_{index}_ns"]
+                    text.append(f"{group} {margin:.3f} ns ({PINS[signal]} at {settle:.3f} ns)")
+                print(f"{process} {vdd} V {temp} C access {index} ({kind}), GO at {go:.3f} ns: "
+                      + ", ".join(text), flush=True)
+            for group, signals in groups.items():
+                own = [worst_output(access, signals) for access in margins]
+                index = min(range(len(own)), key=lambda item: own[item][1])
+                print(f"{process} {vdd} V {temp} C {group} margin {own[index][1]:.3f} ns "
+                      f"({PINS[own[index][0]]}, access {index + 1})", flush=True)
+            points.append((f"{process}_{temp}c", min(worst_output(access)[1] for access in margins)))
+    except (OSError, subprocess.CalledProcessError, flow_deck.DeckError) as error:
         sys.exit(f"flow_settle_lv: {error}")
 
     for name, margin in points:

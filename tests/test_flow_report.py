@@ -12,7 +12,6 @@ CASES = ROOT / "tests/cases/flow"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import flow_report  # noqa: E402
-import flow_wlen  # noqa: E402
 from flow_report import ReportError  # noqa: E402
 
 
@@ -141,13 +140,67 @@ def test_route_violations():
 
 
 # ----------------------------------------------------------------------------
-# Enable delay
+# Settle ports
 # ----------------------------------------------------------------------------
 
-def test_go_to_wlen():
-    assert flow_wlen.go_to_wlen("go_to_wlen_ns = 2.0558680000e-01\n") == pytest.approx(0.2055868)
-    assert flow_wlen.go_to_wlen("go_to_wlen_ns = 4.1e-01\n") == pytest.approx(0.41)
-    for log in ("", "go_to_wlen_ns = nan\n", "go_to_wlen_ns = -2.0e-01\n",
-                "go_to_wlen_ns = 0.2\ngo_to_wlen_ns = 0.3\n"):
-        with pytest.raises(flow_wlen.SimulationError):
-            flow_wlen.go_to_wlen(log)
+# slow corner of the final report of make flow
+PORTS = """
+rd      limit  0.5553 slack  0.2943
+wr      limit  0.5553 slack  0.3332
+a_q[0]  limit  0.3114 slack  0.1195
+a_q[1]  limit  0.3114 slack  0.1108
+a_q[2]  limit  0.1588 slack  0.0509
+a_q[3]  limit  0.1588 slack  0.0562
+"""
+
+
+def test_settle_ports_known():
+    ports = flow_report.settle_ports(PORTS)
+    assert ports["rd"] == pytest.approx((0.5553, 0.2943))
+    assert ports["a_q[2]"] == pytest.approx((0.1588, 0.0509))
+    assert flow_report.settle_margin(ports, 0.05) == pytest.approx(0.0509)
+
+
+def test_settle_margin_either_order():
+    first = {"rd": (0.2, -0.04), "a_q[3]": (0.1, 0.30)}
+    second = {"a_q[3]": (0.1, 0.30), "rd": (0.2, -0.04)}
+    assert flow_report.settle_margin(first, -0.04) == flow_report.settle_margin(second, -0.04) \
+        == pytest.approx(-0.04)
+    first = {"wr": (0.2, 0.12), "a_q[0]": (0.1, 0.07)}
+    second = {"a_q[0]": (0.1, 0.07), "wr": (0.2, 0.12)}
+    assert flow_report.settle_margin(first, 0.07) == flow_report.settle_margin(second, 0.07) \
+        == pytest.approx(0.07)
+
+
+def test_settle_margin_disagrees():
+    ports = flow_report.settle_ports(PORTS)
+    for worst_path in (0.13, 0.03, -0.05):
+        with pytest.raises(ReportError):
+            flow_report.settle_margin(ports, worst_path)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("a_q[1]  limit  0.3114 slack  0.1108\n", ""),
+    ("slack  0.1108", "slack  0.11x8"),
+    ("slack  0.1108", ""),
+    ("a_q[1]  limit", "a_q[4]  limit"),
+    ("a_q[1]  limit  0.3114 slack  0.1108", "a_q[1]  limit  0.3114 slack  0.1108\nrd limit 0.5 slack 0.3"),
+])
+def test_settle_ports_garbled(old, new):
+    assert old in PORTS
+    with pytest.raises(ReportError):
+        flow_report.settle_ports(PORTS.replace(old, new))
+    with pytest.raises(ReportError):
+        flow_report.settle_ports("")
+
+
+def test_check_limits():
+    ports = flow_report.settle_ports(PORTS)
+    limits = {"go_to_wlen": 0.5553, "pa_allowance": 0.3114, "pb_allowance": 0.1588}
+    flow_report.check_limits(ports, limits)
+    for name in limits:
+        with pytest.raises(ReportError):
+            flow_report.check_limits(ports, {**limits, name: limits[name] + 0.01})
+    swapped = {**limits, "pa_allowance": 0.1588, "pb_allowance": 0.3114}
+    with pytest.raises(ReportError):
+        flow_report.check_limits(ports, swapped)

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests/cases/settle_lv/ss_1.1_70.log"
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import flow_deck  # noqa: E402
 import flow_settle_lv  # noqa: E402
 from flow_settle_lv import SettleError  # noqa: E402
 
@@ -68,31 +69,54 @@ def test_crossings_garbled(old, new):
 # Margins and the worst
 # ----------------------------------------------------------------------------
 
+def limits(go_to_wlen=1.5, pa=None, pb=None):
+    """GO to WLEN for every output unless an allowance is given."""
+    return {"go_to_wlen": go_to_wlen, "pa": go_to_wlen if pa is None else pa,
+            "pb": go_to_wlen if pb is None else pb}
+
+
 def test_margin_known():
-    margins = flow_settle_lv.access_margins(delays(go=6.0, rd_1=6.4), 1.5)
-    assert margins[0] == ("read", pytest.approx(1.1), "rd")
-    assert margins[1] == ("write", pytest.approx(1.3), "rd")
+    margins = flow_settle_lv.access_margins(delays(go=6.0, rd_1=6.4), limits(1.5))
+    assert flow_settle_lv.worst_output(margins[0]) == ("rd", pytest.approx(1.1))
+    assert flow_settle_lv.worst_output(margins[1])[1] == pytest.approx(1.3)
+    assert set(margins[0]) == {"rd", "aq0", "aq1", "aq2", "aq3"}
+
+
+def test_margin_allowances():
+    margins = flow_settle_lv.access_margins(delays(go=6.0), limits(1.5, pa=0.9, pb=0.4))
+    assert margins[1]["rd"] == margins[1]["wr"] == pytest.approx(1.3)
+    assert margins[1]["aq0"] == margins[1]["aq1"] == pytest.approx(0.7)
+    assert margins[1]["aq2"] == margins[1]["aq3"] == pytest.approx(0.2)
+    assert flow_settle_lv.worst_output(margins[1], ("rd", "wr"))[1] == pytest.approx(1.3)
+    assert flow_settle_lv.worst_output(margins[1], ("aq0", "aq1"))[1] == pytest.approx(0.7)
+    swapped = flow_settle_lv.access_margins(delays(go=6.0), limits(1.5, pa=0.4, pb=0.9))
+    assert swapped[1]["aq0"] == pytest.approx(0.2)
+    assert swapped[1]["aq3"] == pytest.approx(0.7)
 
 
 def test_margin_case():
     found = flow_settle_lv.crossings(CASE.read_text())
-    margins = flow_settle_lv.access_margins(found, 1.927)
-    assert [kind for kind, _, _ in margins] == ["read", "write", "read"]
-    assert margins[0][1:] == (pytest.approx(6.237610 + 1.927 - 6.455440), "rd")
-    assert margins[1][1:] == (pytest.approx(6.237068 + 1.927 - 6.668222), "rd")
-    assert flow_settle_lv.worst(margins) == ("write", pytest.approx(1.495846), "rd")
+    margins = flow_settle_lv.access_margins(found, limits(1.927))
+    assert flow_settle_lv.worst_output(margins[0]) == ("rd", pytest.approx(6.237610 + 1.927 - 6.455440))
+    assert flow_settle_lv.worst_output(margins[1]) == ("rd", pytest.approx(6.237068 + 1.927 - 6.668222))
+    margins = flow_settle_lv.access_margins(found, limits(1.927, pa=0.2, pb=0.5))
+    assert flow_settle_lv.worst_output(margins[0]) == ("aq1", pytest.approx(6.237610 + 0.2 - 6.409435))
+    assert flow_settle_lv.worst_output(margins[1], ("aq2", "aq3")) \
+        == ("aq2", pytest.approx(6.237068 + 0.5 - 5.985673))
 
 
 def test_margin_negative():
-    margins = flow_settle_lv.access_margins(delays(go=6.0, wr_2=8.0), 1.5)
-    assert margins[1] == ("write", pytest.approx(-0.5), "wr")
+    margins = flow_settle_lv.access_margins(delays(go=6.0, wr_2=8.0), limits(1.5))
+    assert flow_settle_lv.worst_output(margins[1]) == ("wr", pytest.approx(-0.5))
+    margins = flow_settle_lv.access_margins(delays(go=6.0), limits(1.5, pb=-0.1))
+    assert flow_settle_lv.worst_output(margins[2])[1] == pytest.approx(-0.3)
 
 
 def test_latest_output_either_order():
-    first = flow_settle_lv.access_margins(delays(rd_3=7.0, aq3_3=6.5), 1.5)[2]
-    second = flow_settle_lv.access_margins(delays(rd_3=6.5, aq3_3=7.0), 1.5)[2]
-    assert first == ("read", pytest.approx(0.5), "rd")
-    assert second == ("read", pytest.approx(0.5), "aq3")
+    first = flow_settle_lv.access_margins(delays(rd_3=7.0, aq3_3=6.5), limits(1.5))[2]
+    second = flow_settle_lv.access_margins(delays(rd_3=6.5, aq3_3=7.0), limits(1.5))[2]
+    assert flow_settle_lv.worst_output(first) == ("rd", pytest.approx(0.5))
+    assert flow_settle_lv.worst_output(second) == ("aq3", pytest.approx(0.5))
 
 
 def test_worst_either_order():
@@ -108,12 +132,19 @@ def test_margin_missing_input():
     values = delays()
     del values["clk_to_aq2_3_ns"]
     with pytest.raises(SettleError):
-        flow_settle_lv.access_margins(values, 1.5)
+        flow_settle_lv.access_margins(values, limits())
     for go_to_wlen in (0.0, -1.5, 12.0):
         with pytest.raises(SettleError):
-            flow_settle_lv.access_margins(delays(), go_to_wlen)
+            flow_settle_lv.access_margins(delays(), limits(go_to_wlen, pa=1.0, pb=1.0))
+    for bad in ({"pa": float("nan")}, {"pb": 12.0}, {"pa": -11.0}):
+        with pytest.raises(SettleError):
+            flow_settle_lv.access_margins(delays(), {**limits(), **bad})
+    with pytest.raises(SettleError):
+        flow_settle_lv.access_margins(delays(), {"go_to_wlen": 1.5, "pa": 1.0})
     with pytest.raises(SettleError):
         flow_settle_lv.worst([])
+    with pytest.raises(SettleError):
+        flow_settle_lv.worst_output({"rd": 0.3}, ("aq0",))
 
 
 # ----------------------------------------------------------------------------
@@ -140,7 +171,7 @@ def test_no_ngspice(tmp_path, monkeypatch):
 
 
 def test_ngspice_fails(tmp_path, monkeypatch):
-    with pytest.raises(SettleError):
+    with pytest.raises(flow_deck.DeckError):
         run_point(tmp_path, monkeypatch, fake_ngspice(tmp_path / "bin", "exit 1"))
 
 
