@@ -12,7 +12,8 @@ MIMRO sequencer place and route
 The sequencer (``rtl/mimro_seq.sv``) is taken from RTL to detailed route by
 the stock OpenROAD flow scripts on the sky130hd platform. ``flow/run.sh``
 (``make flow``, the ``flow`` bench) first simulates the decoder's enable
-delay for the settle check (``scripts/flow_wlen.py``), then runs the flow in
+and predecoder delays for the settle checks (``scripts/flow_wlen.py``), then
+runs the flow in
 ``build/flow`` with two threads, ``flow/config.mk`` and ``flow/mimro_seq.sdc``.
 Timing is repaired and reported at two Liberty corners at once.
 ``flow/final_report.tcl`` writes the worst path of every path group, the
@@ -81,12 +82,14 @@ D_Q[15:0]       3.3         write driver, without the column's wire
 3. Results
 ==========
 
-The figures below come from one run of the ``flow`` bench (``signoff sim
-signoff/mimro.toml flow``) at commit c393904, attempt 9 of section 4, on the
-routed layout with the flow's own extraction (OpenRCX). A run of ``make
-flow`` on the same files gave the same figures in 3 minutes 1 second of wall
-time and 199 CPU-seconds (183 user, 16 system), of which about 90 seconds
-are the four ngspice runs of 3.2.
+The figures below come from one run of ``make flow`` (``bash flow/run.sh``,
+the command of the ``flow`` bench) with the files of commit 9a71233, attempt
+10 of section 4, on the routed layout with the flow's own extraction
+(OpenRCX) and the schematic decoder cells of 3.2. The run took 3 minutes 5
+seconds of wall time and 200 CPU-seconds (186 user, 14 system), of which
+about 105 seconds are the four ngspice runs of 3.2 (about 26 CPU-seconds
+each in a run by hand, 15 of them loading the models). Attempt 9 (commit
+c393904) gave the same setup and hold figures.
 
 =====================  =======  =======  ==============================================
 Figure                 Limit    Value    Path that sets it
@@ -97,7 +100,7 @@ setup_slack_slow_ns    0 min    0.00     CEN to the write enable latch, borrowin
 hold_slack_slow_ns     0 min    0.02     CEN to the access enable latch
 setup_slack_fast_ns    0 min    0.00     CEN to the write enable latch, borrowing time
 hold_slack_fast_ns     0 min    0.12     CEN to the access enable latch
-wlen_settle_margin_ns  0 min    0.140    WR at the fast corner (3.2)
+wlen_settle_margin_ns  0 min    0.051    A_Q[2] at the slow corner (3.2)
 =====================  =======  =======  ==============================================
 
 A latch that borrows time reports a slack of 0. The check behind it is the
@@ -150,48 +153,89 @@ Liberty at 1.1 V.
 ---------------------------------
 
 WLEN rises after GO through the decoder's transistor-level enable delay, and
-A_Q, RD and WR must be at the decoder's inputs before it. The sequencer's
-kit cells and the decoder's transistors are on one die, so each Liberty
-corner is checked against the enable delay of the same process corner, and
-the 5 % derate covers the variation between them. ``flow/wlen_delay.sp``
-(ngspice, schematic cells, WLEN loaded by the nine P-line gates of a read of
-row 15) gives the delays below in ns, and the shorter of the two
-temperatures is used.
+RD, WR and the predecoded address must be at their gates before it. RD and
+WR meet WLEN at the P-line gates. A_Q passes the predecoder first. A_Q[3:2]
+become the PB lines, which meet WLEN at the P-line gates, and A_Q[1:0]
+become the PA lines, which meet PBR and PBW at the row drivers one P-line
+gate after WLEN. Each port therefore has its own limit after GO's rise,
+listed below.
 
-==============  ===========  ================  =================
-Liberty corner  Transistors  GO to WLEN, 0 C   GO to WLEN, 70 C
-==============  ===========  ================  =================
-ss_100C_1v60    ss, 1.62 V   0.561             0.558
-ff_n40C_1v95    ff, 1.98 V   0.206             0.215
-==============  ===========  ================  =================
+==========  ==========================================
+Ports       Limit after GO
+==========  ==========================================
+RD, WR      GO to WLEN
+A_Q[1:0]    GO to PBR, less the slowest PA line
+A_Q[3:2]    GO to WLEN, less the slowest PB line
+==========  ==========================================
 
-The SDC checks each of A_Q, RD and WR against the rise of GO with a data
-check whose setup time is minus the delay. The repair sees the shorter delay
-of the two corners, and the final report sets each corner's own delay before
-it reports that corner. The latest output, with the late derate, is held to
-the earliest GO, with the early derate and the common clock path's
-pessimism removed. The results are listed below in ns from the CLK pin edge.
+A_Q[1:0] never reach the PB lines, so they are not held to the PB limit,
+which at the slow corner would leave A_Q[1] at -0.042 ns.
 
-======================  ============  ============
-Quantity                Slow corner   Fast corner
-======================  ============  ============
-Latest of A_Q, RD, WR   2.17 (RD)     0.75 (WR)
-GO, earliest to latest  1.80 to 1.99  0.64 to 0.71
-Settle margin           0.300         0.140
-======================  ============  ============
+The sequencer's kit cells and the decoder's transistors are on one die, so
+each Liberty corner is checked against the delays of the same process
+corner, and the 5 % derate covers the variation between them.
+``flow/decoder_delay.sp`` (ngspice, schematic cells) simulates a read of row
+0. WLEN is loaded by the nine P-line gates, and PBR0 by its 2 fF wire and
+rows 0 to 3, the shortest P-line and so the earliest PBR. Each A_Q input is
+driven by a dfrtp_1, the sequencer's own register, and both bit pairs step
+through every change of a pair (00, 01, 11, 10, 00, 11, 01, 00, 10, 01, 10,
+11, 00). Each PA line carries its 8.5 fF wire and four row drivers and each
+PB line its 2 fF wire and two P-line gates, with WLEN low as while the
+address moves. The deck takes the slowest delay from an A_Q edge to any line
+that changes, both edges, all at 50 %.
 
-RD is the last to settle at the slow corner because its register drives
-26.4 fF. The flow sized it to dfrtp_2 while the slow corner was still
-checked against the fast corner's delay, which left -0.060 ns (attempt 6).
-The low-voltage mode is checked by simulation instead (3.3).
+The enable path is simulated with a maximum step of 5 ps. GO to WLEN of the
+earlier ``flow/wlen_delay.sp`` at ff, 1.98 V, 0 C read 0.2046, 0.2188,
+0.2086 and 0.2057 ns at maximum steps of 80, 40, 20 and 10 ps and 0.2048
+and 0.2046 ns at 5 and 2 ps, and that deck had run with 80 ps. The
+predecoder runs with 20 ps, and its slowest lines moved by 2 ps or less at
+5 ps (ss, 1.62 V, 70 C and ff, 1.98 V, 0 C, in a version of the deck with
+2 ns address steps). The delays of the run of section 3 are given below in
+ns, and the smaller limit of the two temperatures is used.
 
-The check takes A_Q at the sequencer's pin. A_Q then passes the predecoder
-before it meets WLEN at the P-line and row gates, which takes 0.05 to
-0.10 ns at ff, 1.98 V, 0 C and 0.12 to 0.25 ns at ss, 1.62 V, 70 C
-(a step-driven predecoder deck run by hand, not committed). A_Q's own
-slack in this check has not been read, so whether it covers the predecoder
-in fast mode is open. The pattern benches, which simulate the synthesized
-netlist, print no deselected wordline above 14.3 mV.
+================  ==========  =========  ========  ========  ========  ========
+Point             GO to WLEN  GO to PBR  PA line   PB line   A_Q[1:0]  A_Q[3:2]
+================  ==========  =========  ========  ========  ========  ========
+ss, 1.62 V, 0 C   0.557       0.739      0.428     0.398     0.311     0.159
+ss, 1.62 V, 70 C  0.555       0.743      0.412     0.391     0.330     0.164
+ff, 1.98 V, 0 C   0.205       0.268      0.141     0.130     0.127     0.075
+ff, 1.98 V, 70 C  0.214       0.283      0.148     0.135     0.135     0.079
+================  ==========  =========  ========  ========  ========  ========
+
+The slow corner (ss_100C_1v60) takes the ss limits and the fast corner
+(ff_n40C_1v95) the ff limits. The slowest line is always a falling one
+behind the address inverter, PA1 when A_Q[1] rises with A_Q[0] high (PA0
+with A_Q[0] low at ff) and PB1 when A_Q[3] rises with A_Q[2] high. These
+delays are longer than those of an earlier hand run of a step-driven deck
+(0.25 ns at most at ss, 1.62 V, 70 C), because the register's output edge
+is slow.
+
+The SDC checks each port against the rise of GO with a data check whose
+setup time is minus its limit. The repair sees the shorter limit of the two
+corners, and the final report sets each corner's own before it reports that
+corner. The latest output, with the late derate, is held to the earliest GO,
+with the early derate and the common clock path's pessimism removed. GO
+arrives 1.80 to 1.99 ns after the CLK pin edge at the slow corner and 0.64
+to 0.71 ns at the fast corner. The final report lists each port's limit and
+worst slack (``settle ports`` sections), and ``scripts/flow_report.py``
+checks that the smallest of them is the worst settle path's slack. The
+margins are listed below in ns.
+
+========  ===========  ============  ===========  ============
+Port      Limit, slow  Margin, slow  Limit, fast  Margin, fast
+========  ===========  ============  ===========  ============
+RD        0.555        0.294         0.205        0.140
+WR        0.555        0.333         0.205        0.137
+A_Q[0]    0.311        0.119         0.127        0.081
+A_Q[1]    0.311        0.111         0.127        0.078
+A_Q[2]    0.159        0.051         0.075        0.059
+A_Q[3]    0.159        0.056         0.075        0.061
+========  ===========  ============  ===========  ============
+
+A_Q[2] sets the margin at both corners. RD's register, which drives
+26.4 fF, was sized to dfrtp_2 while the slow corner was still checked
+against the fast corner's delay, which left -0.060 ns (attempt 6). The
+low-voltage mode is checked by simulation instead (3.3).
 
 3.3 Address and flags before WLEN at 1.1 V
 ------------------------------------------
@@ -202,32 +246,51 @@ settle-lv``) simulates the low-voltage settle margin in ngspice.
 from the SPEF (the third netlist of section 5), with the pins and loads of
 section 5 and a 200 ns cycle: a read of A = 1111, a write of A = 0000 and a
 second read of A = 1111, so A_Q, RD and WR each move both ways. The margin
-of an access is CLK to GO plus the GO to WLEN delay of
-``flow/wlen_delay.sp`` at the same process corner and temperature, less the
-latest A_Q, RD or WR edge of that access, all at 50 % at the sequencer's
-pins as in 3.2. No derate is applied, because the sequencer and the decoder
-are simulated at the same transistor corner. The enable delay reaches
-3.0 ns at ss, 1.1 V, 0 C, so ``flow/wlen_delay.sp`` runs for 10 ns below
-1.45 V.
+of an output is CLK to GO plus its limit of 3.2 from
+``flow/decoder_delay.sp`` at the same process corner and temperature, less
+the output's own edge, all at 50 % at the sequencer's pins. No derate is
+applied, because the sequencer and the decoder are simulated at the same
+transistor corner. Below 1.45 V the deck's enable window is 6 ns with a
+13 ps step and its address steps are 10 ns with a 100 ps step, because GO to
+PBR reaches 4.1 ns and the predecoder 3.3 ns at ss, 1.1 V, 0 C. At ss, 1.1 V,
+0 C, steps of 4 and 25 ps moved GO to WLEN and PBR by 3 ps and the slowest
+lines by 1 ps (any line by 8 ps at most), and both limits rose by 4 ps or
+less.
 
-The figures below come from one run of ``make settle-lv`` at commit 7fcc7a3
-on the flow output of section 3, schematic kit and decoder cells. They are
-given in ns from the CLK pin edge for the worst access of each point.
+The figures below come from one run of ``make settle-lv`` with the files of
+commit 9a71233, which also ran the flow of section 3 again with the same
+figures, with the schematic kit and decoder cells. The decoder's delays and
+limits are given below in ns.
 
-================  =========  ==========  ==================  ======
-Point             CLK to GO  GO to WLEN  Latest output       Margin
-================  =========  ==========  ==================  ======
-ss, 1.1 V, 0 C    10.476     3.007       11.430 (WR, write)  2.053
-ss, 1.1 V, 70 C   6.237      1.927       6.668 (RD, write)   1.496
-ff, 1.1 V, 0 C    2.786      0.851       2.976 (WR, write)   0.660
-ff, 1.1 V, 70 C   2.164      0.682       2.284 (WR, write)   0.561
-================  =========  ==========  ==================  ======
+================  ==========  =========  ========  ========  ========  ========
+Point             GO to WLEN  GO to PBR  PA line   PB line   A_Q[1:0]  A_Q[3:2]
+================  ==========  =========  ========  ========  ========  ========
+ss, 1.1 V, 0 C    2.985       4.051      3.302     2.593     0.749     0.392
+ss, 1.1 V, 70 C   1.915       2.619      1.677     1.477     0.943     0.437
+ff, 1.1 V, 0 C    0.843       1.191      0.800     0.547     0.391     0.296
+ff, 1.1 V, 70 C   0.676       0.958      0.588     0.419     0.370     0.258
+================  ==========  =========  ========  ========  ========  ========
 
-The write sets the margin at every point, because RD falls and WR rises in
-the same access. The reads give 0.63 to 2.60 ns. With the predecoder's
-delay at 1.1 V (1.45, 0.87, 0.50 and 0.37 ns at the four points, the same
-hand deck) added to A_Q, A_Q's own margin stays at 0.377 ns or more. The
-kit cells at 1.1 V are slower cold than hot at the slow corner.
+GO to WLEN is up to 0.022 ns shorter than with the 200 ps step of the earlier
+``flow/wlen_delay.sp``. The worst margin of A_Q and of RD and WR at each
+point is given below in ns, with the output and the access that set it.
+
+================  =====================  ==================  ======
+Point             A_Q                    RD and WR           Margin
+================  =====================  ==================  ======
+ss, 1.1 V, 0 C    0.344 (A_Q[1], read)   2.031 (WR, write)   0.344
+ss, 1.1 V, 70 C   0.689 (A_Q[2], write)  1.483 (RD, write)   0.689
+ff, 1.1 V, 0 C    0.307 (A_Q[1], read)   0.653 (WR, write)   0.307
+ff, 1.1 V, 70 C   0.318 (A_Q[1], read)   0.556 (WR, write)   0.318
+================  =====================  ==================  ======
+
+A_Q sets the margin at every point, A_Q[1] through the slowest PA line in
+the reads except at ss, 70 C, where A_Q[2] falls in the write. The
+predecoder at 1.1 V is slower than in the earlier hand run of a step-driven
+deck (1.45 ns at most), because the register's output edge is slow. RD and
+WR are set by the write, because RD falls and WR rises in the same access.
+The kit cells at 1.1 V are slower cold than hot at the slow corner, where A_Q
+settles after GO in the reads (A_Q[1] at 10.872 ns against GO at 10.468 ns).
 
 4. Attempts
 ===========
@@ -238,9 +301,9 @@ attempt 6's database with placement parasitics. Slacks are in ns. Attempts
 1 to 8 used the earlier pin table, and the settle figure of attempts 3 to 6
 pairs the slow corner with the fast corner's enable delay.
 
-=  ==================================================  =============  =============  =============  ========
+== ==================================================  =============  =============  =============  ========
 #  Settings                                            Setup slow     Hold slow      Hold fast      Settle
-=  ==================================================  =============  =============  =============  ========
+== ==================================================  =============  =============  =============  ========
 1  stock clock tree, port buffers                      -0.29          not read       -0.25          not read
 2  no insertion-delay balancing, no port buffers       -0.06          -1.83          -0.62          not read
 3  as 2, no RST_N removal check                        -0.06          -0.82          -0.12          -0.174
@@ -250,7 +313,8 @@ pairs the slow corner with the fast corner's enable delay.
 7  as 6, buffer at each register input, hold repair    -0.06          -0.72          (in slow)      not read
 8  as 7, delay cell at each register input             -0.06..-0.25   -0.08..-0.51   -0.01..-0.02   not read
 9  as 6, limits of section 2, settle check per corner  0.00           0.02           0.12           0.140
-=  ==================================================  =============  =============  =============  ========
+10 as 9, A_Q through the predecoder (3.2)              0.00           0.02           0.12           0.051
+== ==================================================  =============  =============  =============  ========
 
 The hold failures of attempts 2 to 8 are the address and data holds, except
 the RST_N removal of attempt 2. Attempt 1's figure is the CEN hold at the

@@ -11,8 +11,8 @@ GO to WLEN and PBR delays and A_Q to predecoder output delays of the decoder
 .param tr  = 20p
 .csparam vhalf = {vdd/2}
 
-* One address step a ts. A_Q's register and the predecoder take 0.93 ns
-* after the CLK edge at ss, 1.62 V and 4.5 ns at ss, 1.1 V, and GO to PBR
+* One address step a ts. A_Q's register and the predecoder take 0.97 ns
+* after the CLK edge at ss, 1.62 V and 7.3 ns at ss, 1.1 V, and GO to PBR
 * takes up to 4.1 ns, so both windows are longer below 1.45 V.
 .param ts = {vdd < 1.45 ? 10n : 1.5n}
 .csparam ts      = {ts}
