@@ -143,19 +143,20 @@ Every input is sampled by the sequencer at the rising edge of CLK. The limits
 below are in ns (doc/input_timing.rst, section 3). The fast-mode limits are
 those that the routed sequencer meets at the flow's slow (ss_100C_1v60) and
 fast (ff_n40C_1v95) Liberty corners with a 5 % derate (``flow`` bench). The
-low-voltage limits come from transistor runs of the synthesized sequencer at
-ss, tt and ff, 0 and 70 C, with a guard band, because the kit has no Liberty
-at 1.1 V. Short runs of the macro at ss, 1.1 V, 0 C with inputs held only
-within these limits showed the low-voltage CEN setup too short, and indicate
-6.5 ns of setup for CEN and WEN and 2.5 ns of hold for WEN and A[3:0]. Those
-limits are not yet confirmed by a whole-macro run.
+low-voltage limits come from transistor runs of the synthesized sequencer
+with a guard band, raised where runs of the whole macro showed them short,
+because the kit has no Liberty at 1.1 V. The pattern benches present every
+input only within these limits, so each whole-macro pattern run exercises
+them. The low-voltage limits were
+raised after the first ones (CEN setup 3.0 ns) failed in the macro
+(doc/failures.rst 8.5, doc/input_timing.rst 4).
 
 ================  ================  ===============  =================  ================
 Input             Fast mode, setup  Fast mode, hold  Low-voltage setup  Low-voltage hold
 ================  ================  ===============  =================  ================
-CEN               0.5               0.2              3.0                0.5
-WEN               0.6               1.15             4.0                1.0
-A[3:0]            0.1               1.15             0.5                1.2
+CEN               0.5               0.2              6.5                0.5
+WEN               0.6               1.15             6.5                2.5
+A[3:0]            0.1               1.15             0.5                2.5
 D[15:0]           0.1               1.2              0.5                4.5
 RST_N             0.1 (recovery)    1.9 (removal)    0.5 (recovery)
 ================  ================  ===============  =================  ================

@@ -475,9 +475,13 @@ signoff/mimro.toml BENCH``).
     With every input presented only from its setup limit to its hold limit,
     ``pattern_lv`` at ss, 1.1 V, 0 C read wrong words, the rows selected
     being the complement of the address. The same run with inputs changed at
-    the falling clock edge read every word right. The cause was not found
-    in time, and the pattern benches change their inputs at the falling
-    clock edge again.
+    the falling clock edge read every word right. Short runs of the macro
+    at that point showed CEN reaching the gating latch after CLK had risen
+    with 3.0 ns of setup, and address and WEN holds too short for a change
+    from 0 to 1, which the input timing bench does not exercise. The
+    low-voltage limits are now 6.5 ns of setup for CEN and WEN and 2.5 ns of
+    hold for WEN and A[3:0], and the pattern benches present their inputs
+    at those limits (doc/input_timing.rst 4).
 
 8.6 Flop trip servo missed at 0 C
     The flop margin took the master node's trip from a servoed spare sense
@@ -620,10 +624,21 @@ signoff/mimro.toml BENCH``).
       CPU-minutes against 17.7 to 20.4, with the same bits (8.14). This is
       the bench's setting now.
 
-    The fast pattern thus stays at about 11.5 CPU-minutes and the
+    * Gear integration (``method=gear``) on the fast pattern at tt, 1.8 V,
+      25 C, run by hand on the deck of commit 37e15af: 1,046 CPU-seconds
+      against 651 with the CI options, with the same bits. Not used.
+
+    The fast pattern thus stays at about 11 CPU-minutes and the
     low-voltage pattern at about 15, about 290 CPU-minutes for the 22 runs,
     and CI cannot fit within 300 CPU-minutes with the other benches. The
     runtime item stays open.
+
+    Presenting every input only within its setup and hold limits (8.5) adds
+    a breakpoint at each corner of every input edge. At tt the fast pattern
+    took 861 CPU-seconds against 651 (32 % more) and the low-voltage pattern
+    1,180 against 866 (36 % more), both reading no wrong bit (hand runs on
+    the decks of commit 37e15af and of the merged limits, one thread each).
+    That brings the 22 pattern runs to about 370 CPU-minutes.
 
 8.16 Supply current of the dummy path and the replica
     With the stage supplies of a copy of the tt supply deck split by kind,

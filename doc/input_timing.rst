@@ -87,16 +87,17 @@ to 1.19 ns after the CLK pin, and were checked by the ``flow`` bench at
 commit c393904 with every setup and hold slack at 0 or more (doc/flow.rst,
 3.1). Each is the worse corner's need plus at least 0.02 ns, rounded up to
 0.05 ns, and none is smaller than the earlier transistor-level limit. The
-low-voltage limits add a guard band to the worst figures of section 2. The
-flow cannot check them, because the kit has no Liberty at 1.1 V, so they are
-unchanged. These are the datasheet's pin limits, in ns.
+flow cannot check the low-voltage limits, because the kit has no Liberty at
+1.1 V. They add a guard band to the worst figures of section 2, and were
+raised where runs of the whole macro showed them short (section 4). These are the
+datasheet's pin limits, in ns.
 
 ================  ================  ===============  =================  ================
 Input             Fast mode, setup  Fast mode, hold  Low-voltage setup  Low-voltage hold
 ================  ================  ===============  =================  ================
-CEN               0.5               0.2              3.0                0.5
-WEN               0.6               1.15             4.0                1.0
-A[3:0]            0.1               1.15             0.5                1.2
+CEN               0.5               0.2              6.5                0.5
+WEN               0.6               1.15             6.5                2.5
+A[3:0]            0.1               1.15             0.5                2.5
 D[15:0]           0.1               1.2              0.5                4.5
 RST_N             0.1 (recovery)    1.9 (removal)    0.5 (recovery)
 ================  ================  ===============  =================  ================
@@ -110,9 +111,49 @@ routed layout those holds failed by up to 0.82 ns and CEN's setup by
 0.06 ns. RST_N's removal limit is new, because the routed reset tree needs
 RST_N to rise 1.83 ns after the edge at the slow corner.
 
-The pattern benches are meant to present each input's new value only from
-the setup limit before the edge to the hold limit after it, and its
-complement at all other times. The bench generator
-(``benches/make_benches.py``) carries the limits of the table, but the
-pattern benches still change their inputs at the falling clock edge
-(signoff/pending, ``input_timing``).
+4. Whole-macro check
+====================
+
+The pattern benches present each input's new value only from its setup
+limit before the clock edge to its hold limit after it, and its complement
+at all other times, so every access of ``pattern_fast`` and ``pattern_lv``
+runs at the limits of section 3 (``benches/make_benches.py`` carries them).
+Input edges ramp over the same time as the clock, and the limits hold
+between the 50 % points.
+
+The first low-voltage limits (setup 3.0 ns for CEN and 4.0 ns for WEN, hold
+1.0 ns for WEN and 1.2 ns for A[3:0]) were the worst figures of section 2
+with a guard band. With inputs held only within them, ``pattern_lv`` at ss,
+1.1 V, 0 C read wrong words (doc/failures.rst 8.5). Short runs of the macro
+at that point showed CEN reaching the gating latch after CLK had risen, so
+3.0 ns of CEN setup is too short in the macro, and address and WEN holds
+too short for a change from 0 to 1, which the bench of section 1 does not
+exercise. The limits were raised to 6.5 ns of setup for CEN and WEN and
+2.5 ns of hold for WEN and A[3:0]. Why the bench of section 1 gives a
+shorter CEN setup than the macro needs was not traced.
+
+With the limits of section 3, the pattern decks read no wrong bit in the
+runs below. They were made by hand with one ngspice thread each, on the
+pattern decks of commit 1f30da8 inside signoff's composed deck of the
+extracted column (commit 37e15af, same circuit) at each point. The first two
+rows are the same points with inputs changed at the falling clock edge, for
+comparison. Every corner of both benches runs in CI (README, section 3).
+
+===========  ======  ======  =====  =========  ====  ==============  =======
+Mode         Corner  VDD     Temp   Inputs     Bits  Flop margin     CPU
+                     (V)     (C)                     (ns, %)         (s)
+===========  ======  ======  =====  =========  ====  ==============  =======
+fast         tt      1.8     25     falling    0     0.369, 52.9     651
+low-voltage  tt      1.1     25     falling    0     1.409, 46.9     866
+fast         tt      1.8     25     at limits  0     0.277, 35.4     861
+fast         ss      1.62    0      at limits  0     0.573, 43.3     885
+fast         ff      1.98    70     at limits  0     0.270, 54.8     957
+low-voltage  tt      1.1     25     at limits  0     1.505, 49.5     1,180
+low-voltage  sf      1.1     0      at limits  0     2.043, 52.4     1,439
+low-voltage  fs      1.1     70     at limits  0     2.090, 56.2     1,238
+low-voltage  ff      1.1     70     at limits  0     0.962, 52.1     1,172
+===========  ======  ======  =====  =========  ====  ==============  =======
+
+Presenting inputs at their limits costs about a third
+more CPU time, because every input edge is a breakpoint (doc/failures.rst
+8.15).

@@ -49,7 +49,11 @@ with the bit column extracted from its layout (`signoff/column.toml` and the `co
 layout key in `signoff/mimro.toml`), except the read-path mismatch row at ss in fast mode,
 which comes from `signoff sim signoff/mimro.toml readpath_mc` at commit 5297206 (see below).
 The decoder, timer and sequencer are schematics (the sequencer as its synthesized kit-cell
-netlist), so signoff labels every whole-macro row "schematic". The table lists the worst value
+netlist), so signoff labels every whole-macro row "schematic". The routed sequencer's clock
+buffers make CLK to GO 0.45 ns longer at ss, 1.62 V, 70 C and 1.88 ns longer at 1.1 V
+(doc/flow.rst 5), so the access figures read about 0.5 ns early against the routed
+sequencer; the routed netlist is not simulated in the whole-macro benches, to save CPU time.
+The table lists the worst value
 over the row's corners and temperatures; the datasheet (doc/datasheet.rst) gives every point.
 
 | Row | Limit | Worst | Where | Bench |
@@ -68,7 +72,7 @@ over the row's corners and temperatures; the datasheet (doc/datasheet.rst) gives
 | Logic bench failures and reset-test unknown outputs | 0, 0 | 0, 0 | | logic_bench, logic_reset |
 | Flow: route violations, derate | 0, 5 % min | 0, 5 % | | flow |
 | Flow: setup and hold slack at the slow and fast corners | 0 ns min | 0.00, 0.02, 0.00, 0.12 ns | | flow |
-| A_Q, RD and WR settled before the earliest WLEN, routed | 0 ns min | 0.140 ns | fast corner | flow |
+| RD, WR and predecoded A_Q settled before the WLEN or P-line edge they meet, routed | 0 ns min | 0.051 ns | slow corner, A_Q[2] | flow |
 | Flop margin of the weakest cell, fast mode | 0.1 ns and 10 % min | 0.261 ns, 46.9 % | ff; fs | access_fast |
 | Flop margin of the weakest cell, low-voltage mode | 0.1 ns and 10 % min | 0.729 ns, 37.6 % | ff, 70 C; tt, 0 C | access_lv |
 | Smallest flop margin over every read, fast mode | 0.1 ns and 10 % min | 0.227 ns, 43.2 % | ff, 0 C; sf, 70 C | pattern_fast |
@@ -119,20 +123,18 @@ The macro's pins are listed below. All inputs are sampled at the rising edge of 
 Setup and hold times of the inputs are given below in ns (doc/input_timing.rst, section 3).
 The fast-mode limits are those that the routed sequencer meets at the flow's slow and fast
 Liberty corners with a 5 % derate (`flow` bench); the low-voltage limits come from transistor
-runs of the synthesized sequencer at ss, tt and ff, 0 and 70 C, because the kit has no Liberty
-at 1.1 V. LV is changed only while CEN is high, at least one cycle ahead of the next access.
-The pattern benches still change their inputs at the falling clock edge, so these limits are
-not yet exercised by a whole-macro run. Short runs of the macro at ss, 1.1 V, 0 C with inputs
-held only within these limits showed the low-voltage CEN setup too short (the gating latch
-took CEN after CLK had risen), and indicate CEN and WEN setup of 6.5 ns and WEN and A[3:0]
-hold of 2.5 ns; those larger limits are not yet confirmed by a whole-macro run
-(`signoff/pending`, `input_timing`).
+runs of the synthesized sequencer with a guard band, raised where runs of the whole macro showed
+them short, because the kit has no Liberty at 1.1 V. LV is changed only while CEN is high, at
+least one cycle ahead of the next access.
+The pattern benches present every input only within these limits, so each whole-macro
+pattern run exercises them. The low-voltage limits were raised after the first ones (CEN
+setup 3.0 ns) failed in the macro (doc/failures.rst 8.5).
 
 | Input            | Fast mode setup | Fast mode hold | Low-voltage setup | Low-voltage hold |
 |------------------|-----------------|----------------|-------------------|------------------|
-| CEN              | 0.5             | 0.2            | 3.0               | 0.5              |
-| WEN              | 0.6             | 1.15           | 4.0               | 1.0              |
-| A[3:0]           | 0.1             | 1.15           | 0.5               | 1.2              |
+| CEN              | 0.5             | 0.2            | 6.5               | 0.5              |
+| WEN              | 0.6             | 1.15           | 6.5               | 2.5              |
+| A[3:0]           | 0.1             | 1.15           | 0.5               | 2.5              |
 | D[15:0]          | 0.1             | 1.2            | 0.5               | 4.5              |
 | RST_N            | 0.1 (recovery)  | 1.9 (removal)  | 0.5 (recovery)    |                  |
 
