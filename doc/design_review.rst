@@ -144,11 +144,12 @@ table gives the state of each.
        netlist print wrong_kind_wl_peak_mv, the highest WWL of the selected
        row in a read and RWL in a write (project rows), and
        deselected_wl_peak_mv; ``flow`` checks with routed delays at the
-       slow and fast Liberty corners that A_Q, RD and WR settle before GO
-       plus the decoder's shortest GO-to-WLEN delay (wlen_settle row,
-       doc/flow.rst 3.2); ``make settle-lv`` simulates the same margin at
-       1.1 V (0.561 ns or more, doc/flow.rst 3.3). The predecoder delay
-       after A_Q is not counted by either (open under ``flow``)
+       slow and fast Liberty corners that RD and WR settle before GO plus
+       the decoder's shortest GO-to-WLEN delay, and A_Q before the same
+       edge (or the P-line edge that its PA lines meet) less the slowest
+       predecoder line (wlen_settle row, 0.051 ns at the slow corner,
+       doc/flow.rst 3.2); ``make settle-lv`` simulates the same margins at
+       1.1 V (0.307 ns or more, doc/flow.rst 3.3)
    * - C2
      - No bench checks that the write pulse is long enough for a cell at the
        write-margin limit.
