@@ -207,10 +207,11 @@ fs, 70 C            10.87          18.97              1.658             44.5
 The flop margin is the time from the master latch of the far column's output
 flop taking the weakest cell's value to SAE at that column, and the share is
 that margin over RWL to DONE (limits 0.1 ns and 10 %). Over every read of
-the pattern benches the smallest flop margin is 0.227 ns (ff, 0 C) in fast
-mode and 0.730 ns (ff, 70 C, 1.1 V) in low-voltage mode. Under mismatch of
-every device of the read path (30 samples), its mean minus 4 sigma is at
-least 0.482 ns (ff, fast mode; ss in fast mode from the rerun of section 10).
+the pattern benches, with every input held only within its setup and hold
+limits, the smallest flop margin is 0.251 ns (tt, 70 C) in fast mode and
+0.907 ns (ff, 70 C, 1.1 V) in low-voltage mode. Under mismatch of every
+device of the read path (30 samples), its mean minus 4 sigma is at least
+0.482 ns (ff, fast mode).
 
 The access time of the real-number model (``model/mimro_model.sv``, with its
 parameters from block simulations at the same corner) agrees with the
@@ -320,18 +321,16 @@ read bitline's wire.
 =======================
 
 The figures of this datasheet come from one run of ``.ci/run`` on a clean
-clone at commit 6c7b7f1, which runs ``signoff run`` on ``signoff/mimro.toml`` and
-``signoff/column.toml``. The decoder, timer and sequencer are schematics in
-every whole-macro bench (the sequencer as its synthesized kit-cell netlist),
-so signoff labels those rows "schematic" even where they simulate the
-extracted column. The run ended in SIGNOFF FAIL for ``signoff/mimro.toml``,
-because the read-path mismatch bench at ss in fast mode gave no figure in 23
-of 30 samples (its GO source fell before the later DONE of the quarter-scale
-dummy row). Every other row passed. The bench was mended at commit 5297206
-and rerun alone: mean 1.267 ns and sigma 0.037 ns at ss in fast mode. The
-column, run apart on the same clone, ended in SIGNOFF OPEN (column_rbl_margin
-judged on the schematic of its driver cells). CI was not run again on the
-mended bench. Only SIGNOFF PASS is signed off.
+clone at commit 8fd50e1, which runs ``signoff run`` on ``signoff/mimro.toml``
+and ``signoff/column.toml``. The decoder, timer and sequencer are schematics
+in every whole-macro bench (the sequencer as its synthesized kit-cell
+netlist), so signoff labels those rows "schematic" even where they simulate
+the extracted column. The run ended in SIGNOFF PASS for
+``signoff/mimro.toml``, with every row, goal and planted fault passed, and in
+SIGNOFF OPEN for ``signoff/column.toml``, whose one open row is
+column_rbl_margin (581 mV, judged on the schematic of its driver cells). The
+stretch row at 1.0 V gave no figure (doc/failures.rst 8.20) and gates
+nothing. Only SIGNOFF PASS is signed off.
 
 The rows and their worst figures over their corners are given below.
 
@@ -340,7 +339,7 @@ Row                                                       Limit           Worst 
 ========================================================  ==============  =====================  ========================
 Pattern, fast mode, 50 MHz, tt and every corner            0 bits          0 bits                 met
 Pattern, low-voltage mode, 1.1 V, 5 MHz, every corner     0 bits          0 bits                 met
-Pattern at 1.0 V, ss, 0 C (stretch)                        0 bits          0 bits                 met, gates nothing
+Pattern at 1.0 V, ss, 0 C (stretch)                        0 bits          no figure              gates nothing
 Read access, fast mode, ss, 1.62 V, 70 C                   5 ns            4.112 ns               met
 Read-bitline margin, ff, 1.1 V, 70 C                       200 mV min      576 mV                 met
 Standby current, ff, 1.3 V, 70 C                           1.5 uA          0.072 uA               met
@@ -355,9 +354,9 @@ Drawn column: DRC, LVS                                     0, match        0, ma
 ========================================================  ==============  =====================  ========================
 
 The project rows from the design review (flop margins, foot rise, write
-pulse, wordline peaks, reset during a write, settle before WLEN) are all
-met in that run, and the read-path mismatch rows are met with the rerun
-above. The three planted faults of the macro (a precharge driver
+pulse, wordline peaks, reset during a write, settle before WLEN, block
+benches at the corner crossings that once missed) and the read-path
+mismatch rows are all met in that run. The three planted faults of the macro (a precharge driver
 whose DRWL input is tied low, the replica wire typed as 1.17 pF, the address
 register loaded on the write clock) were each caught, and the layout fault
 is caught by the column's LVS.

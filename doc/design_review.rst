@@ -169,8 +169,9 @@ table gives the state of each.
      - serious
      - Setup and hold for every input are to be specified in both modes and
        used by the flow and the pattern benches.
-     - ``input_timing`` in the pending list; the pattern benches change inputs
-       at the falling clock edge
+     - ``pattern_fast`` and ``pattern_lv`` present every input only within
+       its setup and hold limits at every corner (doc/input_timing.rst 4);
+       ``flow`` checks the fast-mode limits on the routed sequencer
 
 3. Review of the first circuit
 ==============================
@@ -241,8 +242,9 @@ finding with its fix and the run that covers it.
        recorded in the README.
      - clean-clone run time in the README; the pattern runs on the
        extracted column alone take over 300 CPU-minutes, so the budget is
-       not met (the clean-clone run took 453.8 user CPU-minutes; ``runtime`` in the
-       pending list, doc/failures.rst 8.12 and 8.13)
+       not met (the clean-clone run at 8fd50e1 took 421.9 user and 5.7
+       system CPU-minutes; ``runtime`` in the pending list, doc/failures.rst
+       8.12, 8.13 and 8.15)
    * - R19
      - ``rbl_margin`` swept the whole macro in DC to find one spare
        inverter's trip point (12 minutes).

@@ -634,11 +634,13 @@ signoff/mimro.toml BENCH``).
     runtime item stays open.
 
     Presenting every input only within its setup and hold limits (8.5) adds
-    a breakpoint at each corner of every input edge. At tt the fast pattern
-    took 861 CPU-seconds against 651 (32 % more) and the low-voltage pattern
-    1,180 against 866 (36 % more), both reading no wrong bit (hand runs on
-    the decks of commit 37e15af and of the merged limits, one thread each).
-    That brings the 22 pattern runs to about 370 CPU-minutes.
+    a breakpoint at each corner of every input edge. At tt, 1.8 V, 25 C the
+    fast pattern took 861 CPU-seconds against 651 (32 % more, hand runs of
+    both decks, one thread each). In the clean-clone run at commit 8fd50e1
+    the low-voltage runs took 951 to 1,124 seconds each (one thread a run,
+    seven at a time) against 866 CPU-seconds for the earlier deck at tt,
+    1.1 V, 25 C by hand, and the 22 pattern runs took about 345 minutes
+    together. CI took 421.9 user and 5.7 system CPU-minutes.
 
 8.16 Supply current of the dummy path and the replica
     With the stage supplies of a copy of the tt supply deck split by kind,

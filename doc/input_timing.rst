@@ -132,28 +132,48 @@ exercise. The limits were raised to 6.5 ns of setup for CEN and WEN and
 2.5 ns of hold for WEN and A[3:0]. Why the bench of section 1 gives a
 shorter CEN setup than the macro needs was not traced.
 
-With the limits of section 3, the pattern decks read no wrong bit in the
-runs below. They were made by hand with one ngspice thread each, on the
-pattern decks of commit 1f30da8 inside signoff's composed deck of the
-extracted column (commit 37e15af, same circuit) at each point. The first two
-rows are the same points with inputs changed at the falling clock edge, for
-comparison. Every corner of both benches runs in CI (README, section 3).
+With the limits of section 3, both pattern benches read no wrong bit at any
+of their points in the clean-clone CI run at commit 8fd50e1 (extracted
+column), listed below with the smallest flop margin over every read and the
+time from the start of each run's deck to the end of its log (one ngspice
+thread a run, seven runs at a time, so about its CPU time).
 
-===========  ======  ======  =====  =========  ====  ==============  =======
-Mode         Corner  VDD     Temp   Inputs     Bits  Flop margin     CPU
-                     (V)     (C)                     (ns, %)         (s)
-===========  ======  ======  =====  =========  ====  ==============  =======
-fast         tt      1.8     25     falling    0     0.369, 52.9     651
-low-voltage  tt      1.1     25     falling    0     1.409, 46.9     866
-fast         tt      1.8     25     at limits  0     0.277, 35.4     861
-fast         ss      1.62    0      at limits  0     0.573, 43.3     885
-fast         ff      1.98    70     at limits  0     0.270, 54.8     957
-low-voltage  tt      1.1     25     at limits  0     1.505, 49.5     1,180
-low-voltage  sf      1.1     0      at limits  0     2.043, 52.4     1,439
-low-voltage  fs      1.1     70     at limits  0     2.090, 56.2     1,238
-low-voltage  ff      1.1     70     at limits  0     0.962, 52.1     1,172
-===========  ======  ======  =====  =========  ====  ==============  =======
+===========  ======  =====  =====  ====  ==============  =======
+Mode         Corner  VDD    Temp   Bits  Flop margin     Run
+                     (V)    (C)          (ns, %)         (s)
+===========  ======  =====  =====  ====  ==============  =======
+fast         tt      1.8    25     0     0.277, 35.4     853
+fast         tt      1.8    0      0     0.338, 42.3     890
+fast         tt      1.8    70     0     0.251, 36.0     850
+fast         ss      1.62   0      0     0.573, 43.3     860
+fast         ss      1.62   70     0     0.419, 33.6     807
+fast         ff      1.98   0      0     0.262, 55.3     1,014
+fast         ff      1.98   70     0     0.270, 54.8     876
+fast         sf      1.62   0      0     0.417, 46.5     896
+fast         sf      1.62   70     0     0.352, 42.8     851
+fast         fs      1.62   0      0     0.398, 39.7     876
+fast         fs      1.62   70     0     0.337, 33.1     811
+low-voltage  tt      1.1    0      0     1.440, 43.8     1,093
+low-voltage  tt      1.1    70     0     1.377, 52.8     1,018
+low-voltage  ss      1.1    0      0     2.530, 42.8     1,077
+low-voltage  ss      1.1    70     0     2.000, 47.0     1,028
+low-voltage  ff      1.1    0      0     0.985, 45.5     1,009
+low-voltage  ff      1.1    70     0     0.907, 51.8     951
+low-voltage  sf      1.1    0      0     1.838, 43.1     1,124
+low-voltage  sf      1.1    70     0     1.140, 46.9     1,066
+low-voltage  fs      1.1    0      0     2.000, 47.1     1,073
+low-voltage  fs      1.1    70     0     1.718, 45.7     1,017
+===========  ======  =====  =====  ====  ==============  =======
 
-Presenting inputs at their limits costs about a third
-more CPU time, because every input edge is a breakpoint (doc/failures.rst
+With inputs changed at the falling clock edge, as before, hand runs of the
+decks of commit 37e15af with one thread each gave a smallest flop margin of
+0.369 ns (52.9 %) in 651 CPU-seconds in fast mode at tt, 1.8 V, 25 C, and
+1.409 ns (46.9 %) in 866 CPU-seconds in low-voltage mode at tt, 1.1 V, 25 C.
+Presenting inputs at their limits thus lowers the fast-mode margin at tt by
+92 ps and costs about a third more CPU time in fast mode and a fifth more in
+low-voltage mode, because every input edge is a breakpoint (doc/failures.rst
 8.15).
+
+At 1.0 V (ss, 0 C), below the low-voltage mode's supply range, no read
+started with inputs at these limits, and the stretch row gave no figure
+(doc/failures.rst 8.20). The limits above apply from 1.1 to 1.3 V.

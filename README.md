@@ -44,10 +44,9 @@ datasheet is doc/datasheet.rst.
 
 ## 2. Results
 
-All figures below come from one whole run of `.ci/run` on a clean clone at commit 6c7b7f1,
+All figures below come from one whole run of `.ci/run` on a clean clone at commit 8fd50e1,
 with the bit column extracted from its layout (`signoff/column.toml` and the `column` cell's
-layout key in `signoff/mimro.toml`), except the read-path mismatch row at ss in fast mode,
-which comes from `signoff sim signoff/mimro.toml readpath_mc` at commit 5297206 (see below).
+layout key in `signoff/mimro.toml`).
 The decoder, timer and sequencer are schematics (the sequencer as its synthesized kit-cell
 netlist), so signoff labels every whole-macro row "schematic". The routed sequencer's clock
 buffers make CLK to GO 0.45 ns longer at ss, 1.62 V, 70 C and 1.88 ns longer at 1.1 V
@@ -60,7 +59,7 @@ over the row's corners and temperatures; the datasheet (doc/datasheet.rst) gives
 |-----|-------|-------|-------|-------|
 | Pattern, fast mode, 50 MHz, typical corner and every corner, 0 and 70 C | 0 bits | 0 bits | all 11 | pattern_fast |
 | Pattern, low-voltage mode, 1.1 V, 5 MHz, every corner, 0 and 70 C | 0 bits | 0 bits | all 10 | pattern_lv |
-| Pattern at 1.0 V, ss, 0 C (stretch) | 0 bits | 0 bits | ss, 0 C | pattern_lv |
+| Pattern at 1.0 V, ss, 0 C (stretch, gates nothing) | 0 bits | no figure (384 bits, no read started) | ss, 0 C | pattern_lv |
 | Read access, fast mode | 5 ns | 4.11 ns | ss, 1.62 V, 70 C | access_fast |
 | Read-bitline margin over the sense trip, whole macro | 200 mV min | 576 mV | ff, 1.1 V, 70 C | rbl_margin |
 | Read-bitline margin over the sense trip, column alone | 200 mV min | 581 mV | ff, 1.1 V, 70 C | column_read |
@@ -75,33 +74,31 @@ over the row's corners and temperatures; the datasheet (doc/datasheet.rst) gives
 | RD, WR and predecoded A_Q settled before the WLEN or P-line edge they meet, routed | 0 ns min | 0.051 ns | slow corner, A_Q[2] | flow |
 | Flop margin of the weakest cell, fast mode | 0.1 ns and 10 % min | 0.261 ns, 46.9 % | ff; fs | access_fast |
 | Flop margin of the weakest cell, low-voltage mode | 0.1 ns and 10 % min | 0.729 ns, 37.6 % | ff, 70 C; tt, 0 C | access_lv |
-| Smallest flop margin over every read, fast mode | 0.1 ns and 10 % min | 0.227 ns, 43.2 % | ff, 0 C; sf, 70 C | pattern_fast |
-| Smallest flop margin over every read, low-voltage mode | 0.1 ns and 10 % min | 0.730 ns, 42.7 % | ff, 70 C; sf, 70 C | pattern_lv |
+| Smallest flop margin over every read, fast mode | 0.1 ns and 10 % min | 0.251 ns, 33.1 % | tt, 70 C; fs, 70 C | pattern_fast |
+| Smallest flop margin over every read, low-voltage mode | 0.1 ns and 10 % min | 0.907 ns, 42.8 % | ff, 70 C; ss, 0 C | pattern_lv |
 | Flop margin under mismatch, mean minus 4 sigma (30 samples) | 0.1 ns min | 0.482 ns | ff, fast mode | readpath_mc |
 | Read access and whole access, low-voltage mode | 100 ns, 150 ns | 23.8 ns, 50.3 ns | ss, 0 C; sf, 0 C | access_lv |
 | Read foot rise with word 0x0000, fast and low-voltage mode | 100 mV | 72.4 mV, 30.0 mV | ff; ff, 70 C | access benches |
 | Write pulse over the flip time of a cell at the margin limit, fast and low-voltage mode | 3 min | 15.2, 3.15 | sf, 70 C; ss, 0 C | write_pulse benches |
 | Words disturbed by a reset 0.3 ns into a write | 0 bits | 0 bits | ff, 1.98 V, 0 C | reset_during_write |
-| Unselected wordline peak during accesses, fast and low-voltage mode | 100 mV | 14.4 mV, 5.9 mV | ff, 70 C; fs, 70 C | pattern benches |
-| Wrong-kind wordline peak of the accessed row, fast and low-voltage mode | 100 mV | 64.8 mV, 27.6 mV | ff, 70 C; fs, 70 C | pattern benches |
+| Unselected wordline peak during accesses, fast and low-voltage mode | 100 mV | 14.3 mV, 5.9 mV | ff, 70 C; fs, 70 C | pattern benches |
+| Wrong-kind wordline peak of the accessed row, fast and low-voltage mode | 100 mV | 64.7 mV, 27.0 mV | ff, 70 C; fs, 70 C | pattern benches |
 | Weakest cell's sense output ahead of SAE at the far column | 0.1 ns min | 0.335 ns | ff | access_fast |
 | Bitline restore after SAE, precharge after the read wordline | 0 ns min | 1.010 ns, 0.240 ns | ff | access_fast |
+| Block benches at the crossings that once missed: column read errors, timer margin, foot rise | 0 bits, 0.1 ns min, 100 mV | 0 bits, 0.877 ns, 50.9 mV | ss, 0 C, 1.62 V; ff, 70 C, 1.62 V | block_column, block_timer |
 | DRC errors and LVS of the drawn column | 0, match | 0, match | | column |
 | Planted faults caught (three in the macro, one in the layout) | all | all | | faults |
 
 Rows that are not met stand in `signoff/pending` with their reasons. The clean-clone run took
-66.8 minutes on 8 cores (`time bash .ci/run`), with 387.7 minutes of user time and 5.8 minutes
-of system time, over the 300 CPU-minute budget: the 22 pattern runs on the extracted column
-take about 290 CPU-minutes (doc/failures.rst 8.15). That run ended in `SIGNOFF FAIL` for
-`signoff/mimro.toml`, because the read-path mismatch bench at ss in fast mode gave no figure
-in 23 of 30 samples: its GO source fell at a fixed 3.5 ns, before the later DONE of the
-quarter-scale dummy row. Every other row and goal of that run passed, including the supply
-row. make stopped there. The bench now holds GO to 4.5 ns; rerun alone at commit 5297206
-(3.2 minutes on 8 cores, 17.8 CPU-minutes), it gives every sample, a mean of 1.267 ns and a
-sigma of 0.037 ns at ss, 0.531 and 0.012 ns at ff, and unchanged low-voltage figures.
-`signoff/column.toml` was then run apart on the same clone and ended in `SIGNOFF OPEN` (only `column_rbl_margin`, 581 mV, judged on the schematic of its driver cells). CI
-was not run again after the bench change, so the expected verdict, `SIGNOFF OPEN`, is not
-shown by a whole run. Only `SIGNOFF PASS` is signed off.
+64.8 minutes on 8 cores (`time bash .ci/run`), with 421.9 minutes of user time and 5.7 minutes
+of system time, over the 300 CPU-minute budget: the 22 pattern runs on the extracted column,
+which present every input only within its setup and hold limits, take about 345 CPU-minutes
+(doc/failures.rst 8.15). That run ended in `SIGNOFF PASS` for `signoff/mimro.toml` (every row,
+goal and planted fault) and in `SIGNOFF OPEN` for `signoff/column.toml`, whose only open row is
+`column_rbl_margin` (581 mV, judged on the schematic of its driver cells). The stretch row at
+1.0 V gave no figure and gates nothing (doc/failures.rst 8.20). The project's own open items
+(accuracy record, column pitch, run time) stand in `signoff/pending`. Only `SIGNOFF PASS` is
+signed off.
 
 ## 3. Pins
 
