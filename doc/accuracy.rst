@@ -118,6 +118,34 @@ columns. Raising reltol is therefore no way to shorten the pattern runs
 The low-voltage pattern was found to depend on the placement of its time
 steps (doc/failures.rst 8.13 and 8.14). Its deck keeps every step within
 2 ns, and the figures of that setting against 1 ns steps are given in 8.14.
+
+4. Pattern decks with inputs at their limits
+============================================
+
+After the pattern decks came to present every input only within its setup
+and hold limits (doc/input_timing.rst 4), the cold fast-mode point and the
+low-voltage point of 8.14 were run again with reltol 1e-4, by hand on the
+decks of the clean-clone run at commit 8fd50e1 with only reltol changed and
+one ngspice thread each. The CI figures are those of that run.
+
+===================  ===========  ====  ==============  ==============  ================  ============
+Point                reltol       Bits  Flop margin     Deselected      Wrong-kind        CPU minutes
+                                        (ns, %)         wordline (mV)   wordline (mV)
+===================  ===========  ====  ==============  ==============  ================  ============
+fast, ss, 1.62V, 0C  1e-3 (CI)    0     0.573, 43.3     7.95            34.96             14.3
+fast, ss, 1.62V, 0C  1e-4         0     0.666, 52.9     6.60            30.26             28.4
+lv, sf, 1.1 V, 0 C   1e-3 (CI)    0     1.838, 43.1     3.26            15.74             18.7
+lv, sf, 1.1 V, 0 C   1e-4         0     2.045, 52.8     1.28            4.26              34.6
+===================  ===========  ====  ==============  ==============  ================  ============
+
+Both points read the same bits at both settings, and every CI figure errs on
+the pessimistic side: the flop margin reads 93 ps and 207 ps short, and the
+wordline peaks read higher. Together with sections 2 and 3, the record now
+holds access_fast at tt and ff, pattern_fast at tt, 25 C, at ff, 1.98 V,
+70 C and at ss, 1.62 V, 0 C, and pattern_lv at sf, 1.1 V, 0 C against
+reltol 1e-4. The tt and ff pattern runs were made on the decks that changed
+their inputs at the falling clock edge and were not repeated on the present
+decks.
 It has no run at reltol 1e-4.
 
 .. Table written by make accuracy; everything below this line is replaced.

@@ -214,8 +214,10 @@ finding with its fix and the run that covers it.
        ``pattern_fast`` passes at reltol 2e-3 at tt but reads 7 wrong bits
        at ff, 1.98 V, 70 C, where reltol 1e-4 reads none and a 0.198 ns
        flop margin against 0.167 ns at the CI setting, so reltol stays
-       1e-3 (open under ``accuracy_record``).
-     - ``make accuracy`` and hand runs (doc/accuracy.rst 3)
+       1e-3. The pattern decks with inputs at their limits read the same
+       bits as reltol 1e-4 at ss, 1.62 V, 0 C and at sf, 1.1 V, 0 C, every
+       figure on the pessimistic side.
+     - ``make accuracy`` and hand runs (doc/accuracy.rst 3 and 4)
    * - R16
      - Supply current 145.2 uA against 150 uA, decoder 65.8 uA of it.
      - serious

@@ -97,7 +97,7 @@ which present every input only within its setup and hold limits, take about 345 
 goal and planted fault) and in `SIGNOFF OPEN` for `signoff/column.toml`, whose only open row is
 `column_rbl_margin` (581 mV, judged on the schematic of its driver cells). The stretch row at
 1.0 V gave no figure and gates nothing (doc/failures.rst 8.20). The project's own open items
-(accuracy record, column pitch, run time) stand in `signoff/pending`. Only `SIGNOFF PASS` is
+(column pitch, run time) stand in `signoff/pending`. Only `SIGNOFF PASS` is
 signed off.
 
 ## 3. Pins
