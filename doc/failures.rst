@@ -685,6 +685,33 @@ signoff/mimro.toml BENCH``).
     low-voltage mode). Rerun alone, the bench gave every sample: mean 1.267
     and sigma 0.037 ns at ss, 0.531 and 0.012 ns at ff, in 17.8 CPU-minutes.
 
+8.20 Low-voltage pattern below 1.1 V with inputs at their limits
+    In the clean-clone run at commit 8fd50e1, the stretch row at ss, 1.0 V,
+    0 C gave no figure: with every input held only within the 1.1 V limits,
+    GO reached 0.57 V at most and no wordline rose above 0.19 V over the 64
+    cycles (a hand rerun of the same deck that saved GO, RD, WR and the
+    wordlines), so no write or read took place and the read measures found
+    nothing (384 wrong bits). The same point
+    read no wrong bit at commit 6c7b7f1, when inputs changed at the falling
+    clock edge, about 100 ns from either clock edge. Hand runs at ss, 0 C on
+    the deck of that run, one thread each, gave the following.
+
+    * 1.05 V with the limits of doc/input_timing.rst 3: 592 wrong bits and
+      unselected wordlines up to 1.07 V.
+    * 1.05 V and 1.0 V with every input held from 10 ns before to 5 ns after
+      the edge: 768 and 640 wrong bits.
+    * 1.1 V with CEN and WEN setup cut from 6.5 to 5.0 ns: no wrong bit,
+      smallest flop margin 2.66 ns.
+
+    The sequencer's kit cells slow down steeply below 1.1 V at ss, 0 C, and
+    the clock reaches its registers through the gating latch and AND gate,
+    so the setup and hold that the inputs need grow beyond even 10 and 5 ns
+    there. The pin limits hold over the specification's low-voltage range
+    of 1.1 to 1.3 V, with at least 1.5 ns of guard on the CEN and WEN setup
+    at ss, 1.1 V, 0 C, but they have little guard in supply: 50 mV below the
+    range the pattern fails. Which input sets the need below 1.1 V was not
+    traced. The stretch row gates nothing.
+
 9. Model and logic bench
 ========================
 
