@@ -149,7 +149,10 @@ because the kit has no Liberty at 1.1 V. The pattern benches present every
 input only within these limits, so each whole-macro pattern run exercises
 them. The low-voltage limits were
 raised after the first ones (CEN setup 3.0 ns) failed in the macro
-(doc/failures.rst 8.5, doc/input_timing.rst 4).
+(doc/failures.rst 8.5, doc/input_timing.rst 4). They hold from 1.1 to
+1.3 V. At the slow corner and 0 C the inputs need much longer setup and
+hold below 1.1 V, so the supply must not fall below the range
+(doc/failures.rst 8.20).
 
 ================  ================  ===============  =================  ================
 Input             Fast mode, setup  Fast mode, hold  Low-voltage setup  Low-voltage hold

@@ -125,7 +125,9 @@ them short, because the kit has no Liberty at 1.1 V. LV is changed only while CE
 least one cycle ahead of the next access.
 The pattern benches present every input only within these limits, so each whole-macro
 pattern run exercises them. The low-voltage limits were raised after the first ones (CEN
-setup 3.0 ns) failed in the macro (doc/failures.rst 8.5).
+setup 3.0 ns) failed in the macro (doc/failures.rst 8.5). They hold from 1.1 to 1.3 V; at the
+slow corner and 0 C the inputs need much longer setup and hold below 1.1 V (doc/failures.rst
+8.20).
 
 | Input            | Fast mode setup | Fast mode hold | Low-voltage setup | Low-voltage hold |
 |------------------|-----------------|----------------|-------------------|------------------|
