@@ -793,6 +793,17 @@ signoff/mimro.toml model --corner tt``) and from the model in Icarus.
     hold slack is 0 or more (doc/input_timing.rst, 3). The low-voltage
     limits are not checked, because the kit has no Liberty at 1.1 V.
 
+10.8 Address settle check taken at the sequencer pin
+    The settle check held A_Q, RD and WR to GO plus the enable delay at the
+    sequencer's pins, but A_Q passes the predecoder before it meets WLEN
+    (PB lines) or the P-line edge (PA lines), so its margin was overstated by
+    the predecoder's delay. ``flow/decoder_delay.sp`` now simulates GO to
+    WLEN, GO to PBR and the slowest predecoder line driven by the register
+    cell at each corner, and A_Q[1:0] and A_Q[3:2] are each held to their own
+    reference less that delay. The fast-mode margin fell from 0.140 to
+    0.051 ns (A_Q[2], slow corner) and the 1.1 V margin from 0.561 to
+    0.307 ns (A_Q[1], ff, 0 C), both still met (doc/flow.rst 3.2 and 3.3).
+
 11. Leaf schematics
 ===================
 
