@@ -703,14 +703,24 @@ signoff/mimro.toml BENCH``).
     * 1.1 V with CEN and WEN setup cut from 6.5 to 5.0 ns: no wrong bit,
       smallest flop margin 2.66 ns.
 
-    The sequencer's kit cells slow down steeply below 1.1 V at ss, 0 C, and
-    the clock reaches its registers through the gating latch and AND gate,
-    so the setup and hold that the inputs need grow beyond even 10 and 5 ns
-    there. The pin limits hold over the specification's low-voltage range
-    of 1.1 to 1.3 V, with at least 1.5 ns of guard on the CEN and WEN setup
-    at ss, 1.1 V, 0 C, but they have little guard in supply: 50 mV below the
-    range the pattern fails. Which input sets the need below 1.1 V was not
-    traced. The stretch row gates nothing.
+    * 1.05 V with one input group at a time held only within its limit and
+      the others changed at the falling clock edge: CEN 0 wrong bits, WEN
+      448 (the wrong-kind wordline of the accessed row reached 1.08 V),
+      A[3:0] 256 (unselected wordlines up to 1.07 V), D[15:0] 768. With
+      every input changed at the falling edge, 0 wrong bits and a smallest
+      flop margin of 2.91 ns.
+
+    So the circuit itself works at 1.05 V, and the windows of WEN, A[3:0]
+    and D[15:0] are too short there. WEN and A[3:0] pass with 10 ns of setup
+    and 5 ns of hold, D[15:0] does not. The kit cells slow down steeply
+    below 1.1 V at ss, 0 C, and the registers see the clock late through
+    the gating latch and AND gate (the data register's gate drives 16
+    flops), so the holds grow with the supply falling. The pin limits hold
+    over the specification's low-voltage range of 1.1 to 1.3 V, with at
+    least 1.5 ns of guard on the CEN and WEN setup at ss, 1.1 V, 0 C, but
+    they have little guard in supply. A faster register clock in
+    low-voltage mode, or holds sized at 1.05 V, would add it. The stretch
+    row gates nothing.
 
 9. Model and logic bench
 ========================

@@ -177,8 +177,9 @@ low-voltage mode, because every input edge is a breakpoint (doc/failures.rst
 At ss, 1.1 V, 0 C the pattern also reads no wrong bit with the CEN and WEN
 setup cut to 5.0 ns (hand run, smallest flop margin 2.66 ns), so those two
 limits carry at least 1.5 ns of guard there. Below 1.1 V the inputs need far
-more: at ss, 0 C the pattern fails at 1.05 V with these limits and at 1.0
-and 1.05 V even with every input held from 10 ns before to 5 ns after the
-edge, and the stretch row at 1.0 V gave no figure (doc/failures.rst 8.20).
+more: at ss, 0 C the pattern fails at 1.05 V with these limits, because
+the windows of WEN, A[3:0] and D[15:0] are too short there, and D[15:0]
+still fails with 10 ns of setup and 5 ns of hold. The stretch row at 1.0 V
+gave no figure (doc/failures.rst 8.20).
 The limits above apply from 1.1 to 1.3 V, with little guard in supply at
 the slow corner.
