@@ -31,17 +31,31 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@test -s $@
 
 # ----------------------------------------------------------------------------
-# Sequencer, synthesized to kit cells and written as SPICE
+# Sequencer, synthesized, then placed and routed by the flow
 # ----------------------------------------------------------------------------
 
-seq: build/seq/mimro_seq.spice
+FLOW_RESULTS := build/flow/results/sky130hd/mimro_seq/base
+FLOW_SOURCES := rtl/mimro_seq.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh flow/*.sp) \
+                scripts/flow_cells.py scripts/flow_wlen.py scripts/flow_report.py
+
+seq: build/seq/mimro_seq.v build/seq/mimro_seq_synth.spice build/seq/mimro_seq.spice
 
 build/seq/mimro_seq.v: rtl/mimro_seq.sv scripts/synth_seq.tcl
 	@mkdir -p build/seq
 	TMPDIR=/tmp LIBERTY=$(LIBERTY_TT) yosys -q -l build/seq/yosys.log -c scripts/synth_seq.tcl
 
-build/seq/mimro_seq.spice: build/seq/mimro_seq.v scripts/seq_netlist.py
+# synthesized netlist, kept for the comparison of make seq-compare
+build/seq/mimro_seq_synth.spice: build/seq/mimro_seq.v scripts/seq_netlist.py
 	$(PYTHON) scripts/seq_netlist.py --cells $(CELL_SPICE) build/seq/mimro_seq.v $@
+
+# The routed netlist with each net's extracted capacitance is the one that
+# every deck includes.
+build/seq/mimro_seq.spice: build/flow/done scripts/flow_netlist.py scripts/seq_netlist.py
+	@mkdir -p build/seq
+	$(PYTHON) scripts/flow_netlist.py --cells $(CELL_SPICE) --spef $(FLOW_RESULTS)/6_final.spef \
+	    --caps build/seq/routed_caps.spice $(FLOW_RESULTS)/6_final.v build/seq/routed.v
+	$(PYTHON) scripts/seq_netlist.py --cells $(CELL_SPICE) --caps build/seq/routed_caps.spice \
+	    build/seq/routed.v $@
 
 # ----------------------------------------------------------------------------
 # Column layout, drawn by a Magic script and extracted by signoff
@@ -206,8 +220,13 @@ datasheet-plots:
 
 .PHONY: flow logic-reset seq-compare settle-lv flow-loads
 
-flow: cells seq
+# The flow bench reads the reports of this run rather than running the
+# flow again.
+flow: build/flow/done
+
+build/flow/done: $(CELL_NETS) $(FLOW_SOURCES)
 	bash flow/run.sh
+	touch $@
 
 logic-reset: seq
 	bash tests/logic/run_reset.sh

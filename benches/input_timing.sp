@@ -1,6 +1,6 @@
 MIMRO input setup and hold at the sequencer pins
 * ----------------------------------------------------------------------------
-* input_timing.sp: setup, hold and reset recovery of the input pins
+* input_timing.sp: setup, hold, reset recovery and removal of the input pins
 * ----------------------------------------------------------------------------
 
 * The sequencer netlist alone, every pin through 300 ohm, every output
@@ -473,6 +473,31 @@ end
 set recovery_rst_value = $hi
 alterparam trst = 1e-9
 
+* removal_rst, passing when the access at t2 is ignored whole
+let range = -2 * $scale_value
+set lo = $&range
+let range = 3 * $scale_value
+set hi = $&range
+repeat 10
+  let mid = ($lo + $hi) / 2
+  set mid_value = $&mid
+  let tchange = (8 * $scale_value + ($mid_value)) * 1e-9
+  alterparam trst = $&tchange
+  reset
+  tran $step_value $tstop_value 0 $maxstep_value
+  let vtop = v(vdd)[0]
+  meas tran high find v(go) at=$tcheck_value
+  meas tran flag find v(rd) at=$tcheck_value
+  let high = max(high, flag)
+  if high lt vtop / 2
+    set hi = $mid_value
+  else
+    set lo = $mid_value
+  end
+end
+set removal_rst_value = $hi
+alterparam trst = 1e-9
+
 echo "setup_cen_ns = $setup_cen_value"
 echo "hold_cen_ns = $hold_cen_value"
 echo "setup_wen_ns = $setup_wen_value"
@@ -482,5 +507,6 @@ echo "hold_a_ns = $hold_a_value"
 echo "setup_d_ns = $setup_d_value"
 echo "hold_d_ns = $hold_d_value"
 echo "recovery_rst_ns = $recovery_rst_value"
+echo "removal_rst_ns = $removal_rst_value"
 .endc
 .end

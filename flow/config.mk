@@ -26,11 +26,24 @@ export DONT_BUFFER_PORTS = 1
 
 # The clock-gating latches must close no later than their AND gates open.
 # Insertion-delay balancing would put delay buffers on the latches' clock
-# only, so it is left out.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
+# only, so it is left out. Every cycle switches the tree, so only the data
+# register's clock (16 sinks) gets one, of clkbuf_4 and smaller cells. CLK
+# drives the two latches and two AND gates, and the access clock seven
+# flops, without buffers. CTS_ARGS replaces the whole argument list, so the
+# buffer list goes inside it.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
+                  -buf_list {sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} \
+                  -root_buf sky130_fd_sc_hd__clkbuf_4 -clk_nets write_clk
 
-# timing repair
-export HOLD_SLACK_MARGIN  = 0.05
+# The delay cells and reset gate of the RTL are marked dont_touch before the
+# floorplan, because its buffer removal and the later repairs would take
+# them out or resize them.
+export POST_SYNTH_TCL = $(MIMRO_ROOT)/flow/dont_touch.tcl
+
+# Timing repair. The hold repair cannot buffer a net that starts at a port,
+# and it fails when it tries, so it is asked for no hold margin above 0: the
+# RTL's delay cells give the input paths their hold.
+export HOLD_SLACK_MARGIN  = 0.0
 export SETUP_SLACK_MARGIN = 0.05
 
 # per-corner slack and arrival reports after the final extraction

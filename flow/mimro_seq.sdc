@@ -19,22 +19,29 @@ set_drive 0.3 [all_inputs]
 # Inputs, fast-mode pin limits from the CLK pin edge
 # ----------------------------------------------------------------------------
 
-# An input is stable from its setup limit before the edge to its hold limit
-# after it, so -max is the period less the setup and -min is the hold. The
-# limits cover the routed clock tree (doc/input_timing.rst, 3). RST_N's are
-# its recovery and removal.
-#                 port        setup  hold
+# An input is stable from its setup limit before the CLK pin edge to its
+# hold limit after it, so -max is the period less the setup and -min is the
+# hold. The chip's own flops drive every input, so every hold is 0. A, D,
+# WEN and RST_N reach their registers through the RTL's delay cells, so
+# their setups carry that delay. RST_N's limits are its recovery and
+# removal.
+#                 port        setup
 set pin_limits {
-                  cen         0.5    0.2
-                  wen         0.6    1.15
-                  a[*]        0.1    1.15
-                  d[*]        0.1    1.2
-                  rst_n       0.1    1.9
+                  cen         0.95
+                  wen         1.2
+                  a[*]        1.1
+                  d[*]        0.8
+                  rst_n       2.5
 }
-foreach {port setup hold} $pin_limits {
+foreach {port setup} $pin_limits {
     set_input_delay -clock clk -max [expr {$period - $setup}] [get_ports $port]
-    set_input_delay -clock clk -min $hold [get_ports $port]
+    set_input_delay -clock clk -min 0.0 [get_ports $port]
 }
+
+# RST_N's direct input of the reset gate only ever asserts the reset at
+# once. The release waits for the delayed input, so the direct path has no
+# removal check.
+set_false_path -hold -through [get_pins reset_gate/A]
 
 # SAE_RET and DONE come back from the transistor-level timer, unrelated to
 # the clock. They only clear the go flop, so they keep a bound on the clear

@@ -39,24 +39,54 @@ module mimro_seq (
     assign write_clk  = clk & write_enable;
 
     // ------------------------------------------------------------------------
+    // Register branches of the inputs
+    // ------------------------------------------------------------------------
+
+    // The registers see the clock late, through the gate and the clock tree,
+    // so their data and reset release are delayed inside the macro by kit
+    // delay cells, kept by the flow, and the pins need no hold. The enable
+    // latches take CEN and WEN straight from the pins.
+    logic [3:0]  a_late;
+    logic [15:0] d_late;
+    logic        wen_late, rst_n_half, rst_n_late, register_rst_n;
+
+    for (genvar i = 0; i < 4; i++) begin : a_branch
+        (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay (.A(a[i]), .X(a_late[i]));
+    end
+    for (genvar i = 0; i < 16; i++) begin : d_branch
+        (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay (.A(d[i]), .X(d_late[i]));
+    end
+    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 wen_delay (.A(wen), .X(wen_late));
+
+    // The registers' removal time is long at the slow corner and their reset
+    // net is heavily loaded, so RST_N gets two cells.
+    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 rst_n_delay_1 (.A(rst_n), .X(rst_n_half));
+    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 rst_n_delay_2 (.A(rst_n_half), .X(rst_n_late));
+
+    // Reset is asserted at once through the gate's direct input and released
+    // only when the delayed copy rises, so the registers and the go flop
+    // leave reset together after their clock edge.
+    (* keep *) sky130_fd_sc_hd__and2_1 reset_gate (.A(rst_n), .B(rst_n_late), .X(register_rst_n));
+
+    // ------------------------------------------------------------------------
     // Address, flags and data
     // ------------------------------------------------------------------------
 
-    always_ff @(posedge access_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge access_clk or negedge register_rst_n) begin
+        if (!register_rst_n) begin
             a_q <= '0;
             rd  <= 1'b0;
             wr  <= 1'b0;
         end else begin
-            a_q <= a;
-            rd  <= wen;
-            wr  <= !wen;
+            a_q <= a_late;
+            rd  <= wen_late;
+            wr  <= !wen_late;
         end
     end
 
-    always_ff @(posedge write_clk or negedge rst_n) begin
-        if (!rst_n) d_q <= '0;
-        else        d_q <= d;
+    always_ff @(posedge write_clk or negedge register_rst_n) begin
+        if (!register_rst_n) d_q <= '0;
+        else                 d_q <= d_late;
     end
 
     // ------------------------------------------------------------------------
@@ -67,7 +97,7 @@ module mimro_seq (
     // ends when the replica fires, since SAE never rises in a write.
     logic go_clear_n;
 
-    assign go_clear_n = rst_n && !sae_ret && !(done && wr);
+    assign go_clear_n = register_rst_n && !sae_ret && !(done && wr);
 
     always_ff @(posedge access_clk or negedge go_clear_n) begin
         if (!go_clear_n) go <= 1'b0;

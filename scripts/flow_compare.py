@@ -2,9 +2,10 @@
 # ----------------------------------------------------------------------------
 # flow_compare.py: routed against synthesized sequencer in ngspice
 # ----------------------------------------------------------------------------
-"""Simulate flow/seq_compare.sp with the synthesized netlist that the macro
-uses, the flow's routed netlist, and the routed netlist with each net's
-extracted capacitance, and print CLK to GO, RD and A_Q for each.
+"""Simulate flow/seq_compare.sp with the synthesized netlist, the flow's
+routed netlist, and the routed netlist with each net's extracted
+capacitance (the one the macro uses), and print CLK to GO, RD and A_Q for
+each.
 """
 
 import argparse
@@ -65,7 +66,7 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     routed, routed_c = routed_netlists(root, kit, work)
 
-    netlists = {"synthesized": root / "build/seq/mimro_seq.spice", "routed": routed,
+    netlists = {"synthesized": root / "build/seq/mimro_seq_synth.spice", "routed": routed,
                 "routed_c": routed_c}
     (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     template = (root / "flow/seq_compare.sp").read_text()

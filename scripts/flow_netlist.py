@@ -4,10 +4,10 @@
 # ----------------------------------------------------------------------------
 """Rewrite the flow's routed Verilog in the form that seq_netlist.py reads.
 
-The routed netlist keeps bus ports, escaped instance names and dummy clock
-loads whose outputs are left open. Here the ports are split into bits as
-Yosys's splitnets does, the instances are renumbered, and an open output gets
-a net of its own. With --spef, each net's total capacitance from the flow's
+The routed netlist keeps bus ports, escaped instance names, physical cells
+and dummy clock loads whose outputs are left open. Here the ports are split
+into bits as Yosys's splitnets does, the physical cells are dropped, the
+instances are renumbered, and an open output gets a net of its own. With --spef, each net's total capacitance from the flow's
 extraction is written as one capacitor to VSS (no wire resistance) for
 appending to the SPICE subcircuit.
 """
@@ -21,6 +21,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from seq_netlist import node  # noqa: E402
 
 OPEN_OUTPUTS = {"X", "Y", "Q", "Q_N"}
+
+# Tap, fill and decap cells carry no signal (taps tie the wells, fills and
+# decaps fill the rows), so they are left out of the simulated netlist.
+PHYSICAL = re.compile(r"sky130_fd_sc_hd__(tapvpwrvgnd|fill|decap)_\d+")
 
 
 def fail(message):
@@ -49,6 +53,8 @@ def instances(body, kit):
     found = []
     for index, (cell, name, pins) in enumerate(
             re.findall(r"(sky130_fd_sc_hd__\w+)\s+(\\\S+|\S+)\s*\((.*?)\);", body, re.S)):
+        if PHYSICAL.fullmatch(cell):
+            continue
         connections = dict(re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", pins))
         if cell not in kit:
             fail(f"{name} is a {cell}, which the kit's SPICE lacks")
@@ -74,7 +80,8 @@ def spef_caps(path):
     names = dict(re.findall(r"(?m)^(\*\d+)\s+(\S+)\s*$", text.split("*PORTS")[0].split("*NAME_MAP")[-1]))
     caps = {}
     for key, value in re.findall(r"(?m)^\*D_NET\s+(\S+)\s+(\S+)\s*$", text):
-        caps[node(names.get(key, key))] = float(value)
+        # SPEF escapes the brackets of a net named like a bus bit (a_late\[0\])
+        caps[node(re.sub(r"\\(.)", r"\1", names.get(key, key)))] = float(value)
     if not caps:
         fail(f"{path} has no *D_NET")
     return caps

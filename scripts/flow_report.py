@@ -11,7 +11,8 @@ margin is the smallest slack over both corners of the data checks of A_Q, RD
 and WR against GO plus each port's limit at that corner from flow_wlen.py,
 taken from the per-port list of the final report and checked against the
 report's worst settle path. The setup and hold that each input needs
-(flow/input_needs.tcl) are printed as well.
+(flow/input_needs.tcl) are printed as well, and the RTL's delay cells must
+be in the routed netlist as they were instantiated.
 Anything missing or unreadable stops the script with a non-zero exit.
 """
 
@@ -26,6 +27,13 @@ INPUTS = ("cen", "wen", "a[*]", "d[*]", "rst_n")
 # settle ports and the file of flow_wlen.py that holds each one's limit
 SETTLE_PORTS = {"rd": "go_to_wlen", "wr": "go_to_wlen", "a_q[0]": "pa_allowance",
                 "a_q[1]": "pa_allowance", "a_q[2]": "pb_allowance", "a_q[3]": "pb_allowance"}
+
+# Delay cells and reset gate of the RTL, which the flow must keep as they are
+KEPT = {**{f"a_branch[{bit}].delay": "sky130_fd_sc_hd__dlygate4sd3_1" for bit in range(4)},
+        **{f"d_branch[{bit}].delay": "sky130_fd_sc_hd__dlygate4sd3_1" for bit in range(16)},
+        "wen_delay": "sky130_fd_sc_hd__dlygate4sd3_1", "rst_n_delay_1": "sky130_fd_sc_hd__dlygate4sd3_1",
+        "rst_n_delay_2": "sky130_fd_sc_hd__dlygate4sd3_1",
+        "reset_gate": "sky130_fd_sc_hd__and2_1"}
 
 # The worst settle path's slack is printed to 0.01 ns.
 PRINTED_SLACK = 0.005
@@ -126,6 +134,19 @@ def settle_margin(ports, worst_path):
     return slack
 
 
+def kept_cells(verilog):
+    """Number of the RTL's delay cells and reset gate found unchanged in the routed netlist."""
+    found = {}
+    for cell, name in re.findall(r"(?m)^\s*(sky130_fd_sc_hd__\w+)\s+(\\\S+|\S+)\s*\(", verilog):
+        found[name.lstrip("\\")] = cell
+    for name, cell in KEPT.items():
+        if name not in found:
+            raise ReportError(f"the routed netlist lost {name}")
+        if found[name] != cell:
+            raise ReportError(f"{name} became a {found[name]}, not a {cell}")
+    return len(KEPT)
+
+
 def derate_pct(sdc):
     """Smallest early and late derate of cells and nets, in percent."""
     factors = {}
@@ -174,6 +195,8 @@ def main():
         sdc = (args.work / "results" / base / "6_final.sdc").read_text()
         metrics = json.loads((args.work / "logs" / base / "5_2_route.json").read_text())
 
+        kept = kept_cells((args.work / "results" / base / "6_final.v").read_text())
+        print(f"routed netlist: {kept} delay cells and reset gate of the RTL kept")
         figures = {"route_violations": route_violations(metrics), "derate_pct": derate_pct(sdc)}
         for corner in CORNERS:
             for check in ("setup", "hold"):

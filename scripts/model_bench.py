@@ -277,13 +277,27 @@ def deck_stimulus(deck):
     return reads + sorted(events, key=lambda event: event[0])
 
 
+def kit_models():
+    """The kit's Verilog models, for the delay cells and gate that the RTL instantiates."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set")
+    models = Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    files = [models / "primitives.v", models / "sky130_fd_sc_hd.v"]
+    for path in files:
+        if not path.is_file():
+            raise BenchError(f"missing kit model {path}")
+    return files
+
+
 def run_model(params, deck, name):
     directory = Path(os.environ["SIGNOFF_DIR"])
     stimulus = directory / f"{name}.stim"
     stimulus.write_text("".join(f"{t:.4f} {pin} {value}\n" for t, pin, value in deck_stimulus(deck)))
     binary = directory / "access_tb.vvp"
-    sources = [ROOT / "model/mimro_model.sv", ROOT / "model/access_tb.sv", ROOT / "rtl/mimro_seq.sv"]
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)],
+    sources = [ROOT / "model/mimro_model.sv", ROOT / "model/access_tb.sv", ROOT / "rtl/mimro_seq.sv",
+               *kit_models()]
+    build = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", str(binary), *map(str, sources)],
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"iverilog failed: {build.stderr.strip()}")

@@ -48,6 +48,11 @@ def node(name):
     return name.upper() if not name.startswith("_") else "n" + name
 
 
+def instance(name):
+    """A SPICE instance name for a Verilog one: a_branch[0].delay becomes a_branch_0_delay."""
+    return re.sub(r"\W+", "_", name.strip().lstrip("\\").strip()).strip("_")
+
+
 def read_netlist(path):
     """(ports, instances) of the one module in a flat Yosys netlist."""
     text = re.sub(r"/\*.*?\*/", "", Path(path).read_text(), flags=re.S)
@@ -72,6 +77,7 @@ def main():
     parser.add_argument("--cells", required=True, help="the kit's sky130_fd_sc_hd SPICE library")
     parser.add_argument("netlist", help="Yosys Verilog netlist")
     parser.add_argument("output", help="SPICE file to write")
+    parser.add_argument("--caps", help="SPICE lines of net capacitance to put in the subcircuit")
     args = parser.parse_args()
 
     pins = kit_pins(args.cells)
@@ -96,12 +102,17 @@ def main():
             elif pin in connections:
                 nodes.append(connections[pin])
             elif pin in MAY_FLOAT:
-                nodes.append(f"{node(name)}_{pin.lower()}_open")
+                nodes.append(f"{instance(name)}_{pin.lower()}_open")
             else:
                 fail(f"{name} ({cell}) leaves pin {pin} open")
         if extra := set(connections) - set(pins[cell]):
             fail(f"{name} ({cell}) names pins {sorted(extra)} that the cell lacks")
-        lines.append(f"x{node(name).lstrip('n')} {' '.join(nodes)} {cell}")
+        lines.append(f"x{instance(name)} {' '.join(nodes)} {cell}")
+    if args.caps:
+        caps = Path(args.caps).read_text().splitlines()
+        if not caps:
+            fail(f"{args.caps} holds no capacitance")
+        lines += ["", "* net capacitance from the flow's extraction"] + caps
     lines += [".ends mimro_seq", ""]
     Path(args.output).write_text("\n".join(lines))
 

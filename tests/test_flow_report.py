@@ -204,3 +204,33 @@ def test_check_limits():
     swapped = {**limits, "pa_allowance": 0.1588, "pb_allowance": 0.3114}
     with pytest.raises(ReportError):
         flow_report.check_limits(ports, swapped)
+
+
+# ----------------------------------------------------------------------------
+# Delay cells kept by the flow
+# ----------------------------------------------------------------------------
+
+def kept_netlist(drop=None, swap=None):
+    lines = []
+    for name, cell in flow_report.KEPT.items():
+        if name == drop:
+            continue
+        if name == swap:
+            cell = "sky130_fd_sc_hd__clkbuf_1"
+        escaped = f"\\{name} " if "[" in name else name
+        lines.append(f" {cell} {escaped} (.A(x),\n    .X(y));")
+    return "module mimro_seq ();\n" + "\n".join(lines) + "\nendmodule\n"
+
+
+def test_kept_cells_known():
+    assert flow_report.kept_cells(kept_netlist()) == 24
+
+
+def test_kept_cell_removed():
+    with pytest.raises(ReportError):
+        flow_report.kept_cells(kept_netlist(drop="d_branch[7].delay"))
+
+
+def test_kept_cell_resized():
+    with pytest.raises(ReportError):
+        flow_report.kept_cells(kept_netlist(swap="rst_n_delay_2"))

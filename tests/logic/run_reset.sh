@@ -21,9 +21,9 @@ for entry in "${runs[@]}"; do
     name=${entry%%:*}
     source=${entry#*:}
     [ -s "$source" ] || { echo "run_reset.sh: no $source" >&2; exit 1; }
-    models=()
+    # the RTL instantiates kit delay cells, so every run takes the kit's models
+    models=(-DFUNCTIONAL -DUNIT_DELAY=#1 "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v")
     if [ "$name" != rtl ]; then
-        models=(-DFUNCTIONAL -DUNIT_DELAY=#1 "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v")
         grep -q '\\a\[0\]' "$source" && models+=(-DSPLIT_PORTS)
     fi
     iverilog -g2012 -o "$work/$name.vvp" -s logic_reset "${models[@]}" \
