@@ -30,8 +30,12 @@ Setting                                        Value
 ``CORNERS``                                    slow: ss_100C_1v60, fast: ff_n40C_1v95
 Die and core                                   80 by 80 um, core 69 by 68 um, density 0.40
 ``DONT_BUFFER_PORTS``                          1, the macro drives the sequencer's pins
-``CTS_ARGS``                                   stock arguments with ``-no_insertion_delay``
-``HOLD_SLACK_MARGIN``, ``SETUP_SLACK_MARGIN``  0.05 ns
+``CTS_ARGS``                                   stock arguments with ``-no_insertion_delay``,
+                                               clkbuf_1, clkbuf_2 and clkbuf_4 only, write
+                                               clock only (``-clk_nets write_clk``)
+``POST_SYNTH_TCL``                             ``flow/dont_touch.tcl``, RTL delay cells kept
+``HOLD_SLACK_MARGIN``                          0 ns
+``SETUP_SLACK_MARGIN``                         0.05 ns
 =============================================  ============================================
 
 2. Constraints
@@ -44,18 +48,25 @@ and a derate of 5 % applies early and late to cells and nets.
 
 An input is stable from its setup limit before the CLK pin edge to its hold
 limit after it, so its maximum input delay is the period less the setup and
-its minimum is the hold. RST_N's limits are its recovery and removal. The
-SDC holds the fast-mode pin limits below, in ns, which were set from the
-routed timing (3.1).
+its minimum is the hold. The chip's own flops drive every input, so every
+minimum input delay is 0 ns. A, D and WEN reach their registers, and RST_N
+their reset release, through kit delay cells instantiated in the RTL
+(dlygate4sd3_1, one for each bit of A and D and for WEN, two in series for
+RST_N), so the setups below carry that delay. The enable latches take CEN
+and WEN from the pins. RST_N asserts the reset at once through the direct
+input of an and2_1 whose other input is the delayed RST_N, so that input
+has no removal check. The SDC holds the fast-mode pin limits below, in ns,
+each the worse corner's need in the run of section 3 plus at least
+0.02 ns, rounded up to 0.05 ns.
 
 ===============  ===============  ===============
 Input            Setup            Hold
 ===============  ===============  ===============
-CEN              0.5              0.2
-WEN              0.6              1.15
-A[3:0]           0.1              1.15
-D[15:0]          0.1              1.2
-RST_N            0.1 (recovery)   1.9 (removal)
+CEN              0.95             0
+WEN              1.2              0
+A[3:0]           1.1              0
+D[15:0]          0.8              0
+RST_N            2.5 (recovery)   0 (removal)
 ===============  ===============  ===============
 
 SAE_RET and DONE come from the transistor-level timer and have no relation
@@ -82,71 +93,63 @@ D_Q[15:0]       3.3         write driver, without the column's wire
 3. Results
 ==========
 
-The figures below come from one run of ``make flow`` (``bash flow/run.sh``,
-the command of the ``flow`` bench) with the files of commit 9a71233, attempt
-10 of section 4, on the routed layout with the flow's own extraction
-(OpenRCX) and the schematic decoder cells of 3.2. The run took 3 minutes 5
-seconds of wall time and 200 CPU-seconds (186 user, 14 system), of which
-about 105 seconds are the four ngspice runs of 3.2 (about 26 CPU-seconds
-each in a run by hand, 15 of them loading the models). Attempt 9 (commit
-c393904) gave the same setup and hold figures.
+The figures below come from one run of ``make flow`` (``bash flow/run.sh``)
+with the files of commit a2e6700 (attempt 14 of section 4), on the routed
+layout with the flow's own extraction (OpenRCX) and the schematic decoder
+cells of 3.2. The run took 2 minutes 23 seconds of wall time and 152
+CPU-seconds (138 user, 14 system). The ``flow`` bench reads the reports of
+this run (``signoff sim signoff/mimro.toml flow --corner tt``, 1 second).
 
 =====================  =======  =======  ==============================================
 Figure                 Limit    Value    Path that sets it
 =====================  =======  =======  ==============================================
 route_violations       0        0
 derate_pct             5 min    5
-setup_slack_slow_ns    0 min    0.00     CEN to the write enable latch, borrowing time
-hold_slack_slow_ns     0 min    0.02     CEN to the access enable latch
-setup_slack_fast_ns    0 min    0.00     CEN to the write enable latch, borrowing time
-hold_slack_fast_ns     0 min    0.12     CEN to the access enable latch
-wlen_settle_margin_ns  0 min    0.051    A_Q[2] at the slow corner (3.2)
+setup_slack_slow_ns    0 min    0.00     borrowing latch
+hold_slack_slow_ns     0 min    0.23     
+setup_slack_fast_ns    0 min    0.00     borrowing latch
+hold_slack_fast_ns     0 min    0.07     
+wlen_settle_margin_ns  0 min    0.042    A_Q[3] at the slow corner (3.2)
 =====================  =======  =======  ==============================================
 
-A latch that borrows time reports a slack of 0. The check behind it is the
-write clock's clock-gating setup, 0.03 ns at the slow corner and 0.38 ns at
-the fast corner.
+A latch that borrows time reports a slack of 0. ``scripts/flow_report.py``
+also checks that the routed netlist holds the 23 delay cells and the reset
+gate of the RTL with their own cell types.
 
 3.1 Clock tree and input limits
 -------------------------------
 
-The clock reaches the access registers through two clkbuf_16 stages, the AND
-gate and two more clkbuf_16 stages, 1.19 ns at the slow corner and 0.44 ns
-at the fast corner. The synthesized netlist has the AND gate alone. The
-inputs therefore need far longer holds than the transistor-level figures of
-doc/input_timing.rst, which were taken on that netlist, and the earlier pin
-table failed on the routed layout (A[3] hold -0.82 ns at the slow corner and
--0.12 ns at the fast corner, CEN -0.06 ns at the write clock's gate). The
-hold repair cannot add the delay, because the flow does not buffer nets that
-start at a port (4.2).
+The stock clock tree built nine clkbuf_16 cells in two stages ahead of each
+gating AND gate and two after it, and the clock reached the access
+registers 1.19 ns after the CLK pin at the slow corner and 0.44 ns at the
+fast corner. The tree is now built on the write clock alone, three
+clkbuf_4 cells for the 16 data registers. CLK drives the two latches and
+two AND gates, and the access clock's AND gate drives its seven flops,
+without buffers. The clock reaches the go flop 0.36 to 0.39 ns after the
+CLK pin at the slow corner and 0.14 to 0.16 ns at the fast corner (from the
+run's ``earliest go`` and ``latest go`` sections), and GO arrives 1.18 to
+1.31 ns and 0.41 to 0.45 ns after it.
 
 ``flow/input_needs.tcl`` changes one input at a time, with every other input
 held 5 ns clear of the edge, and takes the setup (recovery) and hold
-(removal) that the input needs from its worst slack at each corner. A CEN or
-WEN change reaches the clock-gating checks through the transparent enable
-latches, so the paths that start at the latches count for those two. Each
-limit of section 2 is the worse corner's need in the run at commit 24d6cdf
-(attempt 6) plus at least 0.02 ns, rounded up to 0.05 ns. The setups of
-WEN, A, D and RST_N's recovery keep the earlier limits, which are larger, so
-that the pin table also holds for the synthesized netlist of the
-whole-macro benches. The needs in the run of section 3 are listed below in
-ns.
+(removal) that the input needs from its worst slack at each corner. The
+needs in the run of section 3 are listed below in ns.
 
 =======  ===========  ==========  ===========  ==========
 Input    Setup, slow  Hold, slow  Setup, fast  Hold, fast
 =======  ===========  ==========  ===========  ==========
-CEN       0.467       0.178        0.121       0.081
-WEN       0.494       0.163        0.131       0.079
-A[3:0]   -0.820       1.122       -0.337       0.424
-D[15:0]  -0.845       1.153       -0.347       0.438
-RST_N    -1.004       1.831       -0.367       0.624
+CEN       0.881       -0.233       0.280       -0.074
+WEN       1.073       -0.241       0.348       -0.072
+A[3:0]    1.025       -0.595       0.293       -0.197
+D[15:0]   0.765       -0.259       0.204       -0.089
+RST_N     2.053       -1.079       0.744       -0.420
 =======  ===========  ==========  ===========  ==========
 
-In this run the hold repair put a dlygate4sd3_1 between WEN and the RD and
-WR registers, because WEN's slack was under the repair margin, and WEN then
-needs 0.163 ns of hold. Without the cell it needed 1.118 ns (attempt 6).
-The repair does not always insert it, so the limit stays at 1.15 ns. The
-low-voltage pin limits are not checked by the flow, because the kit has no
+Every hold and RST_N's removal is negative at both corners with the 5 %
+derate. CEN's setup grew from 0.5 to 0.95 ns, because the gating AND gates
+now see the clock straight from the pin, and the flow upsized the enable
+gates on CEN and WEN (inv_8, nor2_4) for the clock-gating check. The
+low-voltage limits are not checked by the flow, because the kit has no
 Liberty at 1.1 V.
 
 3.2 Address and flags before WLEN
@@ -314,6 +317,10 @@ pairs the slow corner with the fast corner's enable delay.
 8  as 7, delay cell at each register input             -0.06..-0.25   -0.08..-0.51   -0.01..-0.02   not read
 9  as 6, limits of section 2, settle check per corner  0.00           0.02           0.12           0.140
 10 as 9, A_Q through the predecoder (3.2)              0.00           0.02           0.12           0.051
+11 RTL delay cells, hold 0, clkbuf_4 tree on all nets  -0.10          -0.35          -0.08          not read
+12 as 11, tree on the write clock only                 -0.39          not read       not read       not read
+13 as 12, CEN setup 1.0, hold margin 0                 0.00           0.15           0.08           0.051
+14 as 13, limits of section 2, two cells on RST_N      0.00           0.23           0.07           0.042
 == ==================================================  =============  =============  =============  ========
 
 The hold failures of attempts 2 to 8 are the address and data holds, except
