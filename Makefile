@@ -129,8 +129,8 @@ sense-trip: cells
 input-timing: seq
 	@mkdir -p build/records
 	for corner in ss tt ff; do \
-	    signoff sim signoff/mimro.toml input_timing --corner $$corner --at temp=0,70 || exit 1; \
-	    signoff sim signoff/mimro.toml input_timing --corner $$corner --at vdd=1.1 --at temp=0,70 || exit 1; \
+	    signoff sim signoff/mimro.toml input_timing --corner $$corner --at temp=0,70 -j $(RECORD_JOBS) || exit 1; \
+	    signoff sim signoff/mimro.toml input_timing --corner $$corner --at vdd=1.1 --at temp=0,70 -j $(RECORD_JOBS) || exit 1; \
 	done > build/records/input_timing.log; status=$$?; cat build/records/input_timing.log; exit $$status
 
 # Each block's shortest bench at the crossings the ranges allow

@@ -498,6 +498,242 @@ end
 set removal_rst_value = $hi
 alterparam trst = 1e-9
 
+* Each edge of A, D and WEN the other way round, since the rising and
+* falling paths through the delay cells differ
+
+* setup_a_fall
+alterparam wen0 = 1
+alterparam wen1 = 1
+alterparam cen0 = 0
+alterparam cen1 = 0
+alterparam trst = 0.5e-9
+alterparam adr0 = 1
+alterparam adr1 = 0
+let range = -2 * $scale_value
+set lo = $&range
+let range = 3 * $scale_value
+set hi = $&range
+repeat 10
+  let mid = ($lo + $hi) / 2
+  set mid_value = $&mid
+  let tchange = (8 * $scale_value - ($mid_value)) * 1e-9
+  alterparam tadr = $&tchange
+  reset
+  tran $step_value $tstop_value 0 $maxstep_value
+  let vtop = v(vdd)[0]
+  meas tran high find v(aq0) at=$tcheck_value
+  meas tran bit find v(aq1) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(aq2) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(aq3) at=$tcheck_value
+  let high = max(high, bit)
+  if high lt vtop / 2
+    set hi = $mid_value
+  else
+    set lo = $mid_value
+  end
+end
+set setup_a_fall_value = $hi
+alterparam tadr = 1e-9
+
+* hold_a_rise
+alterparam adr0 = 0
+alterparam adr1 = 1
+let range = -2 * $scale_value
+set lo = $&range
+let range = 3 * $scale_value
+set hi = $&range
+repeat 10
+  let mid = ($lo + $hi) / 2
+  set mid_value = $&mid
+  let tchange = (8 * $scale_value + ($mid_value)) * 1e-9
+  alterparam tadr = $&tchange
+  reset
+  tran $step_value $tstop_value 0 $maxstep_value
+  let vtop = v(vdd)[0]
+  meas tran high find v(aq0) at=$tcheck_value
+  meas tran bit find v(aq1) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(aq2) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(aq3) at=$tcheck_value
+  let high = max(high, bit)
+  if high lt vtop / 2
+    set hi = $mid_value
+  else
+    set lo = $mid_value
+  end
+end
+set hold_a_rise_value = $hi
+alterparam tadr = 1e-9
+
+* setup_d_fall
+alterparam adr0 = 0
+alterparam adr1 = 0
+alterparam wen0 = 0
+alterparam wen1 = 0
+alterparam dat0 = 1
+alterparam dat1 = 0
+let range = -2 * $scale_value
+set lo = $&range
+let range = 3 * $scale_value
+set hi = $&range
+repeat 10
+  let mid = ($lo + $hi) / 2
+  set mid_value = $&mid
+  let tchange = (8 * $scale_value - ($mid_value)) * 1e-9
+  alterparam tdat = $&tchange
+  reset
+  tran $step_value $tstop_value 0 $maxstep_value
+  let vtop = v(vdd)[0]
+  meas tran high find v(dq0) at=$tcheck_value
+  meas tran bit find v(dq1) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq2) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq3) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq4) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq5) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq6) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq7) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq8) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq9) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq10) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq11) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq12) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq13) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq14) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq15) at=$tcheck_value
+  let high = max(high, bit)
+  if high lt vtop / 2
+    set hi = $mid_value
+  else
+    set lo = $mid_value
+  end
+end
+set setup_d_fall_value = $hi
+alterparam tdat = 1e-9
+
+* hold_d_rise
+alterparam dat0 = 0
+alterparam dat1 = 1
+let range = -2 * $scale_value
+set lo = $&range
+let range = 3 * $scale_value
+set hi = $&range
+repeat 10
+  let mid = ($lo + $hi) / 2
+  set mid_value = $&mid
+  let tchange = (8 * $scale_value + ($mid_value)) * 1e-9
+  alterparam tdat = $&tchange
+  reset
+  tran $step_value $tstop_value 0 $maxstep_value
+  let vtop = v(vdd)[0]
+  meas tran high find v(dq0) at=$tcheck_value
+  meas tran bit find v(dq1) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq2) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq3) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq4) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq5) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq6) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq7) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq8) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq9) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq10) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq11) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq12) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq13) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq14) at=$tcheck_value
+  let high = max(high, bit)
+  meas tran bit find v(dq15) at=$tcheck_value
+  let high = max(high, bit)
+  if high lt vtop / 2
+    set hi = $mid_value
+  else
+    set lo = $mid_value
+  end
+end
+set hold_d_rise_value = $hi
+alterparam tdat = 1e-9
+
+* setup_wen_read
+alterparam dat0 = 0
+alterparam dat1 = 0
+alterparam wen0 = 0
+alterparam wen1 = 1
+let range = -2 * $scale_value
+set lo = $&range
+let range = 3 * $scale_value
+set hi = $&range
+repeat 10
+  let mid = ($lo + $hi) / 2
+  set mid_value = $&mid
+  let tchange = (8 * $scale_value - ($mid_value)) * 1e-9
+  alterparam twen = $&tchange
+  reset
+  tran $step_value $tstop_value 0 $maxstep_value
+  let vtop = v(vdd)[0]
+  meas tran high find v(wr) at=$tcheck_value
+  if high lt vtop / 2
+    set hi = $mid_value
+  else
+    set lo = $mid_value
+  end
+end
+set setup_wen_read_value = $hi
+alterparam twen = 1e-9
+
+* hold_wen_read
+alterparam wen0 = 1
+alterparam wen1 = 0
+let range = -2 * $scale_value
+set lo = $&range
+let range = 3 * $scale_value
+set hi = $&range
+repeat 10
+  let mid = ($lo + $hi) / 2
+  set mid_value = $&mid
+  let tchange = (8 * $scale_value + ($mid_value)) * 1e-9
+  alterparam twen = $&tchange
+  reset
+  tran $step_value $tstop_value 0 $maxstep_value
+  let vtop = v(vdd)[0]
+  meas tran high find v(wr) at=$tcheck_value
+  if high lt vtop / 2
+    set hi = $mid_value
+  else
+    set lo = $mid_value
+  end
+end
+set hold_wen_read_value = $hi
+alterparam twen = 1e-9
+
 echo "setup_cen_ns = $setup_cen_value"
 echo "hold_cen_ns = $hold_cen_value"
 echo "setup_wen_ns = $setup_wen_value"
@@ -508,5 +744,11 @@ echo "setup_d_ns = $setup_d_value"
 echo "hold_d_ns = $hold_d_value"
 echo "recovery_rst_ns = $recovery_rst_value"
 echo "removal_rst_ns = $removal_rst_value"
+echo "setup_a_fall_ns = $setup_a_fall_value"
+echo "hold_a_rise_ns = $hold_a_rise_value"
+echo "setup_d_fall_ns = $setup_d_fall_value"
+echo "hold_d_rise_ns = $hold_d_rise_value"
+echo "setup_wen_read_ns = $setup_wen_read_value"
+echo "hold_wen_read_ns = $hold_wen_read_value"
 .endc
 .end

@@ -10,17 +10,20 @@ MIMRO sequencer place and route
 =========
 
 The sequencer (``rtl/mimro_seq.sv``) is taken from RTL to detailed route by
-the stock OpenROAD flow scripts on the sky130hd platform. ``flow/run.sh``
-(``make flow``, the ``flow`` bench) first simulates the decoder's enable
-and predecoder delays for the settle checks (``scripts/flow_wlen.py``), then
-runs the flow in
+the stock OpenROAD flow scripts on the sky130hd platform, as part of ``make
+all``, and the routed netlist is the one that every deck simulates
+(section 5). ``flow/run.sh`` (``make flow``) first simulates the decoder's
+enable and predecoder delays for the settle checks
+(``scripts/flow_wlen.py``), then runs the flow in
 ``build/flow`` with two threads, ``flow/config.mk`` and ``flow/mimro_seq.sdc``.
 Timing is repaired and reported at two Liberty corners at once.
 ``flow/final_report.tcl`` writes the worst path of every path group, the
 settle checks and GO's arrivals at each corner, and ``flow/input_needs.tcl``
 then finds the setup and hold that each input needs on the routed layout.
 ``scripts/flow_report.py`` prints the figures from these reports, the final
-SDC and the router's metrics.
+SDC and the router's metrics. The ``flow`` bench runs ``flow_report.py`` on
+the build's reports rather than the flow again, and fails when any of them
+is missing or unreadable.
 
 The settings that differ from the platform's defaults are listed below.
 
@@ -94,7 +97,7 @@ D_Q[15:0]       3.3         write driver, without the column's wire
 ==========
 
 The figures below come from one run of ``make flow`` (``bash flow/run.sh``)
-with the files of commit a2e6700 (attempt 14 of section 4), on the routed
+with the files of commit a2e6700 (attempt 15 of section 4), on the routed
 layout with the flow's own extraction (OpenRCX) and the schematic decoder
 cells of 3.2. The run took 2 minutes 23 seconds of wall time and 152
 CPU-seconds (138 user, 14 system). The ``flow`` bench reads the reports of
@@ -106,9 +109,9 @@ Figure                 Limit    Value    Path that sets it
 route_violations       0        0
 derate_pct             5 min    5
 setup_slack_slow_ns    0 min    0.00     borrowing latch
-hold_slack_slow_ns     0 min    0.23     
+hold_slack_slow_ns     0 min    0.23     CEN to the access enable latch
 setup_slack_fast_ns    0 min    0.00     borrowing latch
-hold_slack_fast_ns     0 min    0.07     
+hold_slack_fast_ns     0 min    0.07     WEN to the write enable latch
 wlen_settle_margin_ns  0 min    0.042    A_Q[3] at the slow corner (3.2)
 =====================  =======  =======  ==============================================
 
@@ -317,10 +320,11 @@ pairs the slow corner with the fast corner's enable delay.
 8  as 7, delay cell at each register input             -0.06..-0.25   -0.08..-0.51   -0.01..-0.02   not read
 9  as 6, limits of section 2, settle check per corner  0.00           0.02           0.12           0.140
 10 as 9, A_Q through the predecoder (3.2)              0.00           0.02           0.12           0.051
-11 RTL delay cells, hold 0, clkbuf_4 tree on all nets  -0.10          -0.35          -0.08          not read
-12 as 11, tree on the write clock only                 -0.39          not read       not read       not read
-13 as 12, CEN setup 1.0, hold margin 0                 0.00           0.15           0.08           0.051
-14 as 13, limits of section 2, two cells on RST_N      0.00           0.23           0.07           0.042
+11 RTL delay cells, hold 0, clkbuf_4 tree everywhere  -0.11          -0.35          -0.08          stopped
+12 as 11, tree on the write clock only                 -0.39          stopped        stopped        stopped
+13 as 12, CEN setup 1.0, no hold margin                0.00           0.15           0.08           0.051
+14 as 13, setups of the needs of 13, one RST_N cell    0.00           -0.15          -0.00          not read
+15 as 14, two delay cells on RST_N (section 3)         0.00           0.23           0.07           0.042
 == ==================================================  =============  =============  =============  ========
 
 The hold failures of attempts 2 to 8 are the address and data holds, except
@@ -351,41 +355,62 @@ was read.
     widened instead (attempt 9). RST_N's removal, which had no limit before,
     needs its release 1.9 ns after the edge.
 
+4.3 Delay cells in the RTL
+    Attempts 11 to 15 give A, D, WEN and RST_N delay cells of their own in
+    the RTL, kept by dont_touch, with every minimum input delay at 0 ns and
+    provisional setups of 2 ns (CEN 0.5 ns). Attempt 11 built three
+    clkbuf_4 cells on each of the three clock nets, and the flow stopped in
+    the clock-tree step, whose hold repair tried to buffer the RST_N port
+    (RSZ-3009). Its figures come from a timing run by hand on the tree
+    built again from attempt 11's placement: the clock reached the access
+    registers 1.23 ns after the pin at the slow corner and 0.44 ns at the
+    fast corner, past one dlygate4sd3_1 (0.95 ns and 0.35 ns), and RD
+    settled 0.12 ns late against GO because the seven access flops were
+    split between two leaf buffers. With the tree on the write clock only
+    (attempt 12), the access clock reaches its flops 0.36 to 0.39 ns after
+    the pin, but the gating check of the access clock failed by 0.39 ns,
+    because CEN's 0.5 ns setup had relied on the buffers ahead of the AND
+    gate, and the flow stopped in the global-route step, whose hold repair
+    tried to buffer the D[15] port for a slack of 0.041 ns under the 0.05 ns
+    margin. Attempt 13 passed with CEN's setup at 1.0 ns and no hold margin.
+    With the pin limits set from its needs (attempt 14) the placer left the
+    reset net unbuffered, the reset gate drove all 24 reset pins, and RST_N's
+    removal at the data registers failed by 0.15 ns at the slow corner,
+    where the removal time is 0.78 ns. Two delay cells on RST_N
+    (attempt 15) give it 1.08 ns of removal slack at the slow corner.
+
 5. Routed and synthesized netlists
 ==================================
 
-The whole-macro benches simulate the synthesized netlist
-``build/seq/mimro_seq.spice``, which has no clock tree and no wire. For
-comparison ``scripts/flow_netlist.py`` rewrites the flow's ``6_final.v``
-(without fill and tap cells) into the form that ``scripts/seq_netlist.py``
-converts, and a third netlist adds each net's total capacitance from the
-SPEF as one capacitor to VSS. ``flow/seq_compare.sp`` simulates the
-sequencer alone in ngspice for one read with A = 1111, every pin through
-300 ohm and the loads of section 2 (RD with 26.3 fF). The figures come from
-one run of ``scripts/flow_compare.py`` (the script behind ``make
-seq-compare``) on the flow output of section 3, schematic kit cells, and are
-given below in ns from CLK to each output, both at 50 %.
+Every deck that holds the sequencer includes ``build/seq/mimro_seq.spice``,
+which ``make seq`` (part of ``make all``) writes from the flow's run.
+``scripts/flow_netlist.py`` rewrites the flow's ``6_final.v`` into the form
+that ``scripts/seq_netlist.py`` converts, leaving out tap, fill and decap
+cells, which carry no signal, and ``seq_netlist.py --caps`` adds each
+net's total capacitance from the SPEF as one capacitor to VSS. The
+synthesized netlist is kept as ``build/seq/mimro_seq_synth.spice`` for
+comparison. ``flow/seq_compare.sp`` simulates the sequencer alone in
+ngspice for one read with A = 1111, every pin through 300 ohm and the loads
+of section 2 (RD with 26.3 fF). The figures come from one run of ``make
+seq-compare`` on the flow output of section 3 (commit a2e6700, 2 minutes 20
+seconds), schematic kit cells, and are given below in ns from CLK to each
+output, both at 50 %.
 
 ================  =======================  =========  =========  =======================
 Point             Netlist                  CLK to GO  CLK to RD  CLK to A_Q (latest bit)
 ================  =======================  =========  =========  =======================
 ss, 1.62 V, 70 C  synthesized              0.869      1.030      0.918
-ss, 1.62 V, 70 C  routed                   1.321      1.390      1.369
-ss, 1.62 V, 70 C  routed, net capacitance  1.377      1.436      1.412
+ss, 1.62 V, 70 C  routed                   0.786      0.855      0.835
+ss, 1.62 V, 70 C  routed, net capacitance  0.933      0.995      0.979
 ss, 1.1 V, 70 C   synthesized              4.359      5.097      4.581
-ss, 1.1 V, 70 C   routed                   6.009      6.268      6.229
-ss, 1.1 V, 70 C   routed, net capacitance  6.238      6.455      6.409
+ss, 1.1 V, 70 C   routed                   3.939      4.199      4.162
+ss, 1.1 V, 70 C   routed, net capacitance  4.746      4.981      4.959
 ================  =======================  =========  =========  =======================
 
-The routed sequencer is 0.51 ns slower from CLK to GO at ss, 1.62 V, 70 C
-and 1.88 ns slower at 1.1 V, almost all of it in the four clock buffers. The
-access budget gives CLK to GO 1.3 ns at the slow corner, which the routed
-netlist exceeds by 0.08 ns, so the whole-macro access figures read about
-0.5 ns early against a routed sequencer. On attempt 6's output the figures
-were the same except CLK to RD with net capacitance (1.437 ns at 1.62 V and
-6.460 ns at 1.1 V). Attempt 3's output, with RD's register at dfrtp_1, gave
-the same GO and A_Q figures and CLK to RD of 1.482 and 1.548 ns at 1.62 V and 6.749 and 7.032 ns at 1.1 V
-(routed, and with net capacitance).
+With the stock tree (attempt 10) the routed netlist with net capacitance
+gave CLK to GO 1.377 ns at ss, 1.62 V, 70 C and 6.238 ns at 1.1 V. The
+routed sequencer is now 0.064 ns slower than the synthesized one at 1.62 V
+and 0.387 ns at 1.1 V, most of it in the wire of the clock and enable nets.
 
 6. Reset test
 =============
@@ -401,6 +426,8 @@ non-zero when Icarus fails. RST_N must start unknown rather than low,
 because the RTL registers clear on RST_N's falling edge and a reset held low
 from time zero would leave them unknown.
 
-The result is 0 for the RTL and the synthesized netlist (``signoff sim
-signoff/mimro.toml logic_reset``, commit c393904), and 0 for the routed
-``6_final.v`` of section 3, given as an extra argument.
+The RTL instantiates kit delay cells, so the RTL run compiles the kit's
+functional models as well. The result is 0 for the RTL and the synthesized
+netlist (``signoff sim signoff/mimro.toml logic_reset``, commit a2e6700),
+and 0 for the routed ``6_final.v`` of section 3, given as an extra
+argument.

@@ -11,9 +11,12 @@ MIMRO input pin timing
 
 Every input is sampled by the sequencer at the rising edge of CLK, through a
 clock-gating latch and AND gate ahead of the registers, so the registers see
-the clock late and an input may change a little after the CLK pin edge. The
-``input_timing`` bench simulates the sequencer netlist (kit cells) with every
-pin driven through 300 ohm and every output loaded with 10 fF. For each input
+the clock late. A, D, WEN and RST_N's release therefore reach the registers
+through kit delay cells in the RTL (doc/flow.rst, 2), and their windows move
+ahead of the CLK pin edge. The ``input_timing`` bench simulates the
+sequencer netlist that every deck includes, the routed netlist with each
+net's extracted capacitance, with every pin driven through 300 ohm and
+every output loaded with 10 fF. For each input
 it finds by bisection, to within 5 ps (35 ps below 1.5 V), the smallest time
 from the input's change to the CLK edge (setup, recovery) or from the edge to
 the change (hold) at which the access still registers the intended value. A
@@ -21,8 +24,14 @@ negative time means the change may come after the edge (setup) or before it
 (hold). The address bits and data bits are each changed together, and the
 worst bit sets the result.
 
-The figures come from the schematic, from ``make input-timing`` (ss, tt and
-ff, each at 0 and 70 C, at the corner's supply and at 1.1 V).
+RST_N's removal is the smallest time from the edge to RST_N's release at
+which the access is ignored whole (GO and RD low). Because the rising and
+falling paths through the delay cells differ, A, D and WEN are also tested
+with their changes the other way round (``setup_a_fall``, ``hold_a_rise``,
+``setup_d_fall``, ``hold_d_rise``, ``setup_wen_read``, ``hold_wen_read``).
+The figures of section 2 were taken on the synthesized netlist, before the
+delay cells, with the first nine tests only, from ``make input-timing`` (ss,
+tt and ff, each at 0 and 70 C, at the corner's supply and at 1.1 V).
 
 2. Results
 ==========
@@ -80,36 +89,70 @@ drives 16 flops from one gate, so D needs the longest hold.
 3. Limits
 =========
 
-The fast-mode limits below are those that the routed sequencer meets. They
-come from the static timing of the flow's routed layout at ss_100C_1v60 and
-ff_n40C_1v95 with a 5 % derate, where the clock reaches the registers 0.44
-to 1.19 ns after the CLK pin, and were checked by the ``flow`` bench at
-commit c393904 with every setup and hold slack at 0 or more (doc/flow.rst,
-3.1). Each is the worse corner's need plus at least 0.02 ns, rounded up to
-0.05 ns, and none is smaller than the earlier transistor-level limit. The
-flow cannot check the low-voltage limits, because the kit has no Liberty at
-1.1 V. They add a guard band to the worst figures of section 2, and were
-raised where runs of the whole macro showed them short (section 4). These are the
-datasheet's pin limits, in ns.
+The fast-mode limits below are those that the routed sequencer meets in the
+static timing of the flow at ss_100C_1v60 and ff_n40C_1v95 with a 5 %
+derate and every minimum input delay at 0 ns, checked by the ``flow`` bench
+on the run of commit a2e6700 with every setup and hold slack at 0 or more
+(doc/flow.rst, 3.1). Each setup is the worse corner's need plus at least
+0.02 ns, rounded up to 0.05 ns. Every hold and RST_N's removal is 0, with
+needs of -0.07 ns or less at both corners. The low-voltage limits are
+still those of the synthesized netlist, because the routed netlist's
+low-voltage holds are not yet met (section 3.1). These are the datasheet's
+pin limits, in ns.
 
 ================  ================  ===============  =================  ================
 Input             Fast mode, setup  Fast mode, hold  Low-voltage setup  Low-voltage hold
 ================  ================  ===============  =================  ================
-CEN               0.5               0.2              6.5                0.5
-WEN               0.6               1.15             6.5                2.5
-A[3:0]            0.1               1.15             0.5                2.5
-D[15:0]           0.1               1.2              0.5                4.5
-RST_N             0.1 (recovery)    1.9 (removal)    0.5 (recovery)
+CEN               0.95              0                6.5                0.5
+WEN               1.2               0                6.5                2.5
+A[3:0]            1.1               0                0.5                2.5
+D[15:0]           0.8               0                0.5                4.5
+RST_N             2.5 (recovery)    0 (removal)      0.5 (recovery)
 ================  ================  ===============  =================  ================
 
-The figures of section 2 were taken on the synthesized netlist, whose
-registers see the clock through the gating AND gate alone, with no clock
-tree. They and the earlier fast-mode limits derived from them (setup and
-hold: CEN 0.4 and 0.1, WEN 0.6 and 0.3, A[3:0] 0.1 and 0.3, D[15:0] 0.1 and
-0.6, RST_N recovery 0.1, no removal limit) are kept as a record. On the
-routed layout those holds failed by up to 0.82 ns and CEN's setup by
-0.06 ns. RST_N's removal limit is new, because the routed reset tree needs
-RST_N to rise 1.83 ns after the edge at the slow corner.
+The earlier fast-mode limits (setup and hold: CEN 0.5 and 0.2, WEN 0.6 and
+1.15, A[3:0] 0.1 and 1.15, D[15:0] 0.1 and 1.2, RST_N recovery 0.1 and
+removal 1.9) covered the stock clock tree without delay cells.
+
+3.1 Low-voltage holds on the routed netlist
+-------------------------------------------
+
+The ``input_timing`` bench at ss, 1.1 V, with the first ten tests (before
+the tests of the other edge direction were added), on the routed netlist
+of commit a2e6700, gave the figures below in ns (``signoff sim
+signoff/mimro.toml input_timing --corner ss --at vdd=1.1 --at temp=0,70 -j
+2``, 10 minutes, 19.4 CPU-minutes).
+
+=======================  ========  =========
+Test                     0 C       70 C
+=======================  ========  =========
+setup_cen                2.475     1.073
+hold_cen                 -0.978    -0.602
+setup_wen (write)        3.090     1.347
+hold_wen (write)         -0.260    -0.533
+setup_a (rising)         -1.012    -0.021
+hold_a (falling)         -0.260    -0.499
+setup_d (rising)         -0.909    -0.294
+hold_d (falling)         -0.738    -0.294
+recovery_rst             1.073     1.415
+removal_rst              -1.046    -1.388
+=======================  ========  =========
+
+A negative setup of a rising change means that a rising change after the
+edge is still registered, so the hold of a rising change is positive by
+about as much. Hand runs of the same deck at ss, 1.1 V, 0 C confirmed it
+for A[0]: a rising change 1.0 ns after the edge was registered and one
+1.5 ns after it was not, while a falling change at the edge was not
+registered and one 1.0 ns before it was. The hold of A at 1.1 V is
+therefore 1.0 to 1.5 ns, above the 0.5 ns aim, because dlygate4sd3_1 in
+the kit's SPICE models gives 2.0 ns rising and 2.4 ns falling at ss, 1.1 V,
+0 C (0.5 and 0.6 ns at ss, 1.6 V, 100 C, against about 1.0 ns in the
+ss_100C_1v60 Liberty), while the clock reaches the access registers about
+4 ns after the pin. clkdlybuf4s50_1 scales far more with the supply (0.71
+to 0.76 ns at ss, 1.6 V, 100 C, 9.2 to 12.8 ns at ss, 1.1 V, 0 C, 3.1 to
+4.0 ns at ss, 1.1 V, 70 C, in the same models), but with it on every input
+the data hold failed the flow's static timing by 0.06 ns at the slow
+corner, behind the write clock's tree (0.76 ns).
 
 4. Whole-macro check
 ====================

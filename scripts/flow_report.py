@@ -35,7 +35,7 @@ KEPT = {**{f"a_branch[{bit}].delay": "sky130_fd_sc_hd__dlygate4sd3_1" for bit in
         "rst_n_delay_2": "sky130_fd_sc_hd__dlygate4sd3_1",
         "reset_gate": "sky130_fd_sc_hd__and2_1"}
 
-# The worst settle path's slack is printed to 0.01 ns.
+# Slacks are printed to 0.01 ns.
 PRINTED_SLACK = 0.005
 
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
@@ -65,7 +65,12 @@ def worst_slack(body):
         if not match:
             raise ReportError(f"unreadable slack line {line.strip()!r}")
         value = float(match[1])
-        if (value < 0) != (match[2] == "VIOLATED"):
+        violated = match[2] == "VIOLATED"
+        # a slack just under 0 is printed as 0.00 and VIOLATED, and is taken
+        # as the most it can be, half a printed step below 0
+        if value == 0 and violated:
+            value = -PRINTED_SLACK
+        if (value < 0) != violated:
             raise ReportError(f"slack line contradicts itself: {line.strip()!r}")
         values.append(value)
     if not values:

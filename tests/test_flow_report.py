@@ -51,6 +51,11 @@ def test_worst_slack_garbled(body):
         flow_report.worst_slack(body)
 
 
+def test_worst_slack_just_violated():
+    assert flow_report.worst_slack("  0.00   slack (VIOLATED)\n  0.30   slack (MET)\n") == pytest.approx(-0.005)
+    assert flow_report.worst_slack("  0.00   slack (MET)\n") == pytest.approx(0.0)
+
+
 def test_arrival(report):
     assert flow_report.arrival(report["latest go slow"]) == pytest.approx(1.99)
     assert flow_report.arrival(report["earliest go fast"]) == pytest.approx(0.64)
