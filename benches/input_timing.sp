@@ -10,8 +10,10 @@ MIMRO input setup and hold at the sequencer pins
 * t2 and finds by bisection the smallest time from that change to t2
 * (setup, recovery) or from t2 to that change (hold) at which the access
 * still registers the intended value. A write must also load the data
-* register, whose clock is gated by CEN and WEN through a latch. Below 1.5 V every time is stretched
-* 7 times, as the kit cells are about that much slower at 1.1 V.
+* register, whose clock is gated by CEN and WEN through a latch. RST_N is
+* high from the start except in its own two tests, because its release
+* reaches the registers only after two delay cells. Below 1.5 V every time
+* is stretched 7 times, as the kit cells are about that much slower at 1.1 V.
 
 .include build/seq/mimro_seq.spice
 
@@ -42,7 +44,7 @@ vcen cen_src 0 pwl(0 {cen0 * vdd} {tcen - tedge / 2} {cen0 * vdd} {tcen + tedge 
 rcen cen_src cen 300
 vwen wen_src 0 pwl(0 {wen0 * vdd} {twen - tedge / 2} {wen0 * vdd} {twen + tedge / 2} {wen1 * vdd})
 rwen wen_src wen 300
-vrst rst_src 0 pwl(0 0 {trst} 0 {trst + tedge} {vdd})
+vrst rst_src 0 pwl(0 {rst0 * vdd} {trst} {rst0 * vdd} {trst + tedge} {vdd})
 rrst rst_src rst_n 300
 va0 a0_src 0 pwl(0 {adr0 * vdd} {tadr - tedge / 2} {adr0 * vdd} {tadr + tedge / 2} {adr1 * vdd})
 ra0 a0_src a0 300
@@ -444,7 +446,8 @@ end
 set hold_d_value = $hi
 alterparam tdat = 1e-9
 
-* recovery_rst
+* recovery_rst, over a wider range for the two delay cells of RST_N at 1.1 V
+alterparam rst0 = 0
 alterparam dat0 = 0
 alterparam dat1 = 0
 alterparam wen0 = 1
@@ -453,7 +456,7 @@ alterparam cen0 = 0
 alterparam cen1 = 0
 let range = -2 * $scale_value
 set lo = $&range
-let range = 3 * $scale_value
+let range = 5 * $scale_value
 set hi = $&range
 repeat 10
   let mid = ($lo + $hi) / 2
@@ -497,6 +500,7 @@ repeat 10
 end
 set removal_rst_value = $hi
 alterparam trst = 1e-9
+alterparam rst0 = 1
 
 * Each edge of A, D and WEN the other way round, since the rising and
 * falling paths through the delay cells differ

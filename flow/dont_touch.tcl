@@ -5,7 +5,8 @@
 set kept 0
 foreach inst [[ord::get_db_block] getInsts] {
     set master [[$inst getMaster] getName]
-    if { [string match sky130_fd_sc_hd__dlygate* $master] || [$inst getName] eq "reset_gate" } {
+    if { [string match sky130_fd_sc_hd__dlygate* $master] || [string match sky130_fd_sc_hd__clkdlybuf* $master]
+         || [$inst getName] eq "reset_gate" } {
         $inst setDoNotTouch 1
         incr kept
     }

@@ -28,10 +28,10 @@ set_drive 0.3 [all_inputs]
 #                 port        setup
 set pin_limits {
                   cen         0.95
-                  wen         1.2
-                  a[*]        1.1
+                  wen         0.9
+                  a[*]        0.7
                   d[*]        0.8
-                  rst_n       2.5
+                  rst_n       1.7
 }
 foreach {port setup} $pin_limits {
     set_input_delay -clock clk -max [expr {$period - $setup}] [get_ports $port]

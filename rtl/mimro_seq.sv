@@ -45,23 +45,27 @@ module mimro_seq (
     // The registers see the clock late, through the gate and the clock tree,
     // so their data and reset release are delayed inside the macro by kit
     // delay cells, kept by the flow, and the pins need no hold. The enable
-    // latches take CEN and WEN straight from the pins.
+    // latches take CEN and WEN straight from the pins. clkdlybuf4s50 slows
+    // down with the supply at least as much as the clock path, so it covers
+    // the clock at 1.1 V too. D keeps dlygate4sd3_1, which is longer at the
+    // slow Liberty corner, because D's clock also passes the write clock's
+    // tree, and which switches less on the sixteen bits of every write.
     logic [3:0]  a_late;
     logic [15:0] d_late;
     logic        wen_late, rst_n_half, rst_n_late, register_rst_n;
 
     for (genvar i = 0; i < 4; i++) begin : a_branch
-        (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay (.A(a[i]), .X(a_late[i]));
+        (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 delay (.A(a[i]), .X(a_late[i]));
     end
     for (genvar i = 0; i < 16; i++) begin : d_branch
         (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay (.A(d[i]), .X(d_late[i]));
     end
-    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 wen_delay (.A(wen), .X(wen_late));
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 wen_delay (.A(wen), .X(wen_late));
 
     // The registers' removal time is long at the slow corner and their reset
     // net is heavily loaded, so RST_N gets two cells.
-    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 rst_n_delay_1 (.A(rst_n), .X(rst_n_half));
-    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 rst_n_delay_2 (.A(rst_n_half), .X(rst_n_late));
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 rst_n_delay_1 (.A(rst_n), .X(rst_n_half));
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 rst_n_delay_2 (.A(rst_n_half), .X(rst_n_late));
 
     // Reset is asserted at once through the gate's direct input and released
     // only when the delayed copy rises, so the registers and the go flop
