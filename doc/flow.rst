@@ -54,22 +54,23 @@ limit after it, so its maximum input delay is the period less the setup and
 its minimum is the hold. The chip's own flops drive every input, so every
 minimum input delay is 0 ns. A, D and WEN reach their registers, and RST_N
 their reset release, through kit delay cells instantiated in the RTL
-(dlygate4sd3_1, one for each bit of A and D and for WEN, two in series for
-RST_N), so the setups below carry that delay. The enable latches take CEN
+(clkdlybuf4s50_1 for each bit of A and for WEN, two in series for RST_N,
+and dlygate4sd3_1 for each bit of D), so the setups below carry that
+delay. The enable latches take CEN
 and WEN from the pins. RST_N asserts the reset at once through the direct
 input of an and2_1 whose other input is the delayed RST_N, so that input
 has no removal check. The SDC holds the fast-mode pin limits below, in ns,
-each the worse corner's need in the run of section 3 plus at least
+each at least the worse corner's need in the run of section 3 plus
 0.02 ns, rounded up to 0.05 ns.
 
 ===============  ===============  ===============
 Input            Setup            Hold
 ===============  ===============  ===============
 CEN              0.95             0
-WEN              1.2              0
-A[3:0]           1.1              0
+WEN              0.9              0
+A[3:0]           0.7              0
 D[15:0]          0.8              0
-RST_N            2.5 (recovery)   0 (removal)
+RST_N            1.7 (recovery)   0 (removal)
 ===============  ===============  ===============
 
 SAE_RET and DONE come from the transistor-level timer and have no relation
@@ -97,11 +98,12 @@ D_Q[15:0]       3.3         write driver, without the column's wire
 ==========
 
 The figures below come from one run of ``make flow`` (``bash flow/run.sh``)
-with the files of commit a2e6700 (attempt 15 of section 4), on the routed
-layout with the flow's own extraction (OpenRCX) and the schematic decoder
-cells of 3.2. The run took 2 minutes 23 seconds of wall time and 152
-CPU-seconds (138 user, 14 system). The ``flow`` bench reads the reports of
-this run (``signoff sim signoff/mimro.toml flow --corner tt``, 1 second).
+with the files of commit 652bf8a (attempt 17 of section 4, run before a
+comment of the RTL was reworded), on the routed layout with the flow's own
+extraction (OpenRCX) and the schematic decoder cells of 3.2. The run took
+2 minutes 22 seconds of wall time and 151 CPU-seconds (139 user, 12
+system). The ``flow`` bench reads the reports of this run (``signoff sim
+signoff/mimro.toml flow --corner tt``, 1 second).
 
 =====================  =======  =======  ==============================================
 Figure                 Limit    Value    Path that sets it
@@ -109,10 +111,10 @@ Figure                 Limit    Value    Path that sets it
 route_violations       0        0
 derate_pct             5 min    5
 setup_slack_slow_ns    0 min    0.00     borrowing latch
-hold_slack_slow_ns     0 min    0.23     CEN to the access enable latch
+hold_slack_slow_ns     0 min    0.24     CEN to the access enable latch
 setup_slack_fast_ns    0 min    0.00     borrowing latch
-hold_slack_fast_ns     0 min    0.07     WEN to the write enable latch
-wlen_settle_margin_ns  0 min    0.042    A_Q[3] at the slow corner (3.2)
+hold_slack_fast_ns     0 min    0.08     WEN to the write enable latch
+wlen_settle_margin_ns  0 min    0.043    A_Q at the slow corner (3.2)
 =====================  =======  =======  ==============================================
 
 A latch that borrows time reports a slack of 0. ``scripts/flow_report.py``
@@ -128,10 +130,10 @@ registers 1.19 ns after the CLK pin at the slow corner and 0.44 ns at the
 fast corner. The tree is now built on the write clock alone, three
 clkbuf_4 cells for the 16 data registers. CLK drives the two latches and
 two AND gates, and the access clock's AND gate drives its seven flops,
-without buffers. The clock reaches the go flop 0.36 to 0.39 ns after the
-CLK pin at the slow corner and 0.14 to 0.16 ns at the fast corner (from the
-run's ``earliest go`` and ``latest go`` sections), and GO arrives 1.18 to
-1.31 ns and 0.41 to 0.45 ns after it.
+without buffers. The clock reaches the access registers 0.36 to 0.39 ns
+after the CLK pin at the slow corner and 0.14 to 0.16 ns at the fast corner,
+and the data registers 0.76 and 0.27 ns (read from the reports of attempts
+15 and 17), and GO arrives 1.13 to 1.25 ns and 0.39 to 0.43 ns after it.
 
 ``flow/input_needs.tcl`` changes one input at a time, with every other input
 held 5 ns clear of the edge, and takes the setup (recovery) and hold
@@ -141,17 +143,17 @@ needs in the run of section 3 are listed below in ns.
 =======  ===========  ==========  ===========  ==========
 Input    Setup, slow  Hold, slow  Setup, fast  Hold, fast
 =======  ===========  ==========  ===========  ==========
-CEN       0.881       -0.233       0.280       -0.074
-WEN       1.073       -0.241       0.348       -0.072
-A[3:0]    1.025       -0.595       0.293       -0.197
-D[15:0]   0.765       -0.259       0.204       -0.089
-RST_N     2.053       -1.079       0.744       -0.420
+CEN       0.886       -0.236       0.287       -0.076
+WEN       0.847       -0.245       0.300       -0.076
+A[3:0]    0.611       -0.320       0.224       -0.129
+D[15:0]   0.767       -0.258       0.205       -0.089
+RST_N     1.513       -0.640       0.609       -0.332
 =======  ===========  ==========  ===========  ==========
 
 Every hold and RST_N's removal is negative at both corners with the 5 %
 derate. CEN's setup grew from 0.5 to 0.95 ns, because the gating AND gates
 now see the clock straight from the pin, and the flow upsized the enable
-gates on CEN and WEN (inv_8, nor2_4) for the clock-gating check. The
+gates on CEN and WEN (inv_8, nor2_8) for the clock-gating check. The
 low-voltage limits are not checked by the flow, because the kit has no
 Liberty at 1.1 V.
 
@@ -320,11 +322,13 @@ pairs the slow corner with the fast corner's enable delay.
 8  as 7, delay cell at each register input             -0.06..-0.25   -0.08..-0.51   -0.01..-0.02   not read
 9  as 6, limits of section 2, settle check per corner  0.00           0.02           0.12           0.140
 10 as 9, A_Q through the predecoder (3.2)              0.00           0.02           0.12           0.051
-11 RTL delay cells, hold 0, clkbuf_4 tree everywhere  -0.11          -0.35          -0.08          stopped
+11 RTL delay cells, hold 0, clkbuf_4 tree everywhere   -0.11          -0.35          -0.08          stopped
 12 as 11, tree on the write clock only                 -0.39          stopped        stopped        stopped
 13 as 12, CEN setup 1.0, no hold margin                0.00           0.15           0.08           0.051
 14 as 13, setups of the needs of 13, one RST_N cell    0.00           -0.15          -0.00          not read
-15 as 14, two delay cells on RST_N (section 3)         0.00           0.23           0.07           0.042
+15 as 14, two delay cells on RST_N (commit a2e6700)    0.00           0.23           0.07           0.042
+16 as 15, clkdlybuf4s50_1 on every input               0.00           -0.06          -0.00          not read
+17 as 15, clkdlybuf4s50_1 on A, WEN and RST_N          0.00           0.24           0.08           0.043
 == ==================================================  =============  =============  =============  ========
 
 The hold failures of attempts 2 to 8 are the address and data holds, except
@@ -378,6 +382,16 @@ was read.
     removal at the data registers failed by 0.15 ns at the slow corner,
     where the removal time is 0.78 ns. Two delay cells on RST_N
     (attempt 15) give it 1.08 ns of removal slack at the slow corner.
+
+4.4 Delay cells at 1.1 V
+    On attempt 15's netlist the ``input_timing`` bench at ss, 1.1 V, 0 C
+    registered a rising A 1.24 ns and a rising D 1.38 ns after the edge
+    (doc/input_timing.rst, 3.1), because dlygate4sd3_1 gives only 2.0 to
+    2.4 ns there in the kit's SPICE models, about half the clock's
+    insertion. clkdlybuf4s50_1 on every input (attempt 16, whose run
+    stopped in the report) left D's hold at the slow corner 0.058 ns
+    short behind the write clock's tree, so D keeps dlygate4sd3_1 and A,
+    WEN and RST_N take clkdlybuf4s50_1 (attempt 17).
 
 5. Routed and synthesized netlists
 ==================================
