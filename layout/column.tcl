@@ -6,7 +6,7 @@
 # (horizontal), local wiring li.
 
 # Column pitch and column-line positions
-set width   10.8
+set width   5.4
 set height  4.3
 set column  {WBL 0.415 VSS 1.5 VDD 2.2 WBLB 3.295 RBL 4.965}
 
@@ -26,16 +26,21 @@ foreach cell {bitcell8t precharge sense write_driver column} {
 
 array set track $column
 
-# precharge gate and write data share one track right of the column lines
-set track(PCH_N) 5.865
-set track(D)     5.865
+# precharge gate and write data on a free track between WBLB and RBL
+set track(PCH_N) 4.1
+set track(D)     4.1
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
+# ox and oy move a group drawn in another group's coordinates
+set ox 0
+set oy 0
+
 proc r {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    global ox oy
+    box values [expr {$x1 + $ox}]um [expr {$y1 + $oy}]um [expr {$x2 + $ox}]um [expr {$y2 + $oy}]um
     paint $layer
 }
 
@@ -45,6 +50,9 @@ proc square {layer x y size} {
 }
 
 proc tag {layer x y text} {
+    global ox oy
+    set x [expr {$x + $ox}]
+    set y [expr {$y + $oy}]
     box values ${x}um ${y}um ${x}um ${y}um
     label $text c $layer
 }
@@ -295,13 +303,14 @@ set pre_height $top
 save precharge
 
 # ----------------------------------------------------------------------------
-# Sense flop: master and slave in one row, SAE and RST inverters above
+# Sense flop: master, slave and the SAE and RST inverters in three rows
 # ----------------------------------------------------------------------------
 
-# Standard-cell style: n devices below, p devices above, gates on a common
-# 0.7 um grid and drains shared along each strip. Inner nets stay in li and
-# short metal1 in the gap between the strips; SAE, SAEB, RST and RST_N reach
-# their gates on metal1 lines below the n strip and above the p strip.
+# Standard-cell style rows: n devices below, p devices above, gates on a
+# common 0.7 um grid and drains shared along each strip. Inner nets stay in li
+# and short metal1 in the gap between the strips; SAE, SAEB, RST and RST_N
+# reach their gates on metal1 lines below the n strip and above the p strip,
+# from metal2 lanes that run up the column.
 
 # vertical poly contact with an li pad
 proc pad {x y} {
@@ -372,10 +381,8 @@ proc rail {kind x1 x2 y points} {
 }
 
 load sense
-set channels {}
-set pads {}
 
-# Flop row heights
+# Flop row heights, the same in each of the three rows
 set vss_rail  0.185
 set level(d)  0.72
 set level(c)  1.17
@@ -390,72 +397,186 @@ set level(B)  7.25
 set vdd_rail  7.815
 set n_contact [expr {$n_top - 0.21}]
 set p_contact [expr {$p_bottom + 0.21}]
+set row_pitch 8.58
 
-# master with input inverter, slave, output inverter
+# Vertical metal2 tracks in column coordinates. VSS, VDD and RBL are the
+# column lines; M2 carries the master's output up to the slave row.
+array set lane {RST 2.6 RST_N 3.1 M2 3.6 SAE 4.1 SAEB 4.6 Q 5.09}
+
+# Each row is drawn in the coordinates of the one-row flop (master from x
+# 0.45, slave from 5.35, inverters from 5.5) and moved by ox into the column.
+# at gives a lane's x in those coordinates.
+proc at {net} {
+    global lane ox
+    return [expr {$lane($net) - $ox}]
+}
+
+# poly contacts and channels, painted after the poly so it does not override them
+proc finish_row {} {
+    global pads channels
+    foreach {x y} $pads { pad $x $y }
+    foreach channel $channels { r {*}$channel }
+    set pads {}
+    set channels {}
+}
+
+proc row_well {bottom top {spill 0}} {
+    global ox width
+    r nwell [expr {-$ox - $spill}] $bottom [expr {$width - $ox + $spill}] $top
+}
+
+set channels {}
+set pads {}
+
+# ----------------------------------------------------------------------------
+# Row 1: input inverter and master latch
+# ----------------------------------------------------------------------------
+
+set ox 0
+set oy 0
 strip n 0.45 0.35 $n_top -1 {VSS {RBL 0.42} SN {SAEB 0.42} M1 {SAE 0.42} MF {M2 0.42} VSS {RST 0.42} M2 {M1 0.42} VSS}
 strip p 0.45 0.35 $p_bottom 1 {VDD {RBL 1.57} SN {SAE 0.53} M1 {SAEB 0.53} MF {M2 0.53} VDD {RST 1.05} - {M1 1.05} M2}
-strip n 5.35 0.35 $n_top -1 {M2 {SAE 0.64} S1 {SAEB 0.42} SF {S2 0.42} VSS {RST_N 0.84} - {S1 0.84} S2}
-strip p 5.35 0.35 $p_bottom 1 {M2 {SAEB 0.80} S1 {SAE 0.53} SF {S2 0.53} VDD {RST_N 0.80} S2 {S1 0.80} VDD}
-strip n 9.55 0.35 $n_top -1 {VSS {S2 0.84} Q}
-strip p 9.55 0.35 $p_bottom 1 {VDD {S2 2.10} Q}
 
 # Gates shared by both strips, contacted in the gap or below. Above a gap
 # contact the poly takes the p gate's length, so no notch is left under the
 # p gate.
-foreach {x y} [list 2.9 $gap_low 7.1 $gap_low 9.9 $gap_low 4.3 $gap_high 8.5 $gap_high \
-                   0.8 $level(d) 3.6 $level(c) 7.8 $level(c)] {
-    set middle [expr {max($y, $gap_low)}]
-    vertical poly $x [expr {min($y, $n_top)}] $middle 0.15
-    vertical poly $x $middle $p_bottom 0.18
-    lappend pads $x $y
+proc shared_gates {points} {
+    global n_top gap_low p_bottom pads
+    foreach {x y} $points {
+        set middle [expr {max($y, $gap_low)}]
+        vertical poly $x [expr {min($y, $n_top)}] $middle 0.15
+        vertical poly $x $middle $p_bottom 0.18
+        lappend pads $x $y
+    }
 }
 
 # transmission gates, n gates contacted below and p gates above
-foreach {x y} [list 1.5 $level(b) 2.2 $level(a) 5.7 $level(a) 6.4 $level(b)] {
-    vertical poly $x $y $n_top 0.15
-    lappend pads $x $y
-}
-foreach {x y} [list 1.5 $level(A) 2.2 $level(B) 5.7 $level(B) 6.4 $level(A)] {
-    vertical poly $x $p_bottom $y 0.18
-    lappend pads $x $y
+proc split_gates {lower upper} {
+    global n_top p_bottom pads
+    foreach {x y} $lower {
+        vertical poly $x $y $n_top 0.15
+        lappend pads $x $y
+    }
+    foreach {x y} $upper {
+        vertical poly $x $p_bottom $y 0.18
+        lappend pads $x $y
+    }
 }
 
+shared_gates [list 2.9 $gap_low 4.3 $gap_high 0.8 $level(d) 3.6 $level(c)]
+split_gates [list 1.5 $level(b) 2.2 $level(a)] [list 1.5 $level(A) 2.2 $level(B)]
+
 # drains joined across the gap
-foreach x {1.15 1.85 2.55 5.35 6.05 6.75 10.25} {
+foreach x {1.15 1.85 2.55} {
     vertical li $x $n_contact $p_contact 0.17
 }
 
-# M2 and S2 in li, M1 and S1 in metal1
-r li 2.815 [expr {$gap_low - 0.085}] 5.435 [expr {$gap_low + 0.085}]
+# M2 in li, up to the slave row on its lane; M1 in metal1
+r li 2.815 [expr {$gap_low - 0.085}] 4.735 [expr {$gap_low + 0.085}]
 vertical li 3.95 $n_contact $gap_low 0.17
 vertical li 4.65 $gap_low $p_contact 0.17
-r li 7.015 [expr {$gap_low - 0.085}] 9.985 [expr {$gap_low + 0.085}]
-vertical li 8.15 $gap_low $p_contact 0.17
-vertical li 8.85 $n_contact $gap_low 0.17
+via_stack [at M2] $gap_low
 line $gap_high 1.85 4.3 {1.85 4.3}
-line $gap_high 6.05 8.5 {6.05 8.5}
 
 # supplies
-foreach x {0.45 3.25 4.65 7.45 9.55} {
+foreach x {0.45 3.25 4.65} {
     vertical li $x [expr {$vss_rail + 0.1}] $n_contact 0.17
 }
-foreach x {0.45 3.25 7.45 8.85 9.55} {
+foreach x {0.45 3.25} {
     vertical li $x $p_contact [expr {$vdd_rail - 0.1}] 0.17
 }
-rail p 0.2 10.6 $vss_rail {0.5 1.5 2.5 3.5 4.5 5.5 6.5 7.5 8.5 9.5}
-rail n 0.2 10.6 $vdd_rail {0.7 1.7 2.7 3.7 4.7 5.7 6.7 7.7 8.7 9.7}
-r nwell 0 [expr {$p_bottom - 0.18}] $width [expr {$vdd_rail + 0.385}]
+rail p 0.2 5.2 $vss_rail {0.5 1.5 2.5 3.5 4.5}
+rail n 0.2 5.2 $vdd_rail {0.7 1.7 2.7 3.7 4.7}
+row_well [expr {$p_bottom - 0.18}] [expr {$vdd_rail + 0.385}]
+via_stack 1.5 $vss_rail
+via_stack 2.2 $vdd_rail
 
 # gate lines
-line $level(a) 2.2 7.0 {2.2 5.7}
-line $level(b) 1.5 7.5 {1.5 6.4}
-line $level(c) 3.6 5.5 {3.6}
-line $level(c) 6.0 7.8 {7.8}
 line $level(d) 0.8 4.965 {0.8}
-line $level(A) 1.5 7.0 {1.5 6.4}
-line $level(B) 2.2 7.5 {2.2 5.7}
+line $level(c) [at RST] 3.6 {3.6}
+line $level(b) 1.5 [at SAEB] {1.5}
+line $level(a) 2.2 [at SAE] {2.2}
+line $level(A) 1.5 [at SAE] {1.5}
+line $level(B) 2.2 [at SAEB] {2.2}
+square via1 4.965 $level(d) 0.26
+foreach {net side} {RST c SAEB b SAE a SAE A SAEB B} {
+    square via1 [at $net] $level($side) 0.26
+}
 
-# Row of the SAE and RST inverters
+# inner net names
+foreach {net x} {SN 1.15 M1 1.85 MF 2.55} {
+    tag li $x [expr {$gap_low + 0.2}] $net
+}
+tag li 3.3 $gap_low M2
+tag pdiff 3.95 [expr {$p_bottom + 0.3}] X1
+finish_row
+
+# ----------------------------------------------------------------------------
+# Row 2: slave latch and output inverter
+# ----------------------------------------------------------------------------
+
+# The output inverter sits 0.27 um (the diffusion spacing) from the slave's
+# last contact, not on the 0.35 um grid, so the row fits the column. Its well
+# spills 0.02 um past both column edges, where it merges with the
+# neighbour's, to enclose the p diffusion by 0.18 um.
+set ox -5.02
+set oy $row_pitch
+strip n 5.35 0.35 $n_top -1 {M2 {SAE 0.64} S1 {SAEB 0.42} SF {S2 0.42} VSS {RST_N 0.84} - {S1 0.84} S2}
+strip p 5.35 0.35 $p_bottom 1 {M2 {SAEB 0.80} S1 {SAE 0.53} SF {S2 0.53} VDD {RST_N 0.80} S2 {S1 0.80} VDD}
+strip n 9.41 0.35 $n_top -1 {VSS {S2 0.84} Q}
+strip p 9.41 0.35 $p_bottom 1 {VDD {S2 2.10} Q}
+
+shared_gates [list 7.1 $gap_low 9.76 $gap_low 8.5 $gap_high 7.8 $level(c)]
+split_gates [list 5.7 $level(a) 6.4 $level(b)] [list 5.7 $level(B) 6.4 $level(A)]
+
+foreach x {5.35 6.05 6.75 10.11} {
+    vertical li $x $n_contact $p_contact 0.17
+}
+
+# M2 from its lane, S2 in li, S1 in metal1
+line $gap_low 5.35 [at M2] {5.35}
+square via1 [at M2] $gap_low 0.26
+r li 7.015 [expr {$gap_low - 0.085}] 9.845 [expr {$gap_low + 0.085}]
+vertical li 8.15 $gap_low $p_contact 0.17
+vertical li 8.85 $n_contact $gap_low 0.17
+line $gap_high 6.05 8.5 {6.05 8.5}
+via_stack 10.11 $gap_high
+
+foreach x {7.45 9.41} {
+    vertical li $x [expr {$vss_rail + 0.1}] $n_contact 0.17
+}
+foreach x {7.45 8.85 9.41} {
+    vertical li $x $p_contact [expr {$vdd_rail - 0.1}] 0.17
+}
+rail p 5.22 10.22 $vss_rail {5.52 6.52 7.52 8.52 9.52}
+rail n 5.22 10.22 $vdd_rail {5.72 6.72 7.72 8.72 9.72}
+row_well [expr {$p_bottom - 0.18}] [expr {$vdd_rail + 0.385}] 0.02
+via_stack [expr {1.5 - $ox}] $vss_rail
+via_stack [expr {2.2 - $ox}] $vdd_rail
+
+line $level(c) 7.8 [at RST_N] {7.8}
+line $level(b) 6.4 [at SAEB] {6.4}
+line $level(a) 5.7 [at SAE] {5.7}
+line $level(A) 6.4 [at SAE] {6.4}
+line $level(B) 5.7 [at SAEB] {5.7}
+foreach {net side} {RST_N c SAEB b SAE a SAE A SAEB B} {
+    square via1 [at $net] $level($side) 0.26
+}
+
+foreach {net x} {S1 6.05 SF 6.75} {
+    tag li $x [expr {$gap_low + 0.2}] $net
+}
+tag li 7.6 $gap_low S2
+tag ndiff 8.15 [expr {$n_top - 0.2}] X2
+finish_row
+
+# ----------------------------------------------------------------------------
+# Row 3: SAE and RST inverters
+# ----------------------------------------------------------------------------
+
+# drawn at the one-row flop's heights above its first row
+set ox -2.9
+set oy $row_pitch
 set vss_rail0  8.765
 set n_top0     9.65
 set gap0       9.97
@@ -476,47 +597,35 @@ vertical li 6.5 [expr {$p_bottom0 + 0.21}] [expr {$vdd_rail0 - 0.1}] 0.17
 foreach x {5.5 6.0 7.0 7.5} {
     via_stack $x $gap0
 }
-rail p 1.3 7.9 $vss_rail0 {2.3 3.3 4.3 5.3 6.3 7.3}
-rail n 1.9 7.9 $vdd_rail0 {2.7 3.7 4.7 5.7 6.7}
-r nwell 0 [expr {$p_bottom0 - 0.18}] $width [expr {$vdd_rail0 + 0.385}]
-set top [expr {$vdd_rail0 + 0.535}]
+rail p 3.1 8.1 $vss_rail0 {3.4 4.4 5.4 6.4 7.4}
+rail n 3.1 8.1 $vdd_rail0 {3.6 4.6 5.6 6.6 7.6}
+row_well [expr {$p_bottom0 - 0.18}] [expr {$vdd_rail0 + 0.385}]
+via_stack [expr {1.5 - $ox}] $vss_rail0
+via_stack [expr {2.2 - $ox}] $vdd_rail0
+set top [expr {$row_pitch + $vdd_rail0 + 0.535}]
+finish_row
 
-# poly contacts and channels, painted after the poly so it does not override them
-foreach {x y} $pads {
-    pad $x $y
-}
-foreach channel $channels {
-    r {*}$channel
-}
+# ----------------------------------------------------------------------------
+# Lanes
+# ----------------------------------------------------------------------------
 
-# supply and control wires
-foreach y [list $vss_rail $vss_rail0] { via_stack 1.5 $y }
-foreach y [list $vdd_rail $vdd_rail0] { via_stack 2.2 $y }
-square via1 4.965 $level(d) 0.26
-foreach {x y} [list 5.5 $level(c) 6.0 $level(c) 7.0 $level(a) 7.5 $level(b) 7.0 $level(A) 7.5 $level(B)] {
-    square via1 $x $y 0.26
-}
-via_stack 10.25 $gap_high
-wire VSS   1.5   0 $top
-wire VDD   2.2   0 $top
+set ox 0
+set oy 0
+set row2 $row_pitch
+set row3 [expr {$row_pitch + $gap0}]
+wire VSS   1.5  0 $top
+wire VDD   2.2  0 $top
 wire RBL   4.965 0 [expr {$level(d) + 0.2}]
-wire RST   5.5   [expr {$level(c) - 0.2}] [expr {$gap0 + 0.2}]
-wire RST_N 6.0   [expr {$level(c) - 0.2}] $top
-wire SAE   7.0   [expr {$level(a) - 0.2}] $top
-wire SAEB  7.5   [expr {$level(b) - 0.2}] [expr {$gap0 + 0.2}]
-wire Q     10.25 [expr {$gap_high - 0.2}] $top
+wire RST   $lane(RST)   [expr {$level(c) - 0.2}] [expr {$row3 + 0.2}]
+wire RST_N $lane(RST_N) [expr {$row2 + $level(c) - 0.2}] $top
+wire M2    $lane(M2)    [expr {$gap_low - 0.2}] [expr {$row2 + $gap_low + 0.2}]
+wire SAE   $lane(SAE)   [expr {$level(a) - 0.2}] $top
+wire SAEB  $lane(SAEB)  [expr {$level(b) - 0.2}] [expr {$row3 + 0.2}]
+wire Q     $lane(Q)     [expr {$row2 + $gap_high - 0.2}] $top
 set rbl_end [expr {$level(d) + 0.2}]
 
-# inner net names
-foreach {net x} {SN 1.15 M1 1.85 MF 2.55 S1 6.05 SF 6.75} {
-    tag li $x [expr {$gap_low + 0.2}] $net
-}
-tag li 3.3 $gap_low M2
-tag li 7.6 $gap_low S2
-tag pdiff 3.95 [expr {$p_bottom + 0.3}] X1
-tag ndiff 8.15 [expr {$n_top - 0.2}] X2
 set sense_height $top
-array set sense_port {RST_N 6.0 SAE 7.0 Q 10.25}
+array set sense_port [list RST_N $lane(RST_N) SAE $lane(SAE) Q $lane(Q)]
 save sense
 
 # ----------------------------------------------------------------------------
