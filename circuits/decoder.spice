@@ -75,9 +75,9 @@ xdummy   WLEN PBD DRWL DRFOOT VDD_DUMMY VSS dummy_cell
 xpbdload PBD VDD_DUMMY VSS pline_load
 cpbd     PBD    VSS 2.125f
 
-* quarter of the drawn row wire of 16 extracted columns (3.04 fF of RWL and
-* 2.18 fF of RFOOT each); the replica cells add their gates and feet
-cdrwl    DRWL   VSS 12.15f
-cdrfoot  DRFOOT VSS 8.75f
+* quarter of the drawn row wire of 16 extracted columns (1.74 fF of RWL and
+* 1.30 fF of RFOOT each); the replica cells add their gates and feet
+cdrwl    DRWL   VSS 6.96f
+cdrfoot  DRFOOT VSS 5.18f
 
 .ends decoder

@@ -19,11 +19,13 @@ WORDS = 16
 BITS = 16
 ROOT = Path(__file__).resolve().parent
 
-# Wire estimates along the row of columns
-SAE_SEGMENT_UM = 5.0
+# Wire estimates along the row of columns, at the drawn 5.4 um column pitch.
+# The return and PCH_N runs cross all 16 columns (86.4 um) at the first
+# estimate's 62.5 aF/um.
+SAE_SEGMENT_UM = 5.4
 SAE_RUN_FF = 5.0
-SAE_RETURN_FF = 5.0
-PCH_RUN_FF = 5.0
+SAE_RETURN_FF = 5.4
+PCH_RUN_FF = 5.4
 
 
 def bus(name, count, descending=False):

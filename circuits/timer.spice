@@ -25,8 +25,8 @@ xload6  RRBL VDD VSS replica_load
 xload7  RRBL VDD VSS replica_load
 xload8  RRBL VDD VSS replica_load
 xload9  RRBL VDD VSS replica_load
-* wire of the drawn read bitline, 11.7 fF per load (extracted column)
-cwire   RRBL VSS 117f
+* wire of the drawn read bitline, 11.52 fF per load (extracted column)
+cwire   RRBL VSS 115.2f
 
 * low-voltage loads, 4 more (M = 14 with LV = 1), and the discharge stop
 xlv     LV DONE RRBL RRBL_LV REN VDD VSS lv_switch
@@ -34,8 +34,8 @@ xload10 RRBL_LV VDD VSS replica_load
 xload11 RRBL_LV VDD VSS replica_load
 xload12 RRBL_LV VDD VSS replica_load
 xload13 RRBL_LV VDD VSS replica_load
-* wire of the drawn read bitline, 11.7 fF per load (extracted column)
-cwirelv RRBL_LV VSS 46.8f
+* wire of the drawn read bitline, 11.52 fF per load (extracted column)
+cwirelv RRBL_LV VSS 46.08f
 
 * detector and drivers
 xdet    RRBL DONE VDD VSS detector
