@@ -44,23 +44,29 @@ build/seq/mimro_seq.spice: build/seq/mimro_seq.v scripts/seq_netlist.py
 	$(PYTHON) scripts/seq_netlist.py --cells $(CELL_SPICE) build/seq/mimro_seq.v $@
 
 # ----------------------------------------------------------------------------
-# Column layout, drawn by a Magic script and extracted by signoff
+# Column and driver layouts, drawn by one Magic script and extracted by signoff
 # ----------------------------------------------------------------------------
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := column row_driver pch_driver sae_driver
+DRAWN_GDS := $(DRAWN:%=build/layout/%.gds)
 
-layout: build/layout/column.gds
+layout: $(DRAWN_GDS)
 
-build/layout/column.gds: layout/column.tcl
+$(DRAWN_GDS) &: layout/column.tcl
 	@mkdir -p build/layout
-	rm -f $@
+	rm -f $(DRAWN_GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl > build/layout/magic.log 2>&1
-	@test -s $@
+	@for gds in $(DRAWN_GDS); do test -s $$gds || { echo "missing $$gds"; exit 1; }; done
 
-extract: build/extracted/column.spice
+extract: $(DRAWN:%=build/extracted/%.spice)
 
 build/extracted/column.spice: build/layout/column.gds circuits/column.spice signoff/column.toml $(CELL_NETS)
 	signoff extract signoff/column.toml column
+	@test -s $@
+
+build/extracted/%_driver.spice: build/layout/%_driver.gds signoff/column.toml $(CELL_NETS)
+	signoff extract signoff/column.toml $*_driver
 	@test -s $@
 
 plot: doc/column_layout.png
