@@ -53,7 +53,7 @@ DRAWN_GDS := $(DRAWN:%=build/layout/%.gds)
 
 layout: $(DRAWN_GDS)
 
-$(DRAWN_GDS) &: layout/column.tcl
+$(DRAWN_GDS) &: layout/column.tcl layout/drivers.tcl
 	@mkdir -p build/layout
 	rm -f $(DRAWN_GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl > build/layout/magic.log 2>&1

@@ -26,7 +26,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=160)
+    parser.add_argument("--width", type=int, default=90)
     parser.add_argument("--height", type=int, default=1400)
     args = parser.parse_args()
 
