@@ -403,9 +403,9 @@ set row_pitch 8.58
 # column lines; M2 carries the master's output up to the slave row.
 array set lane {RST 2.6 RST_N 3.1 M2 3.6 SAE 4.1 SAEB 4.6 Q 5.09}
 
-# Each row is drawn in the coordinates of the one-row flop (master from x
-# 0.45, slave from 5.35, inverters from 5.5) and moved by ox into the column.
-# at gives a lane's x in those coordinates.
+# Each row keeps the x coordinates of the flop laid out as a single row
+# (master from 0.45, slave from 5.35, inverters from 5.5) and is moved by ox
+# into the column. at gives a lane's x in those coordinates.
 proc at {net} {
     global lane ox
     return [expr {$lane($net) - $ox}]
@@ -574,7 +574,7 @@ finish_row
 # Row 3: SAE and RST inverters
 # ----------------------------------------------------------------------------
 
-# drawn at the one-row flop's heights above its first row
+# drawn at the single-row flop's heights above its first row
 set ox -2.9
 set oy $row_pitch
 set vss_rail0  8.765
