@@ -5,9 +5,9 @@
 """Type out the long stimulus of the whole-macro benches.
 
 Each bench drives every pin of MIMRO through a source resistance with finite
-edges. Inputs change at the falling clock edge; with limits, Stimulus holds
-each input's value only from its setup limit before the clock edge to its hold
-limit after it, which no committed bench uses yet. The outputs are written
+edges. Inputs change once a cycle, at the falling clock edge, except in the
+input-window benches, which hold each input's value only from its setup limit
+before the clock edge to its hold limit after it. The outputs are written
 beside this script and committed with it. With --accuracy or --reset-sweep it
 writes the record of that make target from its signoff runs instead.
 """
@@ -41,7 +41,10 @@ def checkerboard(row, inverse=False):
 
 
 class Stimulus:
-    """Cycles of (kind, address, word); kind is 'write', 'read' or 'idle' (clock stopped)."""
+    """Cycles of (kind, address, word): 'write', 'read', 'idle' (clock stopped) or 'disabled'.
+
+    A disabled cycle clocks a write with CEN high, so no word may change.
+    """
 
     def __init__(self, period_ns, edge_ns, lv, start_ns=None, power_up=True, limits=None):
         self.period = period_ns
@@ -93,32 +96,35 @@ class Stimulus:
                  "LV": self.wave([], self.lv)}
         enable, write, address, data = [], [], {b: [] for b in range(4)}, {b: [] for b in range(BITS)}
 
-        # An input holds its value from its setup limit before the edge to its
-        # hold limit after it, and the complement at all other times. Without
-        # limits, inputs change at the falling clock edge. Inputs and the clock
-        # ramp over the same edge time from their start, so the limits hold
-        # between 50 % points.
+        # Without limits, inputs change at the falling clock edge. With limits,
+        # an input holds its value from its setup limit before the edge to its
+        # hold limit after it, and the complement outside. Where the next value
+        # differs, the input first swaps to its complement at the falling clock
+        # edge, already a breakpoint, so every window has both its edges.
+        # Inputs and the clock ramp over the same edge time from their start,
+        # so the limits hold between 50 % points.
         def present(changes, group, index, level):
             if self.limits:
                 setup, hold = self.limits[group]
-                changes += [(self.rise(index) - setup, level), (self.rise(index) + hold, 1 - level)]
+                changes += [(self.rise(index) - half, 1 - level), (self.rise(index) - setup, level),
+                            (self.rise(index) + hold, 1 - level)]
             else:
                 changes.append((self.rise(index) - half, level))
 
-        # A window that ran into the next cycle's would merge the two values
+        # Each window must sit between the falling clock edges around it
         for group, (setup, hold) in (self.limits or {}).items():
-            if setup + hold <= 0 or setup + hold + self.edge > self.period:
+            if setup + hold < self.edge or setup + self.edge > half or hold + self.edge > half:
                 raise ValueError(f"{group} window of {setup} + {hold} ns does not fit a {self.period} ns cycle")
 
         for index, (kind, row, word) in enumerate(self.cycles):
             if kind == "idle":
                 enable.append((self.rise(index) - half, 1))
                 continue
-            present(enable, "CEN", index, 0)
-            present(write, "WEN", index, int(kind != "write"))
+            present(enable, "CEN", index, int(kind == "disabled"))
+            present(write, "WEN", index, int(kind == "read"))
             for bit in range(4):
                 present(address[bit], "A", index, (row >> bit) & 1)
-            if kind == "write":
+            if kind != "read":
                 for bit in range(BITS):
                     present(data[bit], "D", index, (word >> bit) & 1)
         waves["CEN"] = self.wave(enable, 1)
@@ -199,7 +205,10 @@ def flop_margins(stimulus):
 
 
 def pattern(name, period_ns, edge_ns, lv, max_step_ns, title):
-    stimulus = Stimulus(period_ns, edge_ns, lv, limits=LIMITS_LV if lv else LIMITS_FAST)
+    # Inputs change at the falling edge. Held only within their windows, every
+    # input edge became a breakpoint and a run took a third longer in fast mode,
+    # so the windows have their own short bench (input_window).
+    stimulus = Stimulus(period_ns, edge_ns, lv)
     for inverse in (False, True):
         for row in ORDER:
             stimulus.add("write", row, checkerboard(row, inverse))
@@ -241,6 +250,60 @@ def pattern(name, period_ns, edge_ns, lv, max_step_ns, title):
               "let wrong_kind_wl_peak_mv = vecmax(wrong) * 1000",
               "print bit_errors deselected_wl_peak_mv wrong_kind_wl_peak_mv flop_margin_min_ns flop_margin_min_pct",
               ".endc", ".end", ""]
+    (HERE / f"{name}.sp").write_text("\n".join(lines))
+
+
+# Input-window benches, one for each mode
+WINDOW = {
+    "fast": dict(period=20.0, edge=0.1, lv=0, max_step=1.0, limits=LIMITS_FAST,
+                 title="MIMRO input windows, fast mode, 50 MHz"),
+    "lv": dict(period=200.0, edge=0.5, lv=1, max_step=2.0, limits=LIMITS_LV,
+               title="MIMRO input windows, low-voltage mode, 5 MHz"),
+}
+WINDOW_ROWS = (0b0101, 0b1010)
+WINDOW_WORD = 0x5A3C
+
+
+def input_window(mode):
+    """Every input present only within its setup and hold window around writes, reads and a disabled write."""
+    setting = WINDOW[mode]
+    name = f"input_window_{mode}"
+    stimulus = Stimulus(setting["period"], setting["edge"], setting["lv"], limits=setting["limits"])
+    first, second = WINDOW_ROWS
+    word, other = WINDOW_WORD, WINDOW_WORD ^ 0xFFFF
+
+    # The two rows and the two words are complements, so every input bit
+    # takes both values. The disabled cycle would overwrite the first row.
+    stimulus.add("write", first, word)
+    stimulus.add("read", first, word)
+    stimulus.add("write", second, other)
+    stimulus.add("disabled", first, other)
+    stimulus.add("read", second, other)
+    stimulus.add("read", first, word)
+
+    lines = [setting["title"]] + banner(f"{name}.sp", "every input at its setup and hold limits")
+    lines += [".include circuits/mimro.spice", "", stimulus.supply_source(), ""]
+    lines += drivers(stimulus) + [""] + macro() + [""]
+    lines += [f".tran {setting['edge'] / 5:.4f}n {stimulus.stop:.4f}n 0 {setting['max_step']}n", ""]
+    checks = stimulus.checks()
+    saved = " ".join([f"v(Q{bit})" for bit in range(BITS)] + ["v(VDD)"])
+    lines += [".control", f"save {saved}", "run", "let half = vecmax(v(VDD)) / 2"]
+
+    # A failed measure keeps its old value, so each starts from a value that
+    # no node reaches and the figure is printed only if every one succeeded
+    lines += [f"let {check} = -1000" for check, _, _, _ in checks]
+    lines += [f"meas tran {check} find v(Q{bit}) at={at:.4f}n" for check, at, bit, _ in checks]
+    lines += ["let measured = 0"] + [f"let measured = measured + ({check} gt -100)" for check, _, _, _ in checks]
+
+    # Wrong Q bits late in every cycle, plus one for every read back of a wrong word
+    lines += ["let errors = 0"]
+    for index, (kind, _, _) in enumerate(stimulus.cycles):
+        cycle = [(check, expected) for check, _, _, expected in checks if check.startswith(f"c{index}b")]
+        terms = " + ".join(f"({check} {'lt' if expected else 'gt'} half)" for check, expected in cycle)
+        lines.append(f"let wrong{index} = {terms}")
+        lines.append(f"let errors = errors + wrong{index}" + (f" + (wrong{index} gt 0)" if kind == "read" else ""))
+    lines += ["let bit_errors = errors", f"if measured eq {len(checks)}", "  print bit_errors", "else",
+              f'  echo "input_window: $&measured of {len(checks)} measures succeeded"', "end", ".endc", ".end", ""]
     (HERE / f"{name}.sp").write_text("\n".join(lines))
 
 
@@ -759,6 +822,8 @@ def main():
     reset_during_write("reset_during_write", [0])
     reset_during_write("reset_readback", list(range(WORDS)))
     rbl_margin()
+    input_window("fast")
+    input_window("lv")
 
 
 if __name__ == "__main__":
