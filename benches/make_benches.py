@@ -284,8 +284,11 @@ def input_window(mode):
     lines = [setting["title"]] + banner(f"{name}.sp", "every input at its setup and hold limits")
     lines += [".include circuits/mimro.spice", "", stimulus.supply_source(), ""]
     lines += drivers(stimulus) + [""] + macro() + [""]
-    lines += [f".tran {setting['edge'] / 5:.4f}n {stimulus.stop:.4f}n 0 {setting['max_step']}n", ""]
     checks = stimulus.checks()
+
+    # The run ends just after the last check
+    stop = max(at for _, at, _, _ in checks) + setting["edge"] * 10
+    lines += [f".tran {setting['edge'] / 5:.4f}n {stop:.4f}n 0 {setting['max_step']}n", ""]
     saved = " ".join([f"v(Q{bit})" for bit in range(BITS)] + ["v(VDD)"])
     lines += [".control", f"save {saved}", "run", "let half = vecmax(v(VDD)) / 2"]
 

@@ -218,6 +218,9 @@ def test_input_window_expects_held_and_read_words(deck):
         assert text.index(f"let {name} = -1000") < text.index(next(line for line in text if f" {name} " in line
                                                                     and line.startswith("meas")))
         assert f"let measured = measured + ({name} gt -100)" in text
+    stop = float(next(line for line in text if line.startswith(".tran")).split()[2][:-1])
+    times = [float(line.split("at=")[1][:-1]) for line in text if line.startswith("meas tran ")]
+    assert max(times) < stop
     guard = text.index("if measured eq 96")
     assert text[guard + 1] == "  print bit_errors" and text[guard + 2] == "else"
     assert [line for line in text if "print" in line] == ["  print bit_errors"]
