@@ -32,7 +32,7 @@ export MIMRO_PA_ALLOWANCE_SLOW_NS MIMRO_PA_ALLOWANCE_FAST_NS
 export MIMRO_PB_ALLOWANCE_SLOW_NS MIMRO_PB_ALLOWANCE_FAST_NS
 
 # synthesis to detailed route, two threads
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
         MIMRO_ROOT="$root" NUM_CORES=2 finish > "$work/flow.log" 2>&1; then
     tail -n 40 "$work/flow.log" >&2
     echo "run.sh: the flow failed, see $work/flow.log" >&2
