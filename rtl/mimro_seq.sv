@@ -47,9 +47,11 @@ module mimro_seq (
     // delay cells, kept by the flow, and the pins need no hold. The enable
     // latches take CEN and WEN straight from the pins. clkdlybuf4s50 slows
     // down with the supply at least as much as the clock path, so it covers
-    // the clock at 1.1 V too. D keeps dlygate4sd3_1, which is longer at the
-    // slow Liberty corner, because D's clock also passes the write clock's
-    // tree, and which switches less on the sixteen bits of every write.
+    // the clock at 1.1 V too, and its delay in the kit's SPICE models agrees
+    // with its Liberty. D takes the _2 size, about 0.1 ns longer at the slow
+    // Liberty corner, because D's clock also passes the write clock's tree.
+    // dlygate4sd3_1 is not used: in the SPICE models it gives about half its
+    // Liberty delay, so the data hold that the flow passed failed in SPICE.
     logic [3:0]  a_late;
     logic [15:0] d_late;
     logic        wen_late, rst_n_half, rst_n_late, register_rst_n;
@@ -58,7 +60,7 @@ module mimro_seq (
         (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 delay (.A(a[i]), .X(a_late[i]));
     end
     for (genvar i = 0; i < 16; i++) begin : d_branch
-        (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay (.A(d[i]), .X(d_late[i]));
+        (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_2 delay (.A(d[i]), .X(d_late[i]));
     end
     (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 wen_delay (.A(wen), .X(wen_late));
 

@@ -30,7 +30,7 @@ SETTLE_PORTS = {"rd": "go_to_wlen", "wr": "go_to_wlen", "a_q[0]": "pa_allowance"
 
 # Delay cells and reset gate of the RTL, which the flow must keep as they are
 KEPT = {**{f"a_branch[{bit}].delay": "sky130_fd_sc_hd__clkdlybuf4s50_1" for bit in range(4)},
-        **{f"d_branch[{bit}].delay": "sky130_fd_sc_hd__dlygate4sd3_1" for bit in range(16)},
+        **{f"d_branch[{bit}].delay": "sky130_fd_sc_hd__clkdlybuf4s50_2" for bit in range(16)},
         "wen_delay": "sky130_fd_sc_hd__clkdlybuf4s50_1", "rst_n_delay_1": "sky130_fd_sc_hd__clkdlybuf4s50_1",
         "rst_n_delay_2": "sky130_fd_sc_hd__clkdlybuf4s50_1",
         "reset_gate": "sky130_fd_sc_hd__and2_1"}
