@@ -28,8 +28,8 @@ Q_LOAD_FF = 10
 SENSE_OUT = "sn"
 
 # Input setup and hold limits in ns, (setup, hold), doc/input_timing.rst
-LIMITS_FAST = {"CEN": (0.5, 0.2), "WEN": (0.6, 1.15), "A": (0.1, 1.15), "D": (0.1, 1.2)}
-LIMITS_LV = {"CEN": (6.5, 0.5), "WEN": (6.5, 2.5), "A": (0.5, 2.5), "D": (0.5, 4.5)}
+LIMITS_FAST = {"CEN": (0.95, 0), "WEN": (0.9, 0), "A": (0.7, 0), "D": (0.8, 0)}
+LIMITS_LV = {"CEN": (6.5, 0), "WEN": (15.0, 0), "A": (15.0, 0), "D": (15.0, 0)}
 
 # Complementary rows back to back: 0, 15, 1, 14, ...
 ORDER = [row for pair in zip(range(8), range(15, 7, -1)) for row in pair]

@@ -289,6 +289,14 @@ names the schematic.
     at the columns, or a replica that copies the drawn RBL (11.7 fF of wire
     against its 6 fF estimate) and the flop's setup.
 
+5.10 Replica wire fault left behind by the new extraction
+    After the column was redrawn at 5.4 um, the extracted read bitline
+    carried 11.52 fF a load and the timer's replica wire became 115.2 fF,
+    so ``tests/faults/replica_wire_pf.patch``, written against the 117 fF
+    line, no longer applied to ``circuits/timer.spice`` and the planted
+    fault could not run. The patch now types the 115.2 fF wire as 1.152p,
+    ten times its value, as before.
+
 6. Timing benches
 =================
 
@@ -722,6 +730,26 @@ signoff/mimro.toml BENCH``).
     low-voltage mode, or holds sized at 1.05 V, would add it. The stretch
     row gates nothing.
 
+8.21 Supply current on the routed sequencer and the 5.4 um column
+    ``signoff sim supply`` at tt, 1.8 V on the routed sequencer (its
+    clkbuf_4 tree on the write clock and the delay cells of 10.10 and
+    10.11) and on the column and driver cells drawn at the bit cell's
+    5.4 um pitch gave 165.6 uA with dlygate4sd3_1 on D and 168.2 uA with
+    clkdlybuf4s50_2 on D, against 150 uA (sequencer 37.3, decoder 34.8,
+    timer 38.9, columns 57.3 uA). The narrower column did not lower the
+    columns' share: 53.6 uA on the 10.8 um column, 57.3 uA now, with the
+    sense flop folded in three rows along the column. A copy of the deck
+    with each block's supply split by kind of device (grouped by the nets
+    each device touches; the copy is not kept) gave per
+    column 1.76 uA in the sense flop, 1.27 uA in the write driver, 0.45 uA
+    in the precharge and 0.10 uA in the cells, and in the timer 15.7 uA in
+    the SAE driver, 12.2 uA restoring the replica bitline, 5.3 uA in the
+    PCH_N driver and 3.2 uA in the detector, and in the sequencer 20.8 uA
+    in its 23 flops and 3.8 uA in the three clkbuf_4 cells. A separate
+    ngspice run of the sense inverter alone with a falling read bitline
+    gave 7 to 9 fC a discharge, so its crowbar current is not the sense
+    flop's share. The row stays open (``signoff/pending``).
+
 9. Model and logic bench
 ========================
 
@@ -813,6 +841,39 @@ signoff/mimro.toml model --corner tt``) and from the model in Icarus.
     reference less that delay. The fast-mode margin fell from 0.140 to
     0.051 ns (A_Q[2], slow corner) and the 1.1 V margin from 0.561 to
     0.307 ns (A_Q[1], ff, 0 C), both still met (doc/flow.rst 3.2 and 3.3).
+
+10.9 Flow under a parallel make
+    ``make -j8 all`` started the stock flow's make inside the caller's job
+    server, and its floorplan step stopped with no rule for
+    ``2_1_floorplan.sdc``. ``flow/run.sh`` now starts that make without
+    MAKEFLAGS, MFLAGS and MAKELEVEL, so it runs as from a plain ``make``.
+
+10.10 Delay cells too short at 1.1 V
+    With dlygate4sd3_1 on every register input (attempt 15 of doc/flow.rst
+    4), the ``input_timing`` bench at ss, 1.1 V, 0 C registered a rising A
+    1.0 to 1.5 ns after the clock edge, against the 0.5 ns aim, because
+    the kit's SPICE models give that cell 2.0 to 2.4 ns there while the
+    clock reaches the access registers about 4 ns after the pin.
+    clkdlybuf4s50_1 slows down with the supply as the clock path does
+    (9.2 to 12.8 ns at ss, 1.1 V, 0 C) and now delays A, WEN and RST_N
+    (attempt 17); with it on every input (attempt 16) the data hold failed
+    the flow's slow corner by 0.058 ns behind the write clock's tree.
+
+10.11 Data hold met by the flow and missed in SPICE
+    With dlygate4sd3_1 on D (attempt 17) the flow gave D a hold need of
+    -0.258 ns at the slow corner, but ``input_window_fast`` at ss, with
+    every hold at 0, wrote the complement of the word (83 wrong bits), and
+    ``input_window_lv`` at ss, 1.1 V, 0 C with a 1.5 ns D hold read 17
+    wrong bits; ``input_timing`` at ss, 1.1 V gave a rising D a hold of
+    1.415 ns at 0 C and 0.526 ns at 70 C. The kit's SPICE models give
+    dlygate4sd3_1 about half of its Liberty delay (0.5 to 0.6 ns at ss,
+    1.6 V, 100 C against 1.0 ns), so the flow's check was optimistic. D
+    now takes clkdlybuf4s50_2 (attempt 18), whose SPICE delay agrees with
+    its Liberty: the flow gives D -0.092 ns at the slow corner and -0.039 ns
+    at the fast corner, ``input_window_fast`` reads no wrong bit at ss and
+    ff, ``input_window_lv`` none at ss, 1.1 V, 0 C, and ``input_timing`` at
+    ss, 1.1 V gives every hold -0.60 ns or less at 0 and 70 C. The supply
+    bench rose from 165.6 to 168.2 uA.
 
 11. Leaf schematics
 ===================

@@ -189,7 +189,9 @@ def test_input_window_edges_sit_on_the_limits(deck, limits):
 def test_input_window_cycles():
     sources = deck_sources("input_window_fast")
     rises = [time for time, new in changes(sources["CLK"]) if new == 1]
-    inside = lambda pin, index: level(sources[pin], rises[index] + 0.15)
+    limits = load_benches().LIMITS_FAST
+    # each pin read in the middle of its own window around the edge
+    inside = lambda pin, index: level(sources[pin], rises[index] + (limits[group(pin)][1] - limits[group(pin)][0]) / 2)
     assert [inside("CEN", index) for index in range(6)] == [0, 0, 0, 1, 0, 0]
     assert [inside("WEN", index) for index in range(6)] == [0, 1, 0, 0, 1, 1]
     rows = [sum(inside(f"A{bit}", index) << bit for bit in range(4)) for index in range(6)]
