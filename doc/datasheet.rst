@@ -140,28 +140,27 @@ word; the word being written is then undefined.
 ------------------------
 
 Every input is sampled by the sequencer at the rising edge of CLK. The limits
-below are in ns (doc/input_timing.rst, section 3). The fast-mode limits are
-those that the routed sequencer meets at the flow's slow (ss_100C_1v60) and
-fast (ff_n40C_1v95) Liberty corners with a 5 % derate (``flow`` bench). The
-low-voltage limits come from transistor runs of the synthesized sequencer
-with a guard band, raised where runs of the whole macro showed them short,
-because the kit has no Liberty at 1.1 V. The pattern benches present every
-input only within these limits, so each whole-macro pattern run exercises
-them. The low-voltage limits were
-raised after the first ones (CEN setup 3.0 ns) failed in the macro
-(doc/failures.rst 8.5, doc/input_timing.rst 4). They hold from 1.1 to
-1.3 V. At the slow corner and 0 C the inputs need much longer setup and
-hold below 1.1 V, so the supply must not fall below the range
-(doc/failures.rst 8.20).
+below are in ns (doc/input_timing.rst, section 3). Every hold and RST_N's
+removal is 0, so the chip's own flops can drive every input: A, D, WEN and
+RST_N's release reach the registers through kit delay cells (clkdlybuf4s50)
+that slow down with the supply as the sequencer's clock path does. The
+fast-mode limits are those that the routed sequencer meets at the flow's
+slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5 %
+derate (``flow`` bench). The low-voltage limits come from ngspice runs of
+the routed sequencer at ss and ff, 1.1 V, 0 and 70 C, with a guard band,
+because the kit has no Liberty at 1.1 V. The input-window benches put each
+input's rising and falling change at its setup and at its hold limit around
+writes and reads at every corner in both modes. The limits hold from 1.1 to
+1.3 V in low-voltage mode.
 
 ================  ================  ===============  =================  ================
 Input             Fast mode, setup  Fast mode, hold  Low-voltage setup  Low-voltage hold
 ================  ================  ===============  =================  ================
-CEN               0.5               0.2              6.5                0.5
-WEN               0.6               1.15             6.5                2.5
-A[3:0]            0.1               1.15             0.5                2.5
-D[15:0]           0.1               1.2              0.5                4.5
-RST_N             0.1 (recovery)    1.9 (removal)    0.5 (recovery)
+CEN               0.95              0                6.5                0
+WEN               0.9               0                15                 0
+A[3:0]            0.7               0                15                 0
+D[15:0]           0.8               0                15                 0
+RST_N             1.7 (recovery)    0 (removal)      25 (recovery)      0 (removal)
 ================  ================  ===============  =================  ================
 
 5.2 Read access
@@ -307,16 +306,36 @@ The read waveforms of the far column at ss are shown below, in fast mode at
 ===================
 
 One column of 16 bit cells, its precharge, sense flop and write driver is
-drawn by ``layout/column.tcl`` in Magic at a 10.8 um pitch. The bit cells
-are mirrored in pairs so that VSS and the row lines are shared at the
-abutment, and follow the kit's ordinary logic rules with no SRAM waiver. The
-sense flop is drawn as a standard-cell row. The column has zero DRC errors in
-Magic's full rules and the KLayout deck and matches its schematic in LVS
-(161 devices, 55 ports, ``signoff/column.toml``). Its extraction gives
-11.7 fF of wire on the read bitline and, per column, 3.04 fF on RWL,
-2.18 fF on RFOOT and 2.9 fF on WWL. Every whole-macro bench simulates the
-extracted column, and each replica load of the timer carries the extracted
-read bitline's wire.
+drawn by ``layout/column.tcl`` in Magic at the bit cell's 5.4 um pitch. The
+bit cells are mirrored in pairs so that VSS and the row lines are shared at
+the abutment, and follow the kit's ordinary logic rules with no SRAM waiver.
+The sense flop is folded in three rows along the column, with metal2 lanes
+for its controls. ``layout/drivers.tcl`` draws the row driver at the 4.3 um
+row pitch, so that a row of them abuts the array, the PCH_N driver and the
+SAE driver as cells of their own. Each of the four cells has zero DRC errors
+in Magic's full rules and the KLayout deck and matches its schematic in LVS
+(column 216 devices and 55 ports, row driver 24 devices, PCH_N and SAE
+drivers 11 devices each; ``signoff/column.toml``), and every whole-macro
+bench simulates their extracted netlists. The sizes are given below against
+the column drawn at 10.8 um (commit a57ff17): width and height from the
+bounding box of each built layout in Magic, area as ``signoff run
+signoff/column.toml`` prints it for the drawn cells, and width times height
+for the earlier cells.
+
+=============  ==============  ===========  ==============  ===========
+Cell           Before (um)     Before um2   Now (um)        Now um2
+=============  ==============  ===========  ==============  ===========
+Bit cell       10.8 x 4.3      46.4         5.4 x 4.3       23.2
+Column         10.8 x 98.66    1066         5.44 x 107.24   583.5
+Row driver     not drawn                    40.3 x 4.48     185.6
+PCH_N driver   not drawn                    5.6 x 6.58      37.5
+SAE driver     not drawn                    13.3 x 8.58     115.8
+=============  ==============  ===========  ==============  ===========
+
+The extraction gives 11.52 fF of wire on the read bitline (11.7 fF before)
+and, per column, 1.74 fF on RWL and 1.30 fF on RFOOT (3.04 and 2.18 fF
+before). Each replica load of the timer carries the extracted read
+bitline's wire, and the dummy row a quarter of the row wire of 16 columns.
 
 .. image:: column_layout.png
 

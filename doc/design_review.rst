@@ -316,3 +316,164 @@ select nothing, the dummy row keeps a read row's stages and one more input,
 WLEN to RWL fits its 0.45 ns line at ss, 1.62 V, 70 C, and standby leakage of
 the new gates stays under 10 nA. Extracted wiring, mismatch and the write
 pulse were not part of that review.
+
+5. Review of the drawn column
+=============================
+
+The macro with its drawn column was reviewed by reading its netlists, cells,
+benches, sequencer, flow records, model, datasheet and sign-off
+configurations, by a whole CI run on a clean clone at commit a57ff17, and by
+reruns of whole-macro decks with the routed sequencer in place of the
+synthesized one. The table gives each finding with its fix and the run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The clean-clone CI at commit 8fd50e1 took 421.9 user CPU-minutes
+       and 64.8 minutes on 8 cores. The 22 pattern runs took about 345,
+       a third more in fast mode because every input edge at its setup or
+       hold limit is a breakpoint. On a 2-core machine the run would take
+       about 3.5 hours against CI's 120-minute limit.
+     - serious
+     - The pattern decks change every input once a cycle at the falling
+       clock edge. The input windows are covered by a short bench that
+       puts every input's rising and falling change at its setup and at
+       its hold limit around a write and a read. The ceiling is 420
+       CPU-minutes. The 30-minute aim and the 2-core machine are out of
+       reach with 22 locked whole-macro runs and are recorded as such.
+     - @R21_COVER@
+   * - R22
+     - The pin limits gave holds of 1.15 ns (WEN, A), 1.2 ns (D) and a
+       1.9 ns RST_N removal in fast mode and up to 4.5 ns at 1.1 V, while
+       a kit flop on the same clock changes its output 0.2 to 0.3 ns after
+       the edge at the fast corner.
+     - serious
+     - Kit delay cells in the RTL on the register branches only, kept
+       through the flow by dont_touch: clkdlybuf4s50_1 on A[3:0] and WEN,
+       two in series on RST_N with an and2_1 that asserts reset at once,
+       and clkdlybuf4s50_2 on D[15:0] (doc/failures.rst 10.10, 10.11). The
+       SDC gives every input a minimum input delay of 0 ns. Every hold and
+       RST_N's removal is 0 ns in both modes.
+     - ``flow`` bench (hold slack 0.09 ns slow, 0.04 ns fast);
+       ``input_window_fast`` and ``input_window_lv`` at every corner;
+       ``input_timing`` at ss and ff, 1.1 V, 0 and 70 C (doc/input_timing.rst
+       3.1)
+   * - R23
+     - Every whole-macro deck and the model's path deck simulated the
+       synthesized sequencer. The routed one, with nine clkbuf_16 cells,
+       gave 189.1 uA in the supply deck at tt, 1.8 V, and the low-voltage
+       pattern at ss, 1.1 V, 0 C selected wrong rows from the 50th access
+       on, because the clock reached the registers 1.88 ns later.
+     - fatal
+     - ``build/seq/mimro_seq.spice`` is the routed netlist, with each
+       routed net's capacitance from the flow's SPEF, written by ``make
+       all`` before ``signoff run``; tap, fill and decap cells are left out
+       (doc/flow.rst 5). The clock tree is three clkbuf_4 cells on the write
+       clock only.
+     - Every whole-macro row and the model rows of the clean-clone run;
+       ``pattern_lv`` at ss, 1.1 V, 0 C on the routed netlist: 0 bits,
+       smallest flop margin 3.18 ns
+   * - R24
+     - The supply bench gave 147.8 uA against 150 uA, with a column of
+       10.8 um whose bit cell was drawn at that width, about twice what its
+       eight devices need, so every row line and the SAE line were twice as
+       long as needed.
+     - serious
+     - Bit cell and column redrawn at 5.4 um: bit cell 5.4 by 4.3 um
+       (23.2 um2, was 10.8 by 4.3 um, 46.4 um2), column 5.44 by 107.2 um
+       (583 um2, was 10.8 by 98.7 um, 1066 um2), with the sense flop in
+       three rows along the column; replica loads, dummy-row and SAE wires
+       from the new extraction. The supply current was not brought down:
+       168.2 uA at tt, 1.8 V (doc/failures.rst 8.21).
+     - ``column`` checks of ``signoff/column.toml`` (area); supply row
+       open in ``signoff/pending``
+   * - R25
+     - ``column_read`` drove the drawn column through driver cells with no
+       layout, so signoff judged ``column_rbl_margin`` on the schematic.
+     - minor
+     - Row, PCH_N and SAE drivers drawn as cells of their own in
+       ``layout/drivers.tcl``, each with its layout key in both
+       configurations, so ``column_read`` and every whole-macro bench
+       simulate them extracted.
+     - ``signoff/column.toml``: zero DRC errors and an LVS match for
+       the column and the three drivers, ``column_rbl_margin`` on drawn
+       cells; planted open select track in the row driver caught by LVS
+   * - R26
+     - The stretch point at ss, 1.0 V, 0 C gave no figure, because with
+       the inputs held only within the 1.1 V limits no access registered.
+     - minor
+     - The pattern decks change inputs at the falling edge, and the delay
+       cells of R22 track the clock path as the supply falls.
+     - @R26_COVER@
+
+6. Review of the input timing plan
+==================================
+
+The plan for delay cells on the sequencer's inputs and a clock tree of small
+buffers was reviewed before it was built, together with the plan of the
+march-test mode that will share the input path. The findings that bear on
+the input timing and the routed sequencer are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - On the routed netlist at tt, 1.8 V, 50 MHz the clkbuf_16 stages
+       (about 0.17 pJ a cycle each), a delay cell per input, a march
+       multiplexer and comparator gates on Q would bring the supply to
+       about 182 uA against 150 uA.
+     - fatal
+     - Clock tree of clkbuf_4 and smaller cells on the write clock alone
+       (three cells built); the sequencer draws 37.3 uA, inside its 40 uA
+       line. The supply row is still missed on the routed netlist
+       (168.2 uA, doc/failures.rst 8.21). The march multiplexer and
+       comparator are not built yet.
+     - ``supply`` at tt, 1.8 V with its block shares; open in
+       ``signoff/pending``
+   * - R28
+     - A minimum input delay of 0 ns alone leaves the slow-corner hold slack
+       at -1.12 ns (A), -1.15 ns (D) and -1.83 ns (RST_N removal), and the
+       flow's repair inserts nothing with unbuffered ports.
+     - serious
+     - The RTL's delay cells give the input paths their hold, and the
+       flow is asked for no hold margin above 0 (HOLD_SLACK_MARGIN 0), so
+       its repair inserts nothing on the port nets.
+     - ``flow`` bench: every setup and hold slack 0 or more at both
+       corners with the 5 % derate
+   * - R29
+     - The march engine, its multiplexer and the routed netlist would add
+       about 1,850 devices to every whole-macro run, about 45 % more time.
+     - serious
+     - Decks with TM tied low will leave out the engine's registers and
+       pattern logic, whose clock is gated off. The march-test mode is not
+       built yet.
+     - open, ``march_test`` in ``signoff/pending``
+   * - R30
+     - The model's clock-to-GO came from the synthesized netlist while the
+       transistors would move to the routed one, raising the model error to
+       about 15 % at fs, 0 C.
+     - serious
+     - The model's path deck includes the routed netlist, and the
+       model bench's cell list holds the routed netlist's kit cells.
+     - @R30_COVER@
+   * - R31
+     - A minimum input delay of 0 ns on Q at the march comparator would
+       make the repair add about 1.1 ns of hold buffers on 16 Q nets.
+     - minor
+     - Q's minimum input delay at the comparator is the fastest access at
+       the fast corner. The march-test mode is not built yet.
+     - open, ``march_test`` in ``signoff/pending``

@@ -55,7 +55,7 @@ its minimum is the hold. The chip's own flops drive every input, so every
 minimum input delay is 0 ns. A, D and WEN reach their registers, and RST_N
 their reset release, through kit delay cells instantiated in the RTL
 (clkdlybuf4s50_1 for each bit of A and for WEN, two in series for RST_N,
-and dlygate4sd3_1 for each bit of D), so the setups below carry that
+and clkdlybuf4s50_2 for each bit of D), so the setups below carry that
 delay. The enable latches take CEN
 and WEN from the pins. RST_N asserts the reset at once through the direct
 input of an and2_1 whose other input is the delayed RST_N, so that input
@@ -97,12 +97,12 @@ D_Q[15:0]       3.3         write driver, without the column's wire
 3. Results
 ==========
 
-The figures below come from one run of ``make flow`` (``bash flow/run.sh``)
-with the files of commit 652bf8a (attempt 17 of section 4, run before a
-comment of the RTL was reworded), on the routed layout with the flow's own
-extraction (OpenRCX) and the schematic decoder cells of 3.2. The run took
-2 minutes 22 seconds of wall time and 151 CPU-seconds (139 user, 12
-system). The ``flow`` bench reads the reports of this run (``signoff sim
+The figures below come from the flow step of one ``make all`` (``bash
+flow/run.sh``) with the files of commit 71455e1 (attempt 18 of section 4),
+on the routed layout with the flow's own extraction (OpenRCX) and the
+schematic decoder cells of 3.2. Attempt 17's run took 2 minutes 22 seconds
+of wall time and 151 CPU-seconds (139 user, 12 system); attempt 18's was
+not timed. The ``flow`` bench reads the reports of the run (``signoff sim
 signoff/mimro.toml flow --corner tt``, 1 second).
 
 =====================  =======  =======  ==============================================
@@ -111,10 +111,10 @@ Figure                 Limit    Value    Path that sets it
 route_violations       0        0
 derate_pct             5 min    5
 setup_slack_slow_ns    0 min    0.00     borrowing latch
-hold_slack_slow_ns     0 min    0.24     CEN to the access enable latch
+hold_slack_slow_ns     0 min    0.09     D[5] to its data register
 setup_slack_fast_ns    0 min    0.00     borrowing latch
-hold_slack_fast_ns     0 min    0.08     WEN to the write enable latch
-wlen_settle_margin_ns  0 min    0.043    A_Q at the slow corner (3.2)
+hold_slack_fast_ns     0 min    0.04     D[0] to its data register
+wlen_settle_margin_ns  0 min    0.041    A_Q[3] at the slow corner (3.2)
 =====================  =======  =======  ==============================================
 
 A latch that borrows time reports a slack of 0. ``scripts/flow_report.py``
@@ -143,19 +143,21 @@ needs in the run of section 3 are listed below in ns.
 =======  ===========  ==========  ===========  ==========
 Input    Setup, slow  Hold, slow  Setup, fast  Hold, fast
 =======  ===========  ==========  ===========  ==========
-CEN       0.886       -0.236       0.287       -0.076
-WEN       0.847       -0.245       0.300       -0.076
-A[3:0]    0.611       -0.320       0.224       -0.129
-D[15:0]   0.767       -0.258       0.205       -0.089
-RST_N     1.513       -0.640       0.609       -0.332
+CEN       0.881       -0.233       0.280       -0.073
+WEN       0.844       -0.241       0.286       -0.072
+A[3:0]    0.571       -0.262       0.209       -0.105
+D[15:0]   0.468       -0.092       0.144       -0.039
+RST_N     1.454       -0.553       0.586       -0.292
 =======  ===========  ==========  ===========  ==========
 
 Every hold and RST_N's removal is negative at both corners with the 5 %
 derate. CEN's setup grew from 0.5 to 0.95 ns, because the gating AND gates
 now see the clock straight from the pin, and the flow upsized the enable
-gates on CEN and WEN (inv_8, nor2_8) for the clock-gating check. The
+gates on CEN and WEN (inv_8, nor2_4) for the clock-gating check, and put a
+buf_12 with two buf_2 on the registers' reset net. The setups of the SDC
+are kept above the needs of this run, which fell with attempt 18. The
 low-voltage limits are not checked by the flow, because the kit has no
-Liberty at 1.1 V.
+Liberty at 1.1 V; they come from ngspice runs (doc/input_timing.rst 3.1).
 
 3.2 Address and flags before WLEN
 ---------------------------------
@@ -329,6 +331,7 @@ pairs the slow corner with the fast corner's enable delay.
 15 as 14, two delay cells on RST_N (commit a2e6700)    0.00           0.23           0.07           0.042
 16 as 15, clkdlybuf4s50_1 on every input               0.00           -0.06          -0.00          not read
 17 as 15, clkdlybuf4s50_1 on A, WEN and RST_N          0.00           0.24           0.08           0.043
+18 as 17, clkdlybuf4s50_2 on D (commit 71455e1)        0.00           0.09           0.04           0.041
 == ==================================================  =============  =============  =============  ========
 
 The hold failures of attempts 2 to 8 are the address and data holds, except
@@ -390,8 +393,14 @@ was read.
     2.4 ns there in the kit's SPICE models, about half the clock's
     insertion. clkdlybuf4s50_1 on every input (attempt 16, whose run
     stopped in the report) left D's hold at the slow corner 0.058 ns
-    short behind the write clock's tree, so D keeps dlygate4sd3_1 and A,
-    WEN and RST_N take clkdlybuf4s50_1 (attempt 17).
+    short behind the write clock's tree, so D kept dlygate4sd3_1 and A,
+    WEN and RST_N took clkdlybuf4s50_1 (attempt 17). On attempt 17 the
+    input-window benches wrote wrong data at ss in both modes, because
+    dlygate4sd3_1 gives in the SPICE models about half its Liberty delay
+    at the slow corner too (doc/failures.rst 10.11). D now takes
+    clkdlybuf4s50_2 (attempt 18), about 0.1 ns longer than the _1 size at
+    the slow Liberty corner, which meets the flow's hold at both corners
+    and the holds in ngspice in both modes.
 
 5. Routed and synthesized netlists
 ==================================

@@ -92,137 +92,99 @@ drives 16 flops from one gate, so D needs the longest hold.
 The fast-mode limits below are those that the routed sequencer meets in the
 static timing of the flow at ss_100C_1v60 and ff_n40C_1v95 with a 5 %
 derate and every minimum input delay at 0 ns, checked by the ``flow`` bench
-on the run of commit a2e6700 with every setup and hold slack at 0 or more
-(doc/flow.rst, 3.1). Each setup is the worse corner's need plus at least
+on the run of commit 71455e1 with every setup and hold slack at 0 or more
+(doc/flow.rst, 3.1). Each setup is at least the worse corner's need plus
 0.02 ns, rounded up to 0.05 ns. Every hold and RST_N's removal is 0, with
-needs of -0.07 ns or less at both corners. The low-voltage limits are
-still those of the synthesized netlist, because the routed netlist's
-low-voltage holds are not yet met (section 3.1). These are the datasheet's
-pin limits, in ns.
+needs of -0.039 ns or less at both corners. The low-voltage limits are the
+worst needs of the ngspice runs of section 3.1 with a guard band: setups
+rounded up with at least 2.5 ns to spare, holds 0. These are the
+datasheet's pin limits, in ns.
 
 ================  ================  ===============  =================  ================
 Input             Fast mode, setup  Fast mode, hold  Low-voltage setup  Low-voltage hold
 ================  ================  ===============  =================  ================
-CEN               0.95              0                6.5                0.5
-WEN               1.2               0                6.5                2.5
-A[3:0]            1.1               0                0.5                2.5
-D[15:0]           0.8               0                0.5                4.5
-RST_N             2.5 (recovery)    0 (removal)      0.5 (recovery)
+CEN               0.95              0                6.5                0
+WEN               0.9               0                15                 0
+A[3:0]            0.7               0                15                 0
+D[15:0]           0.8               0                15                 0
+RST_N             1.7 (recovery)    0 (removal)      25 (recovery)      0 (removal)
 ================  ================  ===============  =================  ================
 
-The earlier fast-mode limits (setup and hold: CEN 0.5 and 0.2, WEN 0.6 and
-1.15, A[3:0] 0.1 and 1.15, D[15:0] 0.1 and 1.2, RST_N recovery 0.1 and
-removal 1.9) covered the stock clock tree without delay cells.
+The earlier limits (fast mode, setup and hold: CEN 0.5 and 0.2, WEN 0.6
+and 1.15, A[3:0] 0.1 and 1.15, D[15:0] 0.1 and 1.2, RST_N recovery 0.1 and
+removal 1.9; low-voltage: CEN 6.5 and 0.5, WEN 6.5 and 2.5, A[3:0] 0.5 and
+2.5, D[15:0] 0.5 and 4.5, RST_N recovery 0.5) covered the synthesized
+sequencer without delay cells.
 
-3.1 Low-voltage holds on the routed netlist
+3.1 Low-voltage needs on the routed netlist
 -------------------------------------------
 
-The ``input_timing`` bench at ss, 1.1 V, with the first ten tests (before
-the tests of the other edge direction were added), on the routed netlist
-of commit a2e6700, gave the figures below in ns (``signoff sim
-signoff/mimro.toml input_timing --corner ss --at vdd=1.1 --at temp=0,70 -j
-2``, 10 minutes, 19.4 CPU-minutes).
+The ``input_timing`` bench at 1.1 V on the routed netlist of commit
+71455e1 (``signoff sim signoff/mimro.toml input_timing --corner ss --at
+vdd=1.1 --at temp=0,70 -j 2``, and the same at ff) gave the figures below
+in ns. These are the low-voltage runs of ``make input-timing``; its
+fast-mode runs and its tt runs were not made on this netlist.
 
-=======================  ========  =========
-Test                     0 C       70 C
-=======================  ========  =========
-setup_cen                2.475     1.073
-hold_cen                 -0.978    -0.602
-setup_wen (write)        3.090     1.347
-hold_wen (write)         -0.260    -0.533
-setup_a (rising)         -1.012    -0.021
-hold_a (falling)         -0.260    -0.499
-setup_d (rising)         -0.909    -0.294
-hold_d (falling)         -0.738    -0.294
-recovery_rst             1.073     1.415
-removal_rst              -1.046    -1.388
-=======================  ========  =========
+=======================  ========  =========  ========  =========
+Test                     ss, 0 C   ss, 70 C   ff, 0 C   ff, 70 C
+=======================  ========  =========  ========  =========
+setup_cen                   2.475      1.073
+hold_cen                   -0.978     -0.602
+setup_wen                   7.294      2.099
+hold_wen                  -11.334     -3.199
+setup_wen_read             11.327      3.261
+hold_wen_read              -7.267     -2.071
+setup_a                     9.892      2.611
+hold_a                     -6.856     -1.798
+setup_a_fall                7.089      1.928
+hold_a_rise                -9.523     -2.516
+setup_d                    10.097      2.372
+hold_d                    -11.300     -2.652
+setup_d_fall               11.737      2.851
+hold_d_rise                -9.830     -2.242
+recovery_rst               21.602      6.337
+removal_rst               -13.966     -6.275
+=======================  ========  =========  ========  =========
 
-A negative setup of a rising change means that a rising change after the
-edge is still registered, so the hold of a rising change is positive by
-about as much. Hand runs of the same deck at ss, 1.1 V, 0 C confirmed it
-for A[0]: a rising change 1.0 ns after the edge was registered and one
-1.5 ns after it was not, while a falling change at the edge was not
-registered and one 1.0 ns before it was. The hold of A at 1.1 V is
-therefore 1.0 to 1.5 ns, above the 0.5 ns aim, because dlygate4sd3_1 in
-the kit's SPICE models gives 2.0 ns rising and 2.4 ns falling at ss, 1.1 V,
-0 C (0.5 and 0.6 ns at ss, 1.6 V, 100 C, against about 1.0 ns in the
-ss_100C_1v60 Liberty), while the clock reaches the access registers about
-4 ns after the pin. clkdlybuf4s50_1 scales far more with the supply (0.71
-to 0.76 ns at ss, 1.6 V, 100 C, 9.2 to 12.8 ns at ss, 1.1 V, 0 C, 3.1 to
-4.0 ns at ss, 1.1 V, 70 C, in the same models), but with it on every input
-the data hold failed the flow's static timing by 0.06 ns at the slow
-corner, behind the write clock's tree (0.76 ns).
+Every hold and RST_N's removal is -0.29 ns or less, so the holds are 0.
+The setups are long, because clkdlybuf4s50 on A, D, WEN and RST_N gives
+9 to 13 ns at ss, 1.1 V, 0 C; the low-voltage cycle is 200 ns. On attempt
+15 of doc/flow.rst 4, with dlygate4sd3_1 on every input, the same bench at
+ss, 1.1 V, 0 C registered a rising A 1.0 to 1.5 ns after the edge, and on
+attempt 17, with dlygate4sd3_1 on D only, a rising D 1.415 ns after it
+(0.526 ns at 70 C), against the 0.5 ns aim (doc/failures.rst 10.10,
+10.11).
 
 4. Whole-macro check
 ====================
 
-The pattern benches present each input's new value only from its setup
-limit before the clock edge to its hold limit after it, and its complement
-at all other times, so every access of ``pattern_fast`` and ``pattern_lv``
-runs at the limits of section 3 (``benches/make_benches.py`` carries them).
-Input edges ramp over the same time as the clock, and the limits hold
-between the 50 % points.
+The pattern benches change every input once a cycle, at the falling clock
+edge, about half a cycle from either edge. The input windows are checked
+by ``input_window_fast`` and ``input_window_lv`` (``benches/make_benches.py``
+writes them with the limits of section 3): six cycles (a write of 0x5A3C
+to row 5, its read, a write of 0xA5C3 to row 10, a disabled write to
+row 5, and reads of rows 10 and 5), in which every input holds its value
+only from its setup limit before the clock edge to its hold limit after
+it and its complement at all other times, so that each input's rising and
+falling change sits at its setup limit and at its hold limit around a
+write and a read. Input edges ramp over the same time as the clock, and
+the limits hold between the 50 % points. The benches print the wrong Q
+bits of the six cycles, a project row at 0 at every corner in each mode
+(the low-voltage one at 1.1 V). On commit 71455e1 both read no wrong bit
+at ss and ff (fast mode) and at ss, 1.1 V, 0 C, in hand runs of one
+thread each; the clean-clone run of the README covers every corner.
 
 The first low-voltage limits (setup 3.0 ns for CEN and 4.0 ns for WEN, hold
 1.0 ns for WEN and 1.2 ns for A[3:0]) were the worst figures of section 2
 with a guard band. With inputs held only within them, ``pattern_lv`` at ss,
-1.1 V, 0 C read wrong words (doc/failures.rst 8.5). Short runs of the macro
-at that point showed CEN reaching the gating latch after CLK had risen, so
-3.0 ns of CEN setup is too short in the macro, and address and WEN holds
-too short for a change from 0 to 1, which the bench of section 1 does not
-exercise. The limits were raised to 6.5 ns of setup for CEN and WEN and
-2.5 ns of hold for WEN and A[3:0]. Why the bench of section 1 gives a
-shorter CEN setup than the macro needs was not traced.
+1.1 V, 0 C read wrong words (doc/failures.rst 8.5), and the limits were
+raised. Why the bench of section 1 then gave a shorter CEN setup than the
+macro needed was not traced. ``pattern_lv`` at ss, 1.1 V, 0 C on the
+routed netlist of attempt 17 (dlygate4sd3_1 on D, the netlist of the
+merge before commit 71455e1) read no wrong bit, with a smallest flop
+margin of 3.18 ns (55.4 %).
 
-With the limits of section 3, both pattern benches read no wrong bit at any
-of their points in the clean-clone CI run at commit 8fd50e1 (extracted
-column), listed below with the smallest flop margin over every read and the
-time from the start of each run's deck to the end of its log (one ngspice
-thread a run, seven runs at a time, so about its CPU time).
-
-===========  ======  =====  =====  ====  ==============  =======
-Mode         Corner  VDD    Temp   Bits  Flop margin     Run
-                     (V)    (C)          (ns, %)         (s)
-===========  ======  =====  =====  ====  ==============  =======
-fast         tt      1.8    25     0     0.277, 35.4     853
-fast         tt      1.8    0      0     0.338, 42.3     890
-fast         tt      1.8    70     0     0.251, 36.0     850
-fast         ss      1.62   0      0     0.573, 43.3     860
-fast         ss      1.62   70     0     0.419, 33.6     807
-fast         ff      1.98   0      0     0.262, 55.3     1,014
-fast         ff      1.98   70     0     0.270, 54.8     876
-fast         sf      1.62   0      0     0.417, 46.5     896
-fast         sf      1.62   70     0     0.352, 42.8     851
-fast         fs      1.62   0      0     0.398, 39.7     876
-fast         fs      1.62   70     0     0.337, 33.1     811
-low-voltage  tt      1.1    0      0     1.440, 43.8     1,093
-low-voltage  tt      1.1    70     0     1.377, 52.8     1,018
-low-voltage  ss      1.1    0      0     2.530, 42.8     1,077
-low-voltage  ss      1.1    70     0     2.000, 47.0     1,028
-low-voltage  ff      1.1    0      0     0.985, 45.5     1,009
-low-voltage  ff      1.1    70     0     0.907, 51.8     951
-low-voltage  sf      1.1    0      0     1.838, 43.1     1,124
-low-voltage  sf      1.1    70     0     1.140, 46.9     1,066
-low-voltage  fs      1.1    0      0     2.000, 47.1     1,073
-low-voltage  fs      1.1    70     0     1.718, 45.7     1,017
-===========  ======  =====  =====  ====  ==============  =======
-
-With inputs changed at the falling clock edge, as before, hand runs of the
-decks of commit 37e15af with one thread each gave a smallest flop margin of
-0.369 ns (52.9 %) in 651 CPU-seconds in fast mode at tt, 1.8 V, 25 C, and
-1.409 ns (46.9 %) in 866 CPU-seconds in low-voltage mode at tt, 1.1 V, 25 C.
-Presenting inputs at their limits thus lowers the fast-mode margin at tt by
-92 ps and costs about a third more CPU time in fast mode and a fifth more in
-low-voltage mode, because every input edge is a breakpoint (doc/failures.rst
-8.15).
-
-At ss, 1.1 V, 0 C the pattern also reads no wrong bit with the CEN and WEN
-setup cut to 5.0 ns (hand run, smallest flop margin 2.66 ns), so those two
-limits carry at least 1.5 ns of guard there. Below 1.1 V the inputs need far
-more: at ss, 0 C the pattern fails at 1.05 V with these limits, because
-the windows of WEN, A[3:0] and D[15:0] are too short there, and D[15:0]
-still fails with 10 ns of setup and 5 ns of hold. The stretch row at 1.0 V
-gave no figure (doc/failures.rst 8.20).
-The limits above apply from 1.1 to 1.3 V, with little guard in supply at
-the slow corner.
+Below 1.1 V the synthesized sequencer's windows were too short at the slow
+corner (doc/failures.rst 8.20); the stretch row at 1.0 V now runs with
+inputs changed at the falling edge. The limits above apply from 1.1 to
+1.3 V.

@@ -19,9 +19,10 @@ The row decoder folds the wordline enable and the access kind into the high-orde
 lines, so an access switches one line that runs past four rows, and each row has one NAND2
 for its read wordline and read foot and one for its write wordline. RST_N ends the wordline
 enable directly, so a reset during a write cannot select another row. The bit column of 16
-cells with its precharge, sense flop and write driver is drawn by a Magic script
-(`layout/column.tcl`), and every whole-macro bench simulates its extracted netlist. The
-datasheet is doc/datasheet.rst.
+cells with its precharge, sense flop and write driver is drawn at the bit cell's 5.4 um pitch
+by a Magic script (`layout/column.tcl`), with the row, PCH_N and SAE drivers as cells of their
+own (`layout/drivers.tcl`), and every whole-macro bench simulates their extracted netlists and
+the sequencer as routed by the kit's OpenROAD flow. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -118,24 +119,24 @@ The macro's pins are listed below. All inputs are sampled at the rising edge of 
 | RST_N   | input     | Asynchronous reset of the sequencer and the output flops, active low |
 
 Setup and hold times of the inputs are given below in ns (doc/input_timing.rst, section 3).
-The fast-mode limits are those that the routed sequencer meets at the flow's slow and fast
-Liberty corners with a 5 % derate (`flow` bench); the low-voltage limits come from transistor
-runs of the synthesized sequencer with a guard band, raised where runs of the whole macro showed
-them short, because the kit has no Liberty at 1.1 V. LV is changed only while CEN is high, at
-least one cycle ahead of the next access.
-The pattern benches present every input only within these limits, so each whole-macro
-pattern run exercises them. The low-voltage limits were raised after the first ones (CEN
-setup 3.0 ns) failed in the macro (doc/failures.rst 8.5). They hold from 1.1 to 1.3 V; at the
-slow corner and 0 C the inputs need much longer setup and hold below 1.1 V (doc/failures.rst
-8.20).
+Every hold and RST_N's removal is 0, so the chip's own flops can drive every input: A, D, WEN
+and RST_N's release reach the sequencer's registers through kit delay cells
+(clkdlybuf4s50) that track its clock path as the supply falls. The fast-mode limits are those
+that the routed sequencer meets at the flow's slow and fast Liberty corners with a 5 % derate
+(`flow` bench); the low-voltage limits come from ngspice runs of the routed sequencer at ss and
+ff, 1.1 V, 0 and 70 C, with a guard band, because the kit has no Liberty at 1.1 V. LV is changed
+only while CEN is high, at least one cycle ahead of the next access. The input-window benches
+(`input_window_fast`, `input_window_lv`) put each input's rising and falling change at its
+setup and at its hold limit around writes and reads at every corner; the pattern benches change
+inputs at the falling clock edge. The limits hold from 1.1 to 1.3 V in low-voltage mode.
 
 | Input            | Fast mode setup | Fast mode hold | Low-voltage setup | Low-voltage hold |
 |------------------|-----------------|----------------|-------------------|------------------|
-| CEN              | 0.5             | 0.2            | 6.5               | 0.5              |
-| WEN              | 0.6             | 1.15           | 6.5               | 2.5              |
-| A[3:0]           | 0.1             | 1.15           | 0.5               | 2.5              |
-| D[15:0]          | 0.1             | 1.2            | 0.5               | 4.5              |
-| RST_N            | 0.1 (recovery)  | 1.9 (removal)  | 0.5 (recovery)    |                  |
+| CEN              | 0.95            | 0              | 6.5               | 0                |
+| WEN              | 0.9             | 0              | 15                | 0                |
+| A[3:0]           | 0.7             | 0              | 15                | 0                |
+| D[15:0]          | 0.8             | 0              | 15                | 0                |
+| RST_N            | 1.7 (recovery)  | 0 (removal)    | 25 (recovery)     | 0 (removal)      |
 
 ## 4. Building and testing
 
@@ -164,7 +165,7 @@ The sources are arranged as follows.
 | Folder | Contents |
 |--------|----------|
 | cells/ | Leaf cells as xschem schematics drawn with wires, and their symbols |
-| layout/ | Magic Tcl script that draws the bit column |
+| layout/ | Magic Tcl scripts that draw the bit column (`column.tcl`) and the row, PCH_N and SAE drivers (`drivers.tcl`) |
 | circuits/ | Hand-written SPICE levels (column, decoder, timer); the top level `mimro.spice` is typed out by `make_mimro.py` |
 | rtl/ | The sequencer in SystemVerilog |
 | model/ | Real-number SystemVerilog model of the macro and its access and march benches (doc/model.rst) |
@@ -178,6 +179,7 @@ The sources are arranged as follows.
 | doc/ | Datasheet and its plots, design review table, design failure notes, records of the hand-run targets |
 
 The drawn column (`doc/column_layout.png`, made by `make plot` from the built layout) is shown
-below: 16 bit cells mirrored in pairs, then the precharge, the sense flop and the write driver.
+below: the write driver, 16 bit cells mirrored in pairs, the precharge and the sense flop in
+three rows along the column, 5.44 um wide and 107.2 um tall.
 
 ![Drawn bit column](doc/column_layout.png)
