@@ -748,7 +748,19 @@ signoff/mimro.toml BENCH``).
     in its 23 flops and 3.8 uA in the three clkbuf_4 cells. A separate
     ngspice run of the sense inverter alone with a falling read bitline
     gave 7 to 9 fC a discharge, so its crowbar current is not the sense
-    flop's share. The row stays open (``signoff/pending``).
+    flop's share. ``signoff sim block_decoder`` at tt split the decoder's
+    share: predecoder 8.6, row drivers 11.2, WLEN delay chain 5.3, dummy
+    path 4.7, P-line gates 3.8 and WLEN line 3.0 uA. Three attempts are
+    recorded: the column at 5.4 um (above, no cut), the write clock alone on
+    a clkbuf_4 tree (sequencer 64.0 uA on the stock tree, 34.9 uA on this
+    one), and a copy of the timer with the replica at half size (N = 2,
+    M = 5 in fast mode and 7 in low-voltage mode, half the replica wire),
+    which gave 161.5 uA with the timer at 32.5 uA and was not kept: N = 4 is
+    the architecture's margin against the spread of one replica cell, and
+    the rest is still 11.5 uA over. What is left is spread over every block
+    (SAE net 15.7, sense flops 28.2, write bitlines 20.3, sequencer flops
+    20.8 uA), so 150 uA needs several drawn cells redesigned at once. The
+    row stays open (``signoff/pending``).
 
 9. Model and logic bench
 ========================

@@ -415,25 +415,50 @@ synthesized netlist is kept as ``build/seq/mimro_seq_synth.spice`` for
 comparison. ``flow/seq_compare.sp`` simulates the sequencer alone in
 ngspice for one read with A = 1111, every pin through 300 ohm and the loads
 of section 2 (RD with 26.3 fF). The figures come from one run of ``make
-seq-compare`` on the flow output of section 3 (commit a2e6700, 2 minutes 20
-seconds), schematic kit cells, and are given below in ns from CLK to each
-output, both at 50 %.
+seq-compare`` on the flow output of attempt 18 (commit dc61e83), schematic
+kit cells, and are given below in ns from CLK to each output, both at 50 %.
 
 ================  =======================  =========  =========  =======================
 Point             Netlist                  CLK to GO  CLK to RD  CLK to A_Q (latest bit)
 ================  =======================  =========  =========  =======================
 ss, 1.62 V, 70 C  synthesized              0.869      1.030      0.918
 ss, 1.62 V, 70 C  routed                   0.786      0.855      0.835
-ss, 1.62 V, 70 C  routed, net capacitance  0.933      0.995      0.979
-ss, 1.1 V, 70 C   synthesized              4.359      5.097      4.581
-ss, 1.1 V, 70 C   routed                   3.939      4.199      4.162
-ss, 1.1 V, 70 C   routed, net capacitance  4.746      4.981      4.959
+ss, 1.62 V, 70 C  routed, net capacitance  0.956      1.039      1.005
+ss, 1.1 V, 70 C   synthesized              4.359      5.097      4.587
+ss, 1.1 V, 70 C   routed                   3.938      4.198      4.168
+ss, 1.1 V, 70 C   routed, net capacitance  4.882      5.209      5.104
 ================  =======================  =========  =========  =======================
 
 With the stock tree (attempt 10) the routed netlist with net capacitance
 gave CLK to GO 1.377 ns at ss, 1.62 V, 70 C and 6.238 ns at 1.1 V. The
-routed sequencer is now 0.064 ns slower than the synthesized one at 1.62 V
-and 0.387 ns at 1.1 V, most of it in the wire of the clock and enable nets.
+routed sequencer with net capacitance is now 0.087 ns slower than the
+synthesized one at 1.62 V and 0.523 ns at 1.1 V, most of it in the wire of
+the clock and enable nets.
+
+The table below puts the three netlists that the whole-macro decks have
+held side by side. CLK to GO is from ``make seq-compare`` at ss, 1.62 V,
+70 C (sequencer alone, schematic kit cells); the read access is the
+``access_fast`` bench at ss, 1.62 V, 70 C and the supply current the
+``supply`` bench at tt, 1.8 V, both whole-macro runs with the column
+extracted. The first row is the clean-clone run at commit a57ff17, whose
+decks held the synthesized sequencer and the 10.8 um column; the second is
+that commit's decks rerun with the stock flow's routed netlist and its net
+capacitance; the third is the present one, the routed netlist of attempt 18
+on the 5.4 um column with its drawn driver cells.
+
+=====================================  =========  ===========  ===========
+Decks hold                             CLK to GO  Read access  Supply (uA)
+=====================================  =========  ===========  ===========
+synthesized sequencer (a57ff17)        not run    4.11 ns      147.8
+stock routed tree, net capacitance     1.377 ns   4.51 ns      189.1
+routed, clkbuf_4 write tree (now)      0.956 ns   @ACCESS_NOW@      168.2
+=====================================  =========  ===========  ===========
+
+The synthesized netlist of a57ff17 had no delay cells and was not kept, so
+its CLK to GO was not simulated; the synthesized netlist of today's RTL
+gives 0.869 ns (table above). The supply current is over the
+specification's 150 uA on the routed sequencer and stays open
+(``signoff/pending``, doc/failures.rst 8.21).
 
 6. Reset test
 =============

@@ -121,32 +121,35 @@ sequencer without delay cells.
 
 The ``input_timing`` bench at 1.1 V on the routed netlist of commit
 71455e1 (``signoff sim signoff/mimro.toml input_timing --corner ss --at
-vdd=1.1 --at temp=0,70 -j 2``, and the same at ff) gave the figures below
-in ns. These are the low-voltage runs of ``make input-timing``; its
-fast-mode runs and its tt runs were not made on this netlist.
+vdd=1.1 --at temp=0,70 -j 2``, and the same at ff on the same RTL and
+flow rebuilt at commit dc61e83) gave the figures below in ns. These are
+the low-voltage runs of ``make input-timing``; its fast-mode runs and its
+tt runs were not made on this netlist.
 
 =======================  ========  =========  ========  =========
 Test                     ss, 0 C   ss, 70 C   ff, 0 C   ff, 70 C
 =======================  ========  =========  ========  =========
-setup_cen                   2.475      1.073
-hold_cen                   -0.978     -0.602
-setup_wen                   7.294      2.099
-hold_wen                  -11.334     -3.199
-setup_wen_read             11.327      3.261
-hold_wen_read              -7.267     -2.071
-setup_a                     9.892      2.611
-hold_a                     -6.856     -1.798
-setup_a_fall                7.089      1.928
-hold_a_rise                -9.523     -2.516
-setup_d                    10.097      2.372
-hold_d                    -11.300     -2.652
-setup_d_fall               11.737      2.851
-hold_d_rise                -9.830     -2.242
-recovery_rst               21.602      6.337
-removal_rst               -13.966     -6.275
+setup_cen                   2.475      1.073     0.697      0.492
+hold_cen                   -0.978     -0.602    -0.328     -0.260
+setup_wen                   7.294      2.099     2.509      1.142
+hold_wen                  -11.334     -3.199    -4.122     -1.661
+setup_wen_read             11.327      3.261     4.149      1.688
+hold_wen_read              -7.267     -2.071    -2.447     -1.114
+setup_a                     9.892      2.611     3.808      1.483
+hold_a                     -6.856     -1.798    -2.174     -0.943
+setup_a_fall                7.089      1.928     2.304      1.039
+hold_a_rise                -9.523     -2.516    -3.712     -1.388
+setup_d                    10.097      2.372     3.808      1.381
+hold_d                    -11.300     -2.652    -3.438     -1.285
+setup_d_fall               11.737      2.851     3.603      1.347
+hold_d_rise                -9.830     -2.242    -3.712     -1.319
+recovery_rst               21.602      6.337     8.682      3.753
+removal_rst               -13.966     -6.275    -8.600     -3.644
 =======================  ========  =========  ========  =========
 
-Every hold and RST_N's removal is -0.29 ns or less, so the holds are 0.
+Every hold and RST_N's removal is -0.26 ns or less (hold_cen at ff,
+70 C), so the holds are 0, and every setup and recovery is at least 3.2 ns
+inside its limit of section 3.
 The setups are long, because clkdlybuf4s50 on A, D, WEN and RST_N gives
 9 to 13 ns at ss, 1.1 V, 0 C; the low-voltage cycle is 200 ns. On attempt
 15 of doc/flow.rst 4, with dlygate4sd3_1 on every input, the same bench at
