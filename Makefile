@@ -107,9 +107,10 @@ build/bench/mimro_split.spice: circuits/make_mimro.py
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# Seven cores at most: eight whole-macro runs at once hold about 22 GB of the
-# machine's 24 GB.
-SIGNOFF_JOBS ?= 7
+# Five jobs at most: a whole-macro run holds 3.6 GB (pattern_fast at tt,
+# with the drawn drivers and the routed sequencer), so seven at once ran out
+# of the machine's 24 GB (doc/failures.rst 8.22); five hold about 18 GB.
+SIGNOFF_JOBS ?= 5
 
 signoff: all
 	signoff lock

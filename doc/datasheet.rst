@@ -243,20 +243,26 @@ whose word is the complement of the 15 other rows, in both polarities
 =====================  ============  =======================
 Block                  Supply (uA)   Standby
 =====================  ============  =======================
-Sequencer              23.5
-Decoder and dummy row  35.9
-Timer                  34.9
-16 columns             53.6
-Total (limit)          147.8 (150)   0.072 uA (1.5 uA)
+Sequencer              37.3
+Decoder and dummy row  34.8
+Timer                  38.9
+16 columns             57.3
+Total (limit)          168.2 (150)   @STANDBY@ uA (1.5 uA)
 =====================  ============  =======================
 
-The supply current meets the 150 uA limit with 2.2 uA to spare. The dummy
-row is a quarter-scale copy of a read row, and the replica bitline stops just
-below the detector's trip (doc/failures.rst 8.16). The drawn column is
-10.8 um wide, set by its periphery, so the row lines and the SAE line carry
-about twice the wire a compact cell would. The standby shares by
-block come from ``make standby-shares`` and were not run on the present
-design.
+The supply current misses the 150 uA limit by 18.2 uA and stands open in
+``signoff/pending`` with three recorded attempts (doc/failures.rst 8.21).
+The routed sequencer draws 37.3 uA, 13.8 uA more than the synthesized
+netlist that the decks held before (23.5 uA), in its clock gates, the
+clkbuf_4 tree of the write clock, the delay cells and the routed wire. In
+the timer, the SAE driver charges the SAE line across the 16 sense flops,
+about 15 fF a column, on every read (15.7 uA), and the replica bitline is
+restored every cycle (12.2 uA). In each column the sense flop draws 1.76 uA,
+the write driver 1.27 uA (full-swing write bitlines, all 16 bits flipping)
+and the precharge 0.45 uA. These block shares come from a copy of the deck
+split by kind of device, run by hand at tt (doc/failures.rst 8.21). The
+standby shares by block come from ``make standby-shares`` and were not run
+on the present design.
 
 7. Cell margins
 ===============

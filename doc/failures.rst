@@ -762,6 +762,21 @@ signoff/mimro.toml BENCH``).
     20.8 uA), so 150 uA needs several drawn cells redesigned at once. The
     row stays open (``signoff/pending``).
 
+8.22 Whole-macro runs out of memory at seven jobs
+    The clean-clone run at commit 80decd2 ran ``signoff run -j 7``, as
+    the earlier ones had. Every whole-macro ngspice run was killed by the
+    kernel's out-of-memory killer within about a minute of its start (exit
+    code -9; the kernel log named ngspice processes of 3.6 and 3.5 GB), so
+    the pattern, access and model rows gave no value and signoff ended in
+    SIGNOFF FAIL. ``signoff sim pattern_fast`` at tt, sampled every 6 s,
+    holds 3.62 GB from its 12th second to its end, against the 2.7 GB of
+    the decks with the synthesized sequencer and the 10.8 um column; which
+    part of the larger netlist (the drawn driver cells extracted, the
+    routed sequencer with its net capacitances, the column at its new
+    pitch) adds the 0.9 GB was not measured. Seven runs at once need
+    25.3 GB of the machine's 24.1 GB. ``SIGNOFF_JOBS`` in the Makefile is
+    now 5 (about 18 GB).
+
 9. Model and logic bench
 ========================
 

@@ -45,14 +45,12 @@ the sequencer as routed by the kit's OpenROAD flow. The datasheet is doc/datashe
 
 ## 2. Results
 
-All figures below come from one whole run of `.ci/run` on a clean clone at commit 8fd50e1,
-with the bit column extracted from its layout (`signoff/column.toml` and the `column` cell's
-layout key in `signoff/mimro.toml`).
-The decoder, timer and sequencer are schematics (the sequencer as its synthesized kit-cell
-netlist), so signoff labels every whole-macro row "schematic". The routed sequencer's clock
-buffers make CLK to GO 0.45 ns longer at ss, 1.62 V, 70 C and 1.88 ns longer at 1.1 V
-(doc/flow.rst 5), so the access figures read about 0.5 ns early against the routed
-sequencer; the routed netlist is not simulated in the whole-macro benches, to save CPU time.
+All figures below come from one whole run of `.ci/run` on a clean clone at commit 80decd2,
+with the bit column and its row, PCH_N and SAE driver cells extracted from their layouts
+(`signoff/column.toml` and the layout keys in `signoff/mimro.toml`), and with the sequencer as
+the flow's routed netlist, each routed net's capacitance from the flow's extraction in place
+(doc/flow.rst 5). The decoder's and timer's other cells and the sequencer's kit cells are
+schematics, so signoff labels every whole-macro row "schematic".
 The table lists the worst value
 over the row's corners and temperatures; the datasheet (doc/datasheet.rst) gives every point.
 
