@@ -166,12 +166,17 @@ meas tran imean avg i(vim) from=0.2n to=0.4n
 meas tran iweak avg i(viw) from=0.2n to=0.4n
 meas tran mn    find v(mn) at=0.1n
 
-* Foot rise as in the whole-macro access benches: the highest RFOOT from the
-* end of its pull-down to RWL at 90 % on its way down.
+* Foot rise as in the whole-macro access benches (foot_rise in
+* benches/make_benches.py): the highest RFOOT from its fall to 1 % of the
+* supply after its 10 % point to RWL at 90 % on its way down.
 meas tran t_read_end  when v(rwl15)=$&ninetenths fall=1 td=$&tstart
 meas tran t_foot_fall when v(rfoot15)=$&tenth fall=1 td=$&tstart
-let foot_slope = deriv(v(rfoot15))
-meas tran t_foot_low when foot_slope=0 rise=1 td=$&t_foot_fall
+let hundredth = vsup / 100
+let t_foot_low = 0
+meas tran t_foot_low when v(rfoot15)=$&hundredth fall=1 td=$&t_foot_fall
+if t_foot_low < t_foot_fall
+  let t_foot_low = t_foot_fall
+end
 if t_foot_low < t_read_end
   meas tran rfoot_max max v(rfoot15) from=$&t_foot_low to=$&t_read_end
 else

@@ -445,6 +445,32 @@ def fine_steps(windows):
             f"vfine fine 0 pwl({' '.join(points)})", "rfine fine 0 1meg", ""]
 
 
+def foot_rise(node, start):
+    """Control lines that measure the foot's highest level during a read.
+
+    half, tenth and t_read_end must be defined before these lines; they
+    define rfoot_peak_mv. The rise is taken once the foot has fallen to 1 %
+    of the supply after its falling edge (its 10 % point), so the edge itself
+    is never read as a rise, and the figure is at least 1 % of the supply.
+    A foot that never gets that low is read from its 10 % point, where the
+    edge fails the row. A foot still falling when the read ends has not
+    risen, and its level at the end is its highest after the edge.
+    """
+    return [f"meas tran t_foot_fall when {node}=$&tenth fall=1 td={start}",
+            "let hundredth = half / 50",
+            "let t_foot_low = 0",
+            f"meas tran t_foot_low when {node}=$&hundredth fall=1 td=$&t_foot_fall",
+            "if t_foot_low < t_foot_fall",
+            "  let t_foot_low = t_foot_fall",
+            "end",
+            "if t_foot_low < t_read_end",
+            f"  meas tran rfoot_max max {node} from=$&t_foot_low to=$&t_read_end",
+            "else",
+            f"  meas tran rfoot_max find {node} at=$&t_read_end",
+            "end",
+            "let rfoot_peak_mv = rfoot_max * 1000"]
+
+
 def access(mode):
     """Far row, far column with the weakened cell: read 0xFFFF, then 0x0000."""
     setting = ACCESS[mode]
@@ -497,21 +523,8 @@ def access(mode):
              "let rwl_to_done_ns = (t_done - t_rwl_rise) * 1e9",
              "let restore_hold_ns = (t_restore - t_sae_far) * 1e9",
              "let precharge_after_wl_ns = (t_pch_on - t_rwl_fall) * 1e9",
-             # The rise is taken from the foot's first minimum after its falling
-             # edge, so the edge itself is never read as a rise. The read
-             # current, and with it the rise, falls as the bitlines discharge.
              f"meas tran t_read_end when v(xtop.RWL{far})=$&ninetenths fall=1 td={start}n",
-             f"meas tran t_foot_fall when v(xtop.RFOOT{far})=$&tenth fall=1 td={start}n",
-             f"let foot_slope = deriv(v(xtop.RFOOT{far}))",
-             "meas tran t_foot_low when foot_slope=0 rise=1 td=$&t_foot_fall",
-             # A foot still falling when the read ends has not risen, and its
-             # level at the end is its highest after the minimum.
-             "if t_foot_low < t_read_end",
-             f"  meas tran rfoot_max max v(xtop.RFOOT{far}) from=$&t_foot_low to=$&t_read_end",
-             "else",
-             f"  meas tran rfoot_max find v(xtop.RFOOT{far}) at=$&t_read_end",
-             "end",
-             "let rfoot_peak_mv = rfoot_max * 1000"]
+             *foot_rise(f"v(xtop.RFOOT{far})", f"{start}n")]
     saved = ["v(VDD)", "v(CLK)", *(f"v(Q{q})" for q in range(BITS)), f"v({sense}.{SENSE_OUT})",
              f"v({sense}.m2)",
              f"v(xtop.SAE{bit})", "v(xtop.DONE)",

@@ -777,6 +777,24 @@ signoff/mimro.toml BENCH``).
     25.3 GB of the machine's 24.1 GB. ``SIGNOFF_JOBS`` in the Makefile is
     now 5 (about 18 GB).
 
+8.23 Foot rise read across the foot's falling edge at fs
+    In the clean-clone run at commit cc78e7a, ``access_fast`` at fs gave a
+    foot rise of 1802 mV against 100 mV. The foot itself was low: the rise
+    was taken from the first upward zero of the foot's slope after its 10 %
+    point, and ngspice returned a time 0.11 ns before that point, while the
+    foot was still at the bump that the read word line couples into it, so
+    the maximum caught the bump. The same lines on the recorded foot
+    (``tests/cases/foot_fs.txt``) in a small deck returned the right time,
+    so the cause inside ngspice was not found. The rise is now taken from
+    the foot's fall through 1 % of the supply after its 10 % point, a level
+    crossing like the others of the benches (``foot_rise`` in
+    ``benches/make_benches.py``, and the same lines in
+    ``benches/block_timer.sp``); the figure is then at least 1 % of the
+    supply, and a foot that never gets that low is read from its 10 % point
+    and fails the row. ``tests/test_foot_rise.py`` runs the lines in ngspice
+    on known feet. ``signoff sim access_fast`` at fs gives 34.1 mV, and
+    ``block_timer`` at ff, 1.62 V, 70 C 41.2 mV as before.
+
 9. Model and logic bench
 ========================
 
