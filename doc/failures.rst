@@ -795,6 +795,25 @@ signoff/mimro.toml BENCH``).
     on known feet. ``signoff sim access_fast`` at fs gives 34.1 mV, and
     ``block_timer`` at ff, 1.62 V, 70 C 41.2 mV as before.
 
+8.24 Sense flop output changed during a low-voltage write at sf, 0 C
+    In the clean-clone run at commit cc78e7a, ``access_lv`` at sf, 1.1 V,
+    0 C gave no access time: in the read of 0x0000 from row 15, Q[0], Q[3]
+    and Q[4] had no falling edge to time. A rerun of that deck with more
+    nodes saved shows that the cells were written and read correctly (the
+    read bitlines of columns 0 and 1 discharge alike, and the master of the
+    sense flop takes the new value 1.8 ns ahead of SAE in both), but that
+    Q[0] and Q[3] had already fallen at 642.6 ns, about 42 ns into the
+    preceding write of 0x0000 to row 15 and at the end of its write word
+    line's pulse, while SAE stayed at 0 V: the slave node S2 of the sense
+    flop in those columns flipped without a clock. Column 1's did not. The
+    extracted column has no coupling capacitance between the write or read
+    row lines and the flop's slave nodes above 0.1 fF, so the disturbing
+    path is not found yet; the read rows of this point (access_lv,
+    access_end_lv, flop_margin_lv, flop_margin_share_lv, rfoot_rise_lv) stand
+    in ``signoff/pending``. The pattern benches, which compare Q only after
+    each read, do not see a Q that changes during a write and passed at this
+    point. The nine other points of ``access_lv`` pass.
+
 9. Model and logic bench
 ========================
 

@@ -58,46 +58,82 @@ over the row's corners and temperatures; the datasheet (doc/datasheet.rst) gives
 |-----|-------|-------|-------|-------|
 | Pattern, fast mode, 50 MHz, typical corner and every corner, 0 and 70 C | 0 bits | 0 bits | all 11 | pattern_fast |
 | Pattern, low-voltage mode, 1.1 V, 5 MHz, every corner, 0 and 70 C | 0 bits | 0 bits | all 10 | pattern_lv |
-| Pattern at 1.0 V, ss, 0 C (stretch, gates nothing) | 0 bits | no figure (384 bits, no read started) | ss, 0 C | pattern_lv |
-| Read access, fast mode | 5 ns | 4.11 ns | ss, 1.62 V, 70 C | access_fast |
-| Read-bitline margin over the sense trip, whole macro | 200 mV min | 576 mV | ff, 1.1 V, 70 C | rbl_margin |
-| Read-bitline margin over the sense trip, column alone | 200 mV min | 581 mV | ff, 1.1 V, 70 C | column_read |
-| Standby current, clock stopped | 1.5 uA | 0.072 uA | ff, 1.3 V, 70 C | standby |
-| Supply current, reads and writes alternating at 50 MHz | 150 uA | 147.8 uA | tt, 1.8 V | supply |
+| Pattern at 1.0 V, ss, 0 C (stretch, gates nothing) | 0 bits | 0 bits | ss, 0 C | pattern_lv |
+| Read access, fast mode | 5 ns | 4.136 ns | ss, 1.62 V, 70 C | access_fast |
+| Read-bitline margin over the sense trip, whole macro | 200 mV min | 571 mV | ff, 1.1 V, 70 C | rbl_margin |
+| Read-bitline margin over the sense trip, column and drawn drivers alone | 200 mV min | 579 mV | ff, 1.1 V, 70 C | column_read |
+| Standby current, clock stopped | 1.5 uA | 0.171 uA | ff, 1.3 V, 70 C | standby |
+| Supply current, reads and writes alternating at 50 MHz | 150 uA | 168.2 uA (missed, open) | tt, 1.8 V | supply |
 | Hold SNM at 1.1 V, mean minus 4 sigma (30 samples) | 120 mV min | 267 mV | sf, 0 C | hold_snm |
 | Write margin at 1.1 V, mean minus 4 sigma (30 samples) | 80 mV min | 222 mV | fs, 0 C | write_margin |
-| Model access against the transistors, fast and low-voltage mode | 15 % | 4.36 %, 4.64 % | ss; fs | model |
+| Model access against the transistors, fast and low-voltage mode | 15 % | 4.44 %, 4.68 % | fs; ff | model |
 | Logic bench failures and reset-test unknown outputs | 0, 0 | 0, 0 | | logic_bench, logic_reset |
 | Flow: route violations, derate | 0, 5 % min | 0, 5 % | | flow |
-| Flow: setup and hold slack at the slow and fast corners | 0 ns min | 0.00, 0.02, 0.00, 0.12 ns | | flow |
-| RD, WR and predecoded A_Q settled before the WLEN or P-line edge they meet, routed | 0 ns min | 0.051 ns | slow corner, A_Q[2] | flow |
-| Flop margin of the weakest cell, fast mode | 0.1 ns and 10 % min | 0.261 ns, 46.9 % | ff; fs | access_fast |
-| Flop margin of the weakest cell, low-voltage mode | 0.1 ns and 10 % min | 0.729 ns, 37.6 % | ff, 70 C; tt, 0 C | access_lv |
-| Smallest flop margin over every read, fast mode | 0.1 ns and 10 % min | 0.251 ns, 33.1 % | tt, 70 C; fs, 70 C | pattern_fast |
-| Smallest flop margin over every read, low-voltage mode | 0.1 ns and 10 % min | 0.907 ns, 42.8 % | ff, 70 C; ss, 0 C | pattern_lv |
-| Flop margin under mismatch, mean minus 4 sigma (30 samples) | 0.1 ns min | 0.482 ns | ff, fast mode | readpath_mc |
-| Read access and whole access, low-voltage mode | 100 ns, 150 ns | 23.8 ns, 50.3 ns | ss, 0 C; sf, 0 C | access_lv |
-| Read foot rise with word 0x0000, fast and low-voltage mode | 100 mV | 72.4 mV, 30.0 mV | ff; ff, 70 C | access benches |
-| Write pulse over the flip time of a cell at the margin limit, fast and low-voltage mode | 3 min | 15.2, 3.15 | sf, 70 C; ss, 0 C | write_pulse benches |
+| Flow: setup and hold slack at the slow and fast corners | 0 ns min | 0.00, 0.09, 0.00, 0.04 ns | | flow |
+| RD, WR and predecoded A_Q settled before the WLEN or P-line edge they meet, routed | 0 ns min | 0.041 ns | slow corner, A_Q[3] | flow |
+| Wrong Q bits with every input changed at its setup and hold limits, fast and low-voltage mode | 0 bits | 0 bits, 0 bits | every corner | input_window benches |
+| Flop margin of the weakest cell, fast mode | 0.1 ns and 10 % min | 0.277 ns, 48.4 % | ff; ss | access_fast |
+| Flop margin of the weakest cell, low-voltage mode | 0.1 ns and 10 % min | 0.874 ns, 45.7 % at nine points; no figure at sf, 0 C (open) | ff, 70 C; ss, 70 C | access_lv |
+| Smallest flop margin over every read, fast mode | 0.1 ns and 10 % min | 0.244 ns, 47.5 % | ff, 70 C; fs, 70 C | pattern_fast |
+| Smallest flop margin over every read, low-voltage mode | 0.1 ns and 10 % min | 1.02 ns, 50.3 % | ff, 70 C; fs, 0 C | pattern_lv |
+| Flop margin under mismatch, mean minus 4 sigma (30 samples) | 0.1 ns min | 0.398 ns | ff, fast mode | readpath_mc |
+| Read access and whole access, low-voltage mode | 100 ns, 150 ns | 25.8 ns, 50.5 ns at nine points; no figure at sf, 0 C (open) | ss, 0 C | access_lv |
+| Read foot rise with word 0x0000, fast and low-voltage mode | 100 mV | 57.7 mV (rerun, see below), 27.5 mV at nine points | ff; ff, 70 C | access benches |
+| Write pulse over the flip time of a cell at the margin limit, fast and low-voltage mode | 3 min | 11.9, 3.60 | sf, 0 C; sf, 70 C | write_pulse benches |
 | Words disturbed by a reset 0.3 ns into a write | 0 bits | 0 bits | ff, 1.98 V, 0 C | reset_during_write |
-| Unselected wordline peak during accesses, fast and low-voltage mode | 100 mV | 14.3 mV, 5.9 mV | ff, 70 C; fs, 70 C | pattern benches |
-| Wrong-kind wordline peak of the accessed row, fast and low-voltage mode | 100 mV | 64.7 mV, 27.0 mV | ff, 70 C; fs, 70 C | pattern benches |
-| Weakest cell's sense output ahead of SAE at the far column | 0.1 ns min | 0.335 ns | ff | access_fast |
-| Bitline restore after SAE, precharge after the read wordline | 0 ns min | 1.010 ns, 0.240 ns | ff | access_fast |
-| Block benches at the crossings that once missed: column read errors, timer margin, foot rise | 0 bits, 0.1 ns min, 100 mV | 0 bits, 0.877 ns, 50.9 mV | ss, 0 C, 1.62 V; ff, 70 C, 1.62 V | block_column, block_timer |
-| DRC errors and LVS of the drawn column | 0, match | 0, match | | column |
-| Planted faults caught (three in the macro, one in the layout) | all | all | | faults |
+| Unselected wordline peak during accesses, fast and low-voltage mode | 100 mV | 7.9 mV, 5.0 mV | ff, 70 C; fs, 70 C | pattern benches |
+| Wrong-kind wordline peak of the accessed row, fast and low-voltage mode | 100 mV | 45.1 mV, 26.0 mV | ff, 70 C; fs, 70 C | pattern benches |
+| Weakest cell's sense output ahead of SAE at the far column | 0.1 ns min | 0.369 ns | ff | access_fast |
+| Bitline restore after SAE, precharge after the read wordline | 0 ns min | 0.993 ns, 0.206 ns | ff | access_fast |
+| Block benches at the crossings that once missed: column read errors, timer margin, foot rise | 0 bits, 0.1 ns min, 100 mV | 0 bits, 0.609 ns, 41.2 mV | ss, 0 C, 1.62 V; ff, 70 C, 1.62 V | block_column, block_timer |
+| DRC errors and LVS of the column and its row, PCH_N and SAE drivers | 0, match | 0, match | | column |
+| Planted faults caught (three in the macro, two in the layout) | all | all | | faults |
 
-Rows that are not met stand in `signoff/pending` with their reasons. The clean-clone run took
-64.8 minutes on 8 cores (`time bash .ci/run`), with 421.9 minutes of user time and 5.7 minutes
-of system time, over the 300 CPU-minute budget: the 22 pattern runs on the extracted column,
-which present every input only within its setup and hold limits, take about 345 CPU-minutes
-(doc/failures.rst 8.15). That run ended in `SIGNOFF PASS` for `signoff/mimro.toml` (every row,
-goal and planted fault) and in `SIGNOFF OPEN` for `signoff/column.toml`, whose only open row is
-`column_rbl_margin` (581 mV, judged on the schematic of its driver cells). The stretch row at
-1.0 V gave no figure and gates nothing (doc/failures.rst 8.20). The project's own open items
-(column pitch, run time) stand in `signoff/pending`. Only `SIGNOFF PASS` is
-signed off.
+The whole run of `.ci/run` at commit cc78e7a ended in `SIGNOFF FAIL` for `signoff/mimro.toml`,
+so `make check` stopped before `signoff/column.toml`. Three rows failed. The supply row
+(168.2 uA) was already on the pending list. The fast-mode foot rise read 1802 mV at fs, a
+fault of the measurement (doc/failures.rst 8.23). It was mended at commit ba695b4, and
+`signoff sim access_fast` at its six points on that commit gives 57.7 mV at ff and 34.1 mV at fs,
+with every other figure of the bench unchanged. The low-voltage access at sf, 1.1 V, 0 C gave no
+figure, because Q[0], Q[3] and Q[4] changed during the preceding write (doc/failures.rst 8.24).
+That is a design failure whose cause has not been found; its five rows now stand in
+`signoff/pending`. `signoff run signoff/column.toml`, run by hand on the same clone afterwards,
+ended in `SIGNOFF PASS`: zero DRC errors and an LVS match for the column and its three driver
+cells, `column_rbl_margin` 579 mV on drawn cells only, and both planted layout faults caught.
+With the pending list as it now stands, `signoff/mimro.toml` would end in `SIGNOFF OPEN` at
+best, not `SIGNOFF PASS`. No whole clean-clone run has been made since those two changes.
+Only `SIGNOFF PASS` is signed off.
+
+### Run time
+
+The clean-clone run at commit cc78e7a took 108.9 minutes on 8 cores with five sign-off jobs
+(`/usr/bin/time bash .ci/run`, which stopped at the end of `signoff/mimro.toml`), with 491.6
+minutes of user time and 4.6 minutes of system time. That is over the 420 CPU-minute budget
+and close to CI's 120-minute stop. A whole-macro ngspice run now holds 3.6 GB, so seven jobs at
+once ran out of memory and five is the most that fits (doc/failures.rst 8.22).
+Each bench's share below is the sum of its runs' lengths, taken from the start and end times of
+each run's files; every run uses one thread. These lengths add up to 491.5 minutes, as much as
+the whole user time, so they include some waiting and overstate each share a little; the
+build and the flow (a few CPU-minutes) are not separated from them:
+
+| Bench | Runs | CPU-minutes |
+|-------|------|-------------|
+| pattern_lv (ten points at 1.1 V and the stretch point at 1.0 V) | 11 | 204.0 |
+| pattern_fast | 11 | 150.7 |
+| model (block decks, the model, and both access decks at each corner) | 5 | 25.6 |
+| readpath_mc (mismatch) | 120 | 24.6 |
+| input_window_lv, input_window_fast | 10 | 21.2 |
+| access_lv, access_fast | 16 | 30.0 |
+| planted faults (three patched whole-macro runs) | 3 | about 10.5 |
+| write_pulse_fast, write_pulse_lv | 20 | 9.8 |
+| supply, standby, rbl_margin, reset_during_write, block benches | 7 | 8.7 |
+| hold_snm, write_margin (mismatch) | 600 | 6.4 |
+
+The 22 locked pattern runs take 354.7 CPU-minutes of the 420, at 13 to 20 minutes a run. The
+input-window benches, new with the routed sequencer's pin limits, cost 21.2 CPU-minutes, and no
+cut elsewhere has paid for them yet. The specification's 30-minute aim and a 2-core machine are
+out of reach: 22 locked whole-macro runs of at least 11 CPU-minutes each need about 4 hours on
+2 cores. The run time stands in `signoff/pending`.
 
 ## 3. Pins
 
