@@ -167,13 +167,22 @@ meas tran iweak avg i(viw) from=0.2n to=0.4n
 meas tran mn    find v(mn) at=0.1n
 
 * Foot rise as in the whole-macro access benches (foot_rise in
-* benches/make_benches.py): the highest RFOOT from its fall to 1 % of the
-* supply after its 10 % point to RWL at 90 % on its way down.
+* benches/make_benches.py): the highest RFOOT from the first upward zero of
+* its slope after its 10 % point to RWL at 90 % on its way down. The zeros
+* are taken in turn until one lies after the 10 % point (doc/failures.rst
+* 8.23); if none of the first 20 does, the foot is read from its 10 % point.
 meas tran t_read_end  when v(rwl15)=$&ninetenths fall=1 td=$&tstart
 meas tran t_foot_fall when v(rfoot15)=$&tenth fall=1 td=$&tstart
-let hundredth = vsup / 100
+let foot_slope = deriv(v(rfoot15))
+let foot_zero = 0
 let t_foot_low = 0
-meas tran t_foot_low when v(rfoot15)=$&hundredth fall=1 td=$&t_foot_fall
+while t_foot_low < t_foot_fall
+  let foot_zero = foot_zero + 1
+  if foot_zero > 20
+    break
+  end
+  meas tran t_foot_low when foot_slope=0 rise=$&foot_zero td=$&t_foot_fall
+end
 if t_foot_low < t_foot_fall
   let t_foot_low = t_foot_fall
 end

@@ -449,17 +449,26 @@ def foot_rise(node, start):
     """Control lines that measure the foot's highest level during a read.
 
     half, tenth and t_read_end must be defined before these lines; they
-    define rfoot_peak_mv. The rise is taken once the foot has fallen to 1 %
-    of the supply after its falling edge (its 10 % point), so the edge itself
-    is never read as a rise, and the figure is at least 1 % of the supply.
-    A foot that never gets that low is read from its 10 % point, where the
-    edge fails the row. A foot still falling when the read ends has not
+    define rfoot_peak_mv. The rise is taken from the foot's first minimum
+    after its falling edge (the first upward zero of its slope after its
+    10 % point), so the edge itself is never read as a rise. ngspice has
+    returned a zero before the time given as td (doc/failures.rst 8.23), so
+    the zeros are taken in turn until one lies after the 10 % point; if
+    none of the first 20 does, the foot is read from its 10 % point, where
+    the edge fails the row. A foot still falling when the read ends has not
     risen, and its level at the end is its highest after the edge.
     """
     return [f"meas tran t_foot_fall when {node}=$&tenth fall=1 td={start}",
-            "let hundredth = half / 50",
+            f"let foot_slope = deriv({node})",
+            "let foot_zero = 0",
             "let t_foot_low = 0",
-            f"meas tran t_foot_low when {node}=$&hundredth fall=1 td=$&t_foot_fall",
+            "while t_foot_low < t_foot_fall",
+            "  let foot_zero = foot_zero + 1",
+            "  if foot_zero > 20",
+            "    break",
+            "  end",
+            "  meas tran t_foot_low when foot_slope=0 rise=$&foot_zero td=$&t_foot_fall",
+            "end",
             "if t_foot_low < t_foot_fall",
             "  let t_foot_low = t_foot_fall",
             "end",

@@ -181,12 +181,12 @@ ss at 1.62 V, 70 C for the specification's row.
 ==================  =============  ================  ================  ===============
 Point               Access (ns)    Flop margin (ns)  Flop share (%)    Foot rise (mV)
 ==================  =============  ================  ================  ===============
-tt, 1.8 V, 25 C     2.680          0.369             50.8              47.0
-ss, 1.62 V, 0 C     4.291          0.611             49.0              33.2
-ss, 1.62 V, 70 C    4.112          0.578             47.8              35.3
-ff, 1.98 V, 70 C    1.961          0.261             53.3              72.4
-sf, 1.62 V, 70 C    3.238          0.417             51.7              43.9
-fs, 1.62 V, 0 C     3.327          0.468             46.9              35.0
+tt, 1.8 V, 25 C     2.673          0.370             52.1              44.0
+ss, 1.62 V, 0 C     4.270          0.573             48.4              31.8
+ss, 1.62 V, 70 C    4.136          0.555             47.8              35.5
+ff, 1.98 V, 70 C    1.967          0.277             56.1              57.7
+sf, 1.62 V, 70 C    3.273          0.414             52.8              42.3
+fs, 1.62 V, 0 C     3.438          0.480             49.1              34.1
 ==================  =============  ================  ================  ===============
 
 The low-voltage points are every corner at 1.1 V, 0 and 70 C.
@@ -194,26 +194,26 @@ The low-voltage points are every corner at 1.1 V, 0 and 70 C.
 ==================  =============  =================  ================  ================
 Point               Access (ns)    Whole access (ns)  Flop margin (ns)   Flop share (%)
 ==================  =============  =================  ================  ================
-tt, 0 C             14.99          30.93              1.265             37.6
-tt, 70 C            10.32          19.63              1.093             41.3
-ss, 0 C             23.85          48.04              2.308             39.4
-ss, 70 C            15.04          28.00              1.827             42.2
-ff, 0 C             10.11          20.76              0.823             38.7
-ff, 70 C            7.570          14.62              0.729             41.6
-sf, 0 C             22.84          50.29              1.577             40.9
-sf, 70 C            11.49          23.78              1.165             46.1
-fs, 0 C             13.85          25.09              1.706             40.0
-fs, 70 C            10.87          18.97              1.658             44.5
+tt, 0 C             15.44          32.48              1.701             49.3
+tt, 70 C            10.55          20.06              1.248             47.2
+ss, 0 C             25.76          50.45              2.736             47.1
+ss, 70 C            15.42          28.78              1.937             45.7
+ff, 0 C             9.957          20.76              1.158             51.6
+ff, 70 C            7.733          14.87              0.874             49.1
+sf, 0 C             no figure      no figure          no figure         no figure
+sf, 70 C            11.38          23.82              1.254             50.9
+fs, 0 C             13.91          25.42              2.020             46.6
+fs, 70 C            11.19          19.50              1.713             46.8
 ==================  =============  =================  ================  ================
 
 The flop margin is the time from the master latch of the far column's output
 flop taking the weakest cell's value to SAE at that column, and the share is
 that margin over RWL to DONE (limits 0.1 ns and 10 %). Over every read of
 the pattern benches, with every input held only within its setup and hold
-limits, the smallest flop margin is 0.251 ns (tt, 70 C) in fast mode and
-0.907 ns (ff, 70 C, 1.1 V) in low-voltage mode. Under mismatch of every
+limits, the smallest flop margin is 0.244 ns (ff, 70 C) in fast mode and
+1.02 ns (ff, 70 C, 1.1 V) in low-voltage mode. Under mismatch of every
 device of the read path (30 samples), its mean minus 4 sigma is at least
-0.482 ns (ff, fast mode).
+0.398 ns (ff, fast mode).
 
 The access time of the real-number model (``model/mimro_model.sv``, with its
 parameters from block simulations at the same corner) agrees with the
@@ -222,11 +222,11 @@ transistors as given below (``model`` bench; limit 15 %).
 ==================  ==========  ================  ==========  ==========  ================  ==========
 Corner              Model fast  Transistors fast  Error fast  Model LV    Transistors LV    Error LV
 ==================  ==========  ================  ==========  ==========  ================  ==========
-tt, 1.8 V, 25 C     2.592 ns    2.681 ns          3.30 %      12.20 ns    12.20 ns          0.01 %
-ss, 1.62 V, 0 C     4.104       4.291             4.36        23.47       23.85             1.56
-ff, 1.98 V, 70 C    1.890       1.961             3.62        7.394       7.570             2.32
-sf, 1.62 V, 70 C    3.129       3.238             3.35        11.40       11.49             0.79
-fs, 1.62 V, 0 C     3.223       3.327             3.12        13.21       13.85             4.64
+tt, 1.8 V, 25 C     2.605 ns    2.673 ns          2.56 %      12.50 ns    12.55 ns          0.40 %
+ss, 1.62 V, 0 C     4.137       4.270             3.12        24.80       25.76             3.70
+ff, 1.98 V, 70 C    1.912       1.967             2.78        7.371       7.733             4.68
+sf, 1.62 V, 70 C    3.134       3.273             4.25        11.44       11.38             0.54
+fs, 1.62 V, 0 C     3.285       3.438             4.44        13.69       13.91             1.57
 ==================  ==========  ================  ==========  ==========  ================  ==========
 
 The low-voltage columns run at 1.1 V and the corner's temperature.
@@ -247,7 +247,7 @@ Sequencer              37.3
 Decoder and dummy row  34.8
 Timer                  38.9
 16 columns             57.3
-Total (limit)          168.2 (150)   @STANDBY@ uA (1.5 uA)
+Total (limit)          168.2 (150)   0.171 uA (1.5 uA)
 =====================  ============  =======================
 
 The supply current misses the 150 uA limit by 18.2 uA and stands open in
@@ -280,9 +280,9 @@ Hold SNM, mean - 4 sigma        120 mV min     267 mV              sf, 0 C
 Write margin, mean - 4 sigma    80 mV min      222 mV              fs, 0 C
 ==============================  =============  ==================  ==========
 
-A write pulse is at least 3.15 times the flip time of a cell at the 80 mV
-write-margin limit at 1.1 V (ss, 0 C) and 15.2 times in fast mode (sf,
-70 C).
+A write pulse is at least 3.60 times the flip time of a cell at the 80 mV
+write-margin limit at 1.1 V (sf, 70 C) and 11.9 times in fast mode (sf,
+0 C).
 
 .. image:: butterfly.png
 
@@ -293,9 +293,9 @@ write-margin limit at 1.1 V (ss, 0 C) and 15.2 times in fast mode (sf,
 
 A selected cell that does not discharge its read bitline sits among 15
 unselected cells that all store the discharging value. At ff, 1.1 V, 70 C the
-read bitline stays 576 mV above the sense inverter's trip point over the
-whole read window in the macro (``rbl_margin``), and 581 mV in the
-drawn column driven through its driver cells alone (``column_read``), against
+read bitline stays 571 mV above the sense inverter's trip point over the
+whole read window in the macro (``rbl_margin``), and 579 mV in the
+drawn column driven through its drawn driver cells alone (``column_read``), against
 a limit of 200 mV. The unselected cells' read feet are held at VDD, so they
 draw no current from the bitline.
 
@@ -349,16 +349,23 @@ bitline's wire, and the dummy row a quarter of the row wire of 16 columns.
 =======================
 
 The figures of this datasheet come from one run of ``.ci/run`` on a clean
-clone at commit 8fd50e1, which runs ``signoff run`` on ``signoff/mimro.toml``
-and ``signoff/column.toml``. The decoder, timer and sequencer are schematics
-in every whole-macro bench (the sequencer as its synthesized kit-cell
-netlist), so signoff labels those rows "schematic" even where they simulate
-the extracted column. The run ended in SIGNOFF PASS for
-``signoff/mimro.toml``, with every row, goal and planted fault passed, and in
-SIGNOFF OPEN for ``signoff/column.toml``, whose one open row is
-column_rbl_margin (581 mV, judged on the schematic of its driver cells). The
-stretch row at 1.0 V gave no figure (doc/failures.rst 8.20) and gates
-nothing. Only SIGNOFF PASS is signed off.
+clone at commit cc78e7a, which runs ``signoff run`` on ``signoff/mimro.toml``
+and ``signoff/column.toml``, except where a section names another run. The
+column and its row, PCH_N and SAE drivers are extracted from their layouts
+in every whole-macro bench, and the sequencer is the flow's routed netlist
+with each routed net's capacitance; the decoder's and timer's other cells
+and the kit cells are schematics, so signoff labels the whole-macro rows
+"schematic". The run ended in SIGNOFF FAIL for ``signoff/mimro.toml`` on
+three rows: the supply current (168.2 uA, already open), the fast-mode foot
+rise at fs (1802 mV, a fault of the measurement, mended at commit ba695b4,
+doc/failures.rst 8.23), and the low-voltage read at sf, 1.1 V, 0 C, which
+gave no figure because three Q bits changed during the preceding write
+(doc/failures.rst 8.24; open). ``make check`` then stopped, and
+``signoff run signoff/column.toml`` was run by hand on the same clone: it
+ended in SIGNOFF PASS (zero DRC errors and an LVS match for the column and
+its three driver cells, column_rbl_margin 579 mV on drawn cells, both
+planted layout faults caught). No whole clean-clone run has been made since
+the mend. Only SIGNOFF PASS is signed off; the macro is not signed off.
 
 The rows and their worst figures over their corners are given below.
 
@@ -367,27 +374,29 @@ Row                                                       Limit           Worst 
 ========================================================  ==============  =====================  ========================
 Pattern, fast mode, 50 MHz, tt and every corner            0 bits          0 bits                 met
 Pattern, low-voltage mode, 1.1 V, 5 MHz, every corner     0 bits          0 bits                 met
-Pattern at 1.0 V, ss, 0 C (stretch)                        0 bits          no figure              gates nothing
-Read access, fast mode, ss, 1.62 V, 70 C                   5 ns            4.112 ns               met
-Read-bitline margin, ff, 1.1 V, 70 C                       200 mV min      576 mV                 met
-Standby current, ff, 1.3 V, 70 C                           1.5 uA          0.072 uA               met
-Supply current, tt, 1.8 V, 50 MHz                          150 uA          147.8 uA               met
+Pattern at 1.0 V, ss, 0 C (stretch)                        0 bits          0 bits                 met, gates nothing
+Read access, fast mode, ss, 1.62 V, 70 C                   5 ns            4.136 ns               met
+Read-bitline margin, ff, 1.1 V, 70 C                       200 mV min      571 mV                 met
+Standby current, ff, 1.3 V, 70 C                           1.5 uA          0.171 uA               met
+Supply current, tt, 1.8 V, 50 MHz                          150 uA          168.2 uA               missed, open
 Hold SNM at 1.1 V, mean - 4 sigma                          120 mV min      267 mV                 met
 Write margin at 1.1 V, mean - 4 sigma                      80 mV min       222 mV                 met
-Model against transistors, fast and low-voltage mode       15 %            4.36 %, 4.64 %         met
+Model against transistors, fast and low-voltage mode       15 %            4.44 %, 4.68 %         met
 Logic bench failures, reset test unknown outputs           0, 0            0, 0                   met
 Flow: route violations, derate                             0, 5 % min      0, 5 %                 met
 Flow: setup and hold slack, slow and fast corners          0 ns min        0.00 ns                met
-Drawn column: DRC, LVS                                     0, match        0, match               met
+Drawn column and drivers: DRC, LVS                         0, match        0, match               met
 ========================================================  ==============  =====================  ========================
 
 The project rows from the design review (flop margins, foot rise, write
 pulse, wordline peaks, reset during a write, settle before WLEN, block
-benches at the corner crossings that once missed) and the read-path
-mismatch rows are all met in that run. The three planted faults of the macro (a precharge driver
-whose DRWL input is tied low, the replica wire typed as 1.17 pF, the address
-register loaded on the write clock) were each caught, and the layout fault
-is caught by the column's LVS.
+benches at the corner crossings that once missed, the input windows) and
+the read-path mismatch rows are met in that run, except the low-voltage
+access rows at sf, 1.1 V, 0 C and the fast-mode foot rise at fs named
+above. The three planted faults of the macro (a precharge driver whose
+DRWL input is tied low, the replica wire typed as 1.17 pF, the address
+register loaded on the write clock) were each caught, and the two layout
+faults are caught by LVS.
 
 The plots of sections 7 and 8 are made by ``make datasheet-plots``
 (``scripts/plot_datasheet.py``) from that run's results, and the column

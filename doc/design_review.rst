@@ -349,7 +349,9 @@ covers it.
        its hold limit around a write and a read. The ceiling is 420
        CPU-minutes. The 30-minute aim and the 2-core machine are out of
        reach with 22 locked whole-macro runs and are recorded as such.
-     - @R21_COVER@
+     - clean-clone run at commit cc78e7a: 491.6 user CPU-minutes and 108.9
+       minutes with five jobs, over the 420 CPU-minute ceiling; not met,
+       ``runtime`` in ``signoff/pending`` (README, Run time)
    * - R22
      - The pin limits gave holds of 1.15 ns (WEN, A), 1.2 ns (D) and a
        1.9 ns RST_N removal in fast mode and up to 4.5 ns at 1.1 V, while
@@ -378,9 +380,10 @@ covers it.
        all`` before ``signoff run``; tap, fill and decap cells are left out
        (doc/flow.rst 5). The clock tree is three clkbuf_4 cells on the write
        clock only.
-     - Every whole-macro row and the model rows of the clean-clone run;
-       ``pattern_lv`` at ss, 1.1 V, 0 C on the routed netlist: 0 bits,
-       smallest flop margin 3.18 ns
+     - Every whole-macro row and the model rows of the clean-clone run at
+       commit cc78e7a, except the supply row and the low-voltage read at
+       sf, 0 C (doc/failures.rst 8.24), open in ``signoff/pending``;
+       ``pattern_lv`` at ss, 1.1 V, 0 C on the routed netlist: 0 bits
    * - R24
      - The supply bench gave 147.8 uA against 150 uA, with a column of
        10.8 um whose bit cell was drawn at that width, about twice what its
@@ -412,7 +415,8 @@ covers it.
      - minor
      - The pattern decks change inputs at the falling edge, and the delay
        cells of R22 track the clock path as the supply falls.
-     - @R26_COVER@
+     - stretch row ``pattern_lv_1v0`` in the clean-clone run at commit
+       cc78e7a: 0 bits at ss, 1.0 V, 0 C
 
 6. Review of the input timing plan
 ==================================
@@ -469,7 +473,9 @@ the input timing and the routed sequencer are below.
      - serious
      - The model's path deck includes the routed netlist, and the
        model bench's cell list holds the routed netlist's kit cells.
-     - @R30_COVER@
+     - ``model`` bench at every corner in the clean-clone run at commit
+       cc78e7a: errors 4.44 % (fs, fast mode) and 4.68 % (ff, low-voltage
+       mode) at most
    * - R31
      - A minimum input delay of 0 ns on Q at the march comparator would
        make the repair add about 1.1 ns of hold buffers on 16 Q nets.

@@ -780,20 +780,26 @@ signoff/mimro.toml BENCH``).
 8.23 Foot rise read across the foot's falling edge at fs
     In the clean-clone run at commit cc78e7a, ``access_fast`` at fs gave a
     foot rise of 1802 mV against 100 mV. The foot itself was low: the rise
-    was taken from the first upward zero of the foot's slope after its 10 %
-    point, and ngspice returned a time 0.11 ns before that point, while the
-    foot was still at the bump that the read word line couples into it, so
-    the maximum caught the bump. The same lines on the recorded foot
-    (``tests/cases/foot_fs.txt``) in a small deck returned the right time,
-    so the cause inside ngspice was not found. The rise is now taken from
-    the foot's fall through 1 % of the supply after its 10 % point, a level
-    crossing like the others of the benches (``foot_rise`` in
-    ``benches/make_benches.py``, and the same lines in
-    ``benches/block_timer.sp``); the figure is then at least 1 % of the
-    supply, and a foot that never gets that low is read from its 10 % point
-    and fails the row. ``tests/test_foot_rise.py`` runs the lines in ngspice
-    on known feet. ``signoff sim access_fast`` at fs gives 34.1 mV, and
-    ``block_timer`` at ff, 1.62 V, 70 C 41.2 mV as before.
+    is taken from the first upward zero of the foot's slope after its 10 %
+    point, and ngspice returned a zero 0.11 ns before that point (the time
+    given as td), while the foot was still at the bump that the read word
+    line couples into it, so the maximum caught the bump. The same lines on
+    the recorded foot (``tests/cases/foot_fs.txt``) in a small deck returned
+    the right zero, so the cause inside ngspice was not found. A first mend
+    took the rise from the foot's fall through 1 % of the supply instead
+    (commit ba695b4); on the ten low-voltage points it gave 7.2 mV at ff,
+    0 C and 10.3 mV at tt, 0 C where the slope rule gives 23.6 and 20.1 mV,
+    because there the foot bottoms out above 1 %, rises and falls again,
+    and the later fall skipped the rise. It was not kept. The slope's zeros
+    are now taken in turn until one lies after the 10 % point, and if none
+    of the first 20 does the foot is read from its 10 % point, where the
+    edge fails the row (``foot_rise`` in ``benches/make_benches.py``, and
+    the same lines in ``benches/block_timer.sp``). ``tests/test_foot_rise.py``
+    runs the lines in ngspice on known feet. ``signoff sim access_fast`` at
+    its six points gives 57.7 mV at ff and 34.1 mV at fs, ``access_lv`` the
+    same figures as the slope rule gave before at its nine timed points
+    (27.5 mV at most, ff, 70 C), and ``block_timer`` at ff, 1.62 V, 70 C
+    41.2 mV as before.
 
 8.24 Sense flop output changed during a low-voltage write at sf, 0 C
     In the clean-clone run at commit cc78e7a, ``access_lv`` at sf, 1.1 V,

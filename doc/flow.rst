@@ -444,14 +444,15 @@ extracted. The first row is the clean-clone run at commit a57ff17, whose
 decks held the synthesized sequencer and the 10.8 um column; the second is
 that commit's decks rerun with the stock flow's routed netlist and its net
 capacitance; the third is the present one, the routed netlist of attempt 18
-on the 5.4 um column with its drawn driver cells.
+on the 5.4 um column with its drawn driver cells, from the clean-clone
+run at commit cc78e7a.
 
 =====================================  =========  ===========  ===========
 Decks hold                             CLK to GO  Read access  Supply (uA)
 =====================================  =========  ===========  ===========
 synthesized sequencer (a57ff17)        not run    4.11 ns      147.8
 stock routed tree, net capacitance     1.377 ns   4.51 ns      189.1
-routed, clkbuf_4 write tree (now)      0.956 ns   @ACCESS_NOW@      168.2
+routed, clkbuf_4 write tree (now)      0.956 ns   4.136 ns     168.2
 =====================================  =========  ===========  ===========
 
 The synthesized netlist of a57ff17 had no delay cells and was not kept, so

@@ -307,9 +307,20 @@ def read_study(spec, bench, wanted):
     }
 
 
+FAILED_ACCESS = re.compile(r"meas tran access\d+b\d+ .*failed!")
+
+
 def access_study(spec, bench):
-    points = bench_points(spec, bench)
-    return {point: read_figure(run / "run.log", "t_access_ns") for point, run in points.items()}
+    """Access time at each point; a point where a Q bit had no edge to time
+    has no figure (signoff gives it none either) and is left out, with a
+    line saying so."""
+    study = {}
+    for point, run in bench_points(spec, bench).items():
+        if any(FAILED_ACCESS.search(line) for line in read_log(run / "run.log")):
+            print(f"{bench} at {point}: a Q bit had no edge to time, so the point has no figure")
+            continue
+        study[point] = read_figure(run / "run.log", "t_access_ns")
+    return study
 
 
 # ----------------------------------------------------------------------------

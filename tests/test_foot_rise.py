@@ -81,10 +81,11 @@ def test_recorded_foot_at_fs(tmp_path):
     foot = [(t, f) for t, f, _ in rows]
     rwl = [(t - 80e-9, w) for t, _, w in rows]
     foot = [(t - 80e-9, f) for t, f in foot]
-    # the answer from the samples: the highest foot after it first falls
-    # below 1 % of 1.62 V and before the word line falls through 90 %
+    # the answer from the samples: the highest foot from its first sample
+    # that does not fall, after it has fallen through 10 % of 1.62 V, to the
+    # word line's fall through 90 %
     tenth_fall = next(i for i in range(1, len(foot)) if foot[i - 1][1] > 0.162 >= foot[i][1])
-    low = next(i for i in range(tenth_fall, len(foot)) if foot[i][1] <= 0.0162)
+    low = next(i for i in range(tenth_fall, len(foot) - 1) if foot[i + 1][1] >= foot[i][1])
     end = next(i for i in range(low, len(rwl)) if rwl[i - 1][1] > 1.458 >= rwl[i][1])
     expected = max(f for _, f in foot[low:end + 1]) * 1000
     assert 20 < expected < 50
@@ -92,10 +93,18 @@ def test_recorded_foot_at_fs(tmp_path):
     assert got == pytest.approx(expected, abs=1.0)
 
 
-def test_foot_that_never_gets_low_fails_the_row(tmp_path):
-    # bottom at 30 mV, above 1 % of the supply: read from the 10 % point
-    foot = ns([(0, 1.62), (11, 1.62), (11.5, 0.03), (12, 0.035), (13, 0.040), (17, 0.035)])
-    assert measure(tmp_path, foot, RWL, 1.8, 17) > 100
+def test_rise_from_a_bottom_above_ground(tmp_path):
+    # bottom at 30 mV, then 45 mV under the read currents: the foot's level
+    # is what the row limits, so the answer is 45 mV
+    foot = ns([(0, 1.62), (11, 1.62), (11.5, 0.03), (12, 0.030), (13, 0.045), (17, 0.035)])
+    assert measure(tmp_path, foot, RWL, 1.8, 17) == pytest.approx(45.0, abs=0.5)
+
+
+def test_foot_still_falling_at_the_end_is_read_there(tmp_path):
+    # falls slowly through the whole read: its level when RWL falls
+    foot = ns([(0, 1.62), (11, 1.62), (11.2, 0.15), (15.55, 0.06), (16, 0.0), (17, 0.01)])
+    got = measure(tmp_path, foot, RWL, 1.8, 17)
+    assert got == pytest.approx(60.0, abs=3.0)
 
 
 def test_foot_that_never_falls_fails_the_row(tmp_path):

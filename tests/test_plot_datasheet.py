@@ -58,3 +58,15 @@ def test_garbled_wave_line_fails(tmp_path):
                      + WAVE_LINE.replace("1.0e-09", "2.0e-09"))
     with pytest.raises(plot_datasheet.PlotError, match="read_waves.dat:3"):
         plot_datasheet.read_waves(waves)
+
+
+def test_access_point_with_an_untimed_bit_has_no_figure(tmp_path):
+    for name, log, extra in (("ss_temp_70_vdd_1.62", FAST_LOG, "t_access_ns = 3.8217e+00\n"),
+                             ("ss", FAST_LOG.replace("70 c", "0 c"), " meas tran access1b3 trig v(clk) val=9.0e-01 rise=1 td=79.0n"
+                               " targ v(q3) val=9.0e-01 fall=1 td=79.0n failed!\n"
+                               "t_access_ns = 2.0000e+10\n")):
+        run = tmp_path / "access_fast" / name
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(log + extra)
+    study = plot_datasheet.access_study(tmp_path, "access_fast")
+    assert list(study.values()) == [pytest.approx(3.8217)]
