@@ -189,6 +189,11 @@ sf, 1.62 V, 70 C    3.273          0.414             52.8              42.3
 fs, 1.62 V, 0 C     3.438          0.480             49.1              34.1
 ==================  =============  ================  ================  ===============
 
+The foot rise at fs is from ``signoff sim access_fast`` at commit 9c8dd50,
+after the measurement was mended (doc/failures.rst 8.23); the clean-clone
+run read 1802 mV there. Every other figure of these two tables is the same
+in both runs.
+
 The low-voltage points are every corner at 1.1 V, 0 and 70 C.
 
 ==================  =============  =================  ================  ================
@@ -205,6 +210,9 @@ sf, 70 C            11.38          23.82              1.254             50.9
 fs, 0 C             13.91          25.42              2.020             46.6
 fs, 70 C            11.19          19.50              1.713             46.8
 ==================  =============  =================  ================  ================
+
+At sf, 0 C three Q bits changed during the write ahead of the timed read,
+so that point has no figure; its rows are open (doc/failures.rst 8.24).
 
 The flop margin is the time from the master latch of the far column's output
 flop taking the weakest cell's value to SAE at that column, and the share is
@@ -357,7 +365,7 @@ with each routed net's capacitance; the decoder's and timer's other cells
 and the kit cells are schematics, so signoff labels the whole-macro rows
 "schematic". The run ended in SIGNOFF FAIL for ``signoff/mimro.toml`` on
 three rows: the supply current (168.2 uA, already open), the fast-mode foot
-rise at fs (1802 mV, a fault of the measurement, mended at commit ba695b4,
+rise at fs (1802 mV, a fault of the measurement, mended at commit 9c8dd50,
 doc/failures.rst 8.23), and the low-voltage read at sf, 1.1 V, 0 C, which
 gave no figure because three Q bits changed during the preceding write
 (doc/failures.rst 8.24; open). ``make check`` then stopped, and

@@ -92,7 +92,7 @@ over the row's corners and temperatures; the datasheet (doc/datasheet.rst) gives
 The whole run of `.ci/run` at commit cc78e7a ended in `SIGNOFF FAIL` for `signoff/mimro.toml`,
 so `make check` stopped before `signoff/column.toml`. Three rows failed. The supply row
 (168.2 uA) was already on the pending list. The fast-mode foot rise read 1802 mV at fs, a
-fault of the measurement (doc/failures.rst 8.23). It was mended at commit ba695b4, and
+fault of the measurement (doc/failures.rst 8.23). It was mended at commit 9c8dd50, and
 `signoff sim access_fast` at its six points on that commit gives 57.7 mV at ff and 34.1 mV at fs,
 with every other figure of the bench unchanged. The low-voltage access at sf, 1.1 V, 0 C gave no
 figure, because Q[0], Q[3] and Q[4] changed during the preceding write (doc/failures.rst 8.24).
