@@ -425,7 +425,10 @@ ACCESS = {
     "fast": dict(period=20.0, edge=0.1, lv=0, max_step=0.5,
                  windows=([(0.8, 3.6, 0.05)], [(0.8, 3.6, 0.05)]),
                  title="MIMRO read access, fast mode, weakest cell in the far row and column"),
-    "lv": dict(period=200.0, edge=0.5, lv=1, max_step=5.0,
+    # 2 ns at most, as in pattern_lv: with 5 ns the sense flops' slaves of
+    # three columns jumped state within one step of a write at sf, 0 C, with
+    # no input moving (doc/failures.rst 8.24)
+    "lv": dict(period=200.0, edge=0.5, lv=1, max_step=2.0,
                windows=([(4.0, 24.0, 0.5)], [(4.0, 24.0, 0.25)]),
                title="MIMRO read access, low-voltage mode, weakest cell in the far row and column"),
 }

@@ -199,20 +199,23 @@ The low-voltage points are every corner at 1.1 V, 0 and 70 C.
 ==================  =============  =================  ================  ================
 Point               Access (ns)    Whole access (ns)  Flop margin (ns)   Flop share (%)
 ==================  =============  =================  ================  ================
-tt, 0 C             15.44          32.48              1.701             49.3
-tt, 70 C            10.55          20.06              1.248             47.2
-ss, 0 C             25.76          50.45              2.736             47.1
-ss, 70 C            15.42          28.78              1.937             45.7
-ff, 0 C             9.957          20.76              1.158             51.6
-ff, 70 C            7.733          14.87              0.874             49.1
-sf, 0 C             no figure      no figure          no figure         no figure
-sf, 70 C            11.38          23.82              1.254             50.9
-fs, 0 C             13.91          25.42              2.020             46.6
-fs, 70 C            11.19          19.50              1.713             46.8
+tt, 0 C             15.13          32.48              1.700             49.3
+tt, 70 C            10.55          20.04              1.243             47.1
+ss, 0 C             25.80          50.38              2.753             47.2
+ss, 70 C            15.41          28.63              1.947             45.8
+ff, 0 C             10.05          20.79              1.157             51.7
+ff, 70 C            7.774          14.84              0.874             48.8
+sf, 0 C             23.33          50.27              1.785             48.4
+sf, 70 C            11.43          23.86              1.261             51.1
+fs, 0 C             13.92          25.43              1.978             46.0
+fs, 70 C            11.41          19.67              1.699             46.5
 ==================  =============  =================  ================  ================
 
-At sf, 0 C three Q bits changed during the write ahead of the timed read,
-so that point has no figure; its rows are open (doc/failures.rst 8.24).
+These low-voltage figures are from ``signoff sim access_lv`` at its ten
+points after the deck's largest time step was cut from 5 to 2 ns
+(doc/failures.rst 8.24). In the clean-clone run, with 5 ns, three sense
+flops jumped state within one step of the write at sf, 0 C, and that point
+gave no figure.
 
 The flop margin is the time from the master latch of the far column's output
 flop taking the weakest cell's value to SAE at that column, and the share is
@@ -367,8 +370,9 @@ and the kit cells are schematics, so signoff labels the whole-macro rows
 three rows: the supply current (168.2 uA, already open), the fast-mode foot
 rise at fs (1802 mV, a fault of the measurement, mended at commit 9c8dd50,
 doc/failures.rst 8.23), and the low-voltage read at sf, 1.1 V, 0 C, which
-gave no figure because three Q bits changed during the preceding write
-(doc/failures.rst 8.24; open). ``make check`` then stopped, and
+gave no figure because three sense flops jumped state within one 5 ns time
+step of the preceding write (the deck now takes 2 ns at most and passes at
+all ten points, doc/failures.rst 8.24). ``make check`` then stopped, and
 ``signoff run signoff/column.toml`` was run by hand on the same clone: it
 ended in SIGNOFF PASS (zero DRC errors and an LVS match for the column and
 its three driver cells, column_rbl_margin 579 mV on drawn cells, both
@@ -401,7 +405,7 @@ pulse, wordline peaks, reset during a write, settle before WLEN, block
 benches at the corner crossings that once missed, the input windows) and
 the read-path mismatch rows are met in that run, except the low-voltage
 access rows at sf, 1.1 V, 0 C and the fast-mode foot rise at fs named
-above. The three planted faults of the macro (a precharge driver whose
+above, which the hand reruns after their mends meet. The three planted faults of the macro (a precharge driver whose
 DRWL input is tied low, the replica wire typed as 1.17 pF, the address
 register loaded on the write clock) were each caught, and the two layout
 faults are caught by LVS.

@@ -381,8 +381,9 @@ covers it.
        (doc/flow.rst 5). The clock tree is three clkbuf_4 cells on the write
        clock only.
      - Every whole-macro row and the model rows of the clean-clone run at
-       commit cc78e7a, except the supply row and the low-voltage read at
-       sf, 0 C (doc/failures.rst 8.24), open in ``signoff/pending``;
+       commit cc78e7a, except the supply row (open in ``signoff/pending``)
+       and the low-voltage read at sf, 0 C, met on a hand rerun with a
+       2 ns largest step (doc/failures.rst 8.24);
        ``pattern_lv`` at ss, 1.1 V, 0 C on the routed netlist: 0 bits
    * - R24
      - The supply bench gave 147.8 uA against 150 uA, with a column of

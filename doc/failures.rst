@@ -805,20 +805,21 @@ signoff/mimro.toml BENCH``).
     In the clean-clone run at commit cc78e7a, ``access_lv`` at sf, 1.1 V,
     0 C gave no access time: in the read of 0x0000 from row 15, Q[0], Q[3]
     and Q[4] had no falling edge to time. A rerun of that deck with more
-    nodes saved shows that the cells were written and read correctly (the
-    read bitlines of columns 0 and 1 discharge alike, and the master of the
-    sense flop takes the new value 1.8 ns ahead of SAE in both), but that
-    Q[0] and Q[3] had already fallen at 642.6 ns, about 42 ns into the
-    preceding write of 0x0000 to row 15 and at the end of its write word
-    line's pulse, while SAE stayed at 0 V: the slave node S2 of the sense
-    flop in those columns flipped without a clock. Column 1's did not. The
-    extracted column has no coupling capacitance between the write or read
-    row lines and the flop's slave nodes above 0.1 fF, so the disturbing
-    path is not found yet; the read rows of this point (access_lv,
-    access_end_lv, flop_margin_lv, flop_margin_share_lv, rfoot_rise_lv) stand
-    in ``signoff/pending``. The pattern benches, which compare Q only after
-    each read, do not see a Q that changes during a write and passed at this
-    point. The nine other points of ``access_lv`` pass.
+    nodes saved showed the cells written and read correctly, but Q[0] and
+    Q[3] already low at 642.6 ns, during the preceding write, with SAE at
+    0 V: the slave of the sense flop in those columns had flipped. Its
+    nodes S1 and S2 went from 1.10 and 0 V to 0.02 and 0.93 V within one
+    time step of 5 ns (637.6 to 642.6 ns), the deck's largest step, while no
+    input of the flop moved; the extracted column has no coupling above
+    0.1 fF from the row lines to the slave. The same deck with a largest
+    step of 2 ns, and of 0.5 ns, kept every Q and gave an access of 23.33
+    and 23.24 ns, so the flip was the latch's solution jumping to its other
+    state in one long step, not the circuit. ``access_lv`` now takes 2 ns at
+    most, as ``pattern_lv`` does (a tighter setting, not a looser one);
+    ``signoff sim access_lv`` at its ten points on the commit that makes the
+    change passes every row (access 25.80 ns at most, ss, 0 C; sf, 0 C
+    23.33 ns). ``write_pulse_lv`` still takes 5 ns at most and was not run
+    with less.
 
 9. Model and logic bench
 ========================

@@ -73,12 +73,12 @@ over the row's corners and temperatures; the datasheet (doc/datasheet.rst) gives
 | RD, WR and predecoded A_Q settled before the WLEN or P-line edge they meet, routed | 0 ns min | 0.041 ns | slow corner, A_Q[3] | flow |
 | Wrong Q bits with every input changed at its setup and hold limits, fast and low-voltage mode | 0 bits | 0 bits, 0 bits | every corner | input_window benches |
 | Flop margin of the weakest cell, fast mode | 0.1 ns and 10 % min | 0.277 ns, 48.4 % | ff; ss | access_fast |
-| Flop margin of the weakest cell, low-voltage mode | 0.1 ns and 10 % min | 0.874 ns, 45.7 % at nine points; no figure at sf, 0 C (open) | ff, 70 C; ss, 70 C | access_lv |
+| Flop margin of the weakest cell, low-voltage mode | 0.1 ns and 10 % min | 0.874 ns, 45.8 % (rerun, see below) | ff, 70 C; ss, 70 C | access_lv |
 | Smallest flop margin over every read, fast mode | 0.1 ns and 10 % min | 0.244 ns, 47.5 % | ff, 70 C; fs, 70 C | pattern_fast |
 | Smallest flop margin over every read, low-voltage mode | 0.1 ns and 10 % min | 1.02 ns, 50.3 % | ff, 70 C; fs, 0 C | pattern_lv |
 | Flop margin under mismatch, mean minus 4 sigma (30 samples) | 0.1 ns min | 0.398 ns | ff, fast mode | readpath_mc |
-| Read access and whole access, low-voltage mode | 100 ns, 150 ns | 25.8 ns, 50.5 ns at nine points; no figure at sf, 0 C (open) | ss, 0 C | access_lv |
-| Read foot rise with word 0x0000, fast and low-voltage mode | 100 mV | 57.7 mV (rerun, see below), 27.5 mV at nine points | ff; ff, 70 C | access benches |
+| Read access and whole access, low-voltage mode | 100 ns, 150 ns | 25.8 ns, 50.4 ns (rerun, see below) | ss, 0 C | access_lv |
+| Read foot rise with word 0x0000, fast and low-voltage mode | 100 mV | 57.7 mV, 27.4 mV (reruns, see below) | ff; ff, 70 C | access benches |
 | Write pulse over the flip time of a cell at the margin limit, fast and low-voltage mode | 3 min | 11.9, 3.60 | sf, 0 C; sf, 70 C | write_pulse benches |
 | Words disturbed by a reset 0.3 ns into a write | 0 bits | 0 bits | ff, 1.98 V, 0 C | reset_during_write |
 | Unselected wordline peak during accesses, fast and low-voltage mode | 100 mV | 7.9 mV, 5.0 mV | ff, 70 C; fs, 70 C | pattern benches |
@@ -90,19 +90,26 @@ over the row's corners and temperatures; the datasheet (doc/datasheet.rst) gives
 | Planted faults caught (three in the macro, two in the layout) | all | all | | faults |
 
 The whole run of `.ci/run` at commit cc78e7a ended in `SIGNOFF FAIL` for `signoff/mimro.toml`,
-so `make check` stopped before `signoff/column.toml`. Three rows failed. The supply row
-(168.2 uA) was already on the pending list. The fast-mode foot rise read 1802 mV at fs, a
-fault of the measurement (doc/failures.rst 8.23). It was mended at commit 9c8dd50, and
-`signoff sim access_fast` at its six points on that commit gives 57.7 mV at ff and 34.1 mV at fs,
-with every other figure of the bench unchanged. The low-voltage access at sf, 1.1 V, 0 C gave no
-figure, because Q[0], Q[3] and Q[4] changed during the preceding write (doc/failures.rst 8.24).
-That is a design failure whose cause has not been found; its five rows now stand in
-`signoff/pending`. `signoff run signoff/column.toml`, run by hand on the same clone afterwards,
-ended in `SIGNOFF PASS`: zero DRC errors and an LVS match for the column and its three driver
-cells, `column_rbl_margin` 579 mV on drawn cells only, and both planted layout faults caught.
-With the pending list as it now stands, `signoff/mimro.toml` would end in `SIGNOFF OPEN` at
-best, not `SIGNOFF PASS`. No whole clean-clone run has been made since those two changes.
-Only `SIGNOFF PASS` is signed off.
+so `make check` stopped before `signoff/column.toml`. Three rows failed:
+- The supply row (168.2 uA), which was already on the pending list.
+- The fast-mode foot rise, which read 1802 mV at fs because of a fault in the measurement
+  (doc/failures.rst 8.23). The measurement was mended at commit 9c8dd50. `signoff sim
+  access_fast` at its six points then gives 57.7 mV at ff and 34.1 mV at fs, with every other
+  figure unchanged.
+- The low-voltage access at sf, 1.1 V, 0 C, which gave no figure: the sense flops of three
+  columns jumped state within one 5 ns time step of the preceding write while no input moved.
+  With a largest step of 2 ns, the setting of `pattern_lv`, they hold (doc/failures.rst 8.24).
+  `signoff sim access_lv` at its ten points, on the commit that makes that change, passes every
+  row. The figures of this table for those rows come from that rerun.
+
+`signoff run signoff/column.toml`, run by hand on the same clone afterwards, ended in
+`SIGNOFF PASS`:
+- zero DRC errors and an LVS match for the column and its three driver cells;
+- `column_rbl_margin` 579 mV, on drawn cells only;
+- both planted layout faults caught.
+
+With the supply row on the pending list, `signoff/mimro.toml` can end in `SIGNOFF OPEN` at best.
+No whole clean-clone run has been made since these changes. Only `SIGNOFF PASS` is signed off.
 
 ### Run time
 
