@@ -233,14 +233,18 @@ transistors as given below (``model`` bench; limit 15 %).
 ==================  ==========  ================  ==========  ==========  ================  ==========
 Corner              Model fast  Transistors fast  Error fast  Model LV    Transistors LV    Error LV
 ==================  ==========  ================  ==========  ==========  ================  ==========
-tt, 1.8 V, 25 C     2.605 ns    2.673 ns          2.56 %      12.50 ns    12.55 ns          0.40 %
-ss, 1.62 V, 0 C     4.137       4.270             3.12        24.80       25.76             3.70
-ff, 1.98 V, 70 C    1.912       1.967             2.78        7.371       7.733             4.68
-sf, 1.62 V, 70 C    3.134       3.273             4.25        11.44       11.38             0.54
-fs, 1.62 V, 0 C     3.285       3.438             4.44        13.69       13.91             1.57
+tt, 1.8 V, 25 C     2.605 ns    2.673 ns          2.56 %      12.50 ns    12.55 ns          0.42 %
+ss, 1.62 V, 0 C     4.137       4.270             3.12        24.80       25.80             3.89
+ff, 1.98 V, 70 C    1.912       1.967             2.78        7.371       7.774             5.18
+sf, 1.62 V, 70 C    3.134       3.273             4.25        11.44       11.43             0.12
+fs, 1.62 V, 0 C     3.285       3.438             4.44        13.69       13.92             1.68
 ==================  ==========  ================  ==========  ==========  ================  ==========
 
-The low-voltage columns run at 1.1 V and the corner's temperature.
+The low-voltage columns run at 1.1 V and the corner's temperature. They
+come from ``signoff sim model`` at every corner on commit 7c568f6, whose
+low-voltage access deck takes 2 ns at most (doc/failures.rst 8.24); the
+clean-clone run, with 5 ns, gave 4.68 % at most. The fast-mode columns are
+the same in both.
 
 6. Currents
 ===========
@@ -393,7 +397,7 @@ Standby current, ff, 1.3 V, 70 C                           1.5 uA          0.171
 Supply current, tt, 1.8 V, 50 MHz                          150 uA          168.2 uA               missed, open
 Hold SNM at 1.1 V, mean - 4 sigma                          120 mV min      267 mV                 met
 Write margin at 1.1 V, mean - 4 sigma                      80 mV min       222 mV                 met
-Model against transistors, fast and low-voltage mode       15 %            4.44 %, 4.68 %         met
+Model against transistors, fast and low-voltage mode       15 %            4.44 %, 5.18 %         met
 Logic bench failures, reset test unknown outputs           0, 0            0, 0                   met
 Flow: route violations, derate                             0, 5 % min      0, 5 %                 met
 Flow: setup and hold slack, slow and fast corners          0 ns min        0.00 ns                met

@@ -476,7 +476,8 @@ the input timing and the routed sequencer are below.
        model bench's cell list holds the routed netlist's kit cells.
      - ``model`` bench at every corner in the clean-clone run at commit
        cc78e7a: errors 4.44 % (fs, fast mode) and 4.68 % (ff, low-voltage
-       mode) at most
+       mode) at most; 5.18 % in low-voltage mode on a hand rerun at commit
+       7c568f6 with the 2 ns step of the access deck
    * - R31
      - A minimum input delay of 0 ns on Q at the march comparator would
        make the repair add about 1.1 ns of hold buffers on 16 Q nets.

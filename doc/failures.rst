@@ -816,9 +816,9 @@ signoff/mimro.toml BENCH``).
     and 23.24 ns, so the flip was the latch's solution jumping to its other
     state in one long step, not the circuit. ``access_lv`` now takes 2 ns at
     most, as ``pattern_lv`` does (a tighter setting, not a looser one);
-    ``signoff sim access_lv`` at its ten points on the commit that makes the
-    change passes every row (access 25.80 ns at most, ss, 0 C; sf, 0 C
-    23.33 ns). ``write_pulse_lv`` still takes 5 ns at most and was not run
+    ``signoff sim access_lv`` at its ten points on commit 7c568f6, which
+    makes the change, passes every row (access 25.80 ns at most, ss, 0 C;
+    sf, 0 C 23.33 ns). ``write_pulse_lv`` still takes 5 ns at most and was not run
     with less.
 
 9. Model and logic bench

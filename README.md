@@ -66,7 +66,7 @@ over the row's corners and temperatures; the datasheet (doc/datasheet.rst) gives
 | Supply current, reads and writes alternating at 50 MHz | 150 uA | 168.2 uA (missed, open) | tt, 1.8 V | supply |
 | Hold SNM at 1.1 V, mean minus 4 sigma (30 samples) | 120 mV min | 267 mV | sf, 0 C | hold_snm |
 | Write margin at 1.1 V, mean minus 4 sigma (30 samples) | 80 mV min | 222 mV | fs, 0 C | write_margin |
-| Model access against the transistors, fast and low-voltage mode | 15 % | 4.44 %, 4.68 % | fs; ff | model |
+| Model access against the transistors, fast and low-voltage mode | 15 % | 4.44 %, 5.18 % (rerun, see below) | fs; ff | model |
 | Logic bench failures and reset-test unknown outputs | 0, 0 | 0, 0 | | logic_bench, logic_reset |
 | Flow: route violations, derate | 0, 5 % min | 0, 5 % | | flow |
 | Flow: setup and hold slack at the slow and fast corners | 0 ns min | 0.00, 0.09, 0.00, 0.04 ns | | flow |
@@ -99,8 +99,9 @@ so `make check` stopped before `signoff/column.toml`. Three rows failed:
 - The low-voltage access at sf, 1.1 V, 0 C, which gave no figure: the sense flops of three
   columns jumped state within one 5 ns time step of the preceding write while no input moved.
   With a largest step of 2 ns, the setting of `pattern_lv`, they hold (doc/failures.rst 8.24).
-  `signoff sim access_lv` at its ten points, on the commit that makes that change, passes every
-  row. The figures of this table for those rows come from that rerun.
+  `signoff sim access_lv` at its ten points on commit 7c568f6, which makes that change,
+  passes every row, and so does `signoff sim model` at every corner. The figures of this table
+  for those rows come from these reruns.
 
 `signoff run signoff/column.toml`, run by hand on the same clone afterwards, ended in
 `SIGNOFF PASS`:
