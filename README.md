@@ -143,7 +143,8 @@ cut elsewhere has paid for them yet. The specification's 30-minute aim and a 2-c
 out of reach: 22 locked whole-macro runs of at least 11 CPU-minutes each need about 4 hours on
 2 cores. The run time stands in `signoff/pending`. At the 2 ns step of commit 7c568f6 the ten
 `access_lv` runs take 21.2 CPU-minutes in a hand run with five jobs, against 19.3 in the
-clean-clone run, so the next whole run will be about 2 CPU-minutes longer.
+clean-clone run; the model bench runs the same deck at five corners, so the next whole run
+will be a few CPU-minutes longer.
 
 ## 3. Pins
 
