@@ -78,9 +78,9 @@ def test_rise_is_not_halved_or_turned(tmp_path):
 def test_recorded_foot_at_fs(tmp_path):
     rows = [tuple(float(x) for x in line.split()) for line in (CASES / "foot_fs.txt").read_text().splitlines()
             if line and not line.startswith("#")]
-    foot = [(t, f) for t, f, _ in rows]
+    # times from 80 ns, where the recording starts
+    foot = [(t - 80e-9, f) for t, f, _ in rows]
     rwl = [(t - 80e-9, w) for t, _, w in rows]
-    foot = [(t - 80e-9, f) for t, f in foot]
     # the answer from the samples: the highest foot from its first sample
     # that does not fall, after it has fallen through 10 % of 1.62 V, to the
     # word line's fall through 90 %
