@@ -100,7 +100,9 @@ The pins are listed below. All inputs are sampled at the rising edge of CLK.
        while CEN is high, at least one cycle ahead of the next access
    * - RST_N
      - input
-     - Asynchronous reset of the sequencer and the output flops, active low
+     - Asynchronous reset of the sequencer and the output flops, active
+       low. Must be held low while VDD rises; without a reset the first
+       access after power-up can be lost.
 
 4. Modes
 ========
@@ -148,10 +150,13 @@ fast-mode limits are those that the routed sequencer meets at the flow's
 slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5 %
 derate (``flow`` bench). The low-voltage limits come from ngspice runs of
 the routed sequencer at ss and ff, 1.1 V, 0 and 70 C, with a guard band,
-because the kit has no Liberty at 1.1 V. The input-window benches put each
-input's rising and falling change at its setup and at its hold limit around
-writes and reads at every corner in both modes. The limits hold from 1.1 to
-1.3 V in low-voltage mode.
+because the kit has no Liberty at 1.1 V. The input-window benches put the
+rising and falling change of CEN, WEN, A and D at its setup and at its hold
+limit around writes and reads in both modes at the five corners, each at its
+own temperature (tt at 25 C, ss and fs at 0 C, ff and sf at 70 C; the
+low-voltage bench at 1.1 V), so they run sf at 70 C only. They release RST_N
+three quarters of a cycle ahead of the first edge, so they do not try its
+recovery limit. The low-voltage limits are given for 1.1 to 1.3 V.
 
 ================  ================  ===============  =================  ================
 Input             Fast mode, setup  Fast mode, hold  Low-voltage setup  Low-voltage hold
@@ -163,6 +168,12 @@ D[15:0]           0.8               0                15                 0
 RST_N             1.7 (recovery)    0 (removal)      25 (recovery)      0 (removal)
 ================  ================  ===============  =================  ================
 
+At ss and sf, 1.1 V, 0 C these low-voltage setup and recovery limits are not
+met: an input present only from its setup limit to the clock edge can be
+registered wrongly, a read then being taken as a write, and the first edge
+after a RST_N release 25 ns ahead is ignored. The item stands in
+``signoff/pending`` (doc/failures.rst 10.12).
+
 5.2 Read access
 ---------------
 
@@ -173,7 +184,9 @@ current (``access_fast`` and ``access_lv``). The table gives every point of
 the clean-clone run (section 10) on the extracted column. The limits are
 5 ns at ss, 1.62 V, 70 C in fast mode and 100 ns for valid Q and 150 ns for
 the whole access (precharge restored, DONE and SAE_RET low) in low-voltage
-mode.
+mode. The sequencer's kit cells are the kit's netlists, which carry no
+junction areas or cell wiring (section 10), so these access times are
+optimistic.
 
 The fast-mode points are each corner at its own supply and temperature, and
 ss at 1.62 V, 70 C for the specification's row.
@@ -254,6 +267,9 @@ write and read flipping all 16 bits, at tt, 1.8 V (``supply``). The standby
 current is taken with the clock stopped at ff, 1.3 V, 70 C, after a write
 whose word is the complement of the 15 other rows, in both polarities
 (``standby``). Both come from the clean-clone run on the extracted column.
+The sequencer's kit cells are the kit's netlists, which carry no junction
+areas or cell wiring (section 10), so the supply current, and its miss, are
+larger than given here.
 
 =====================  ============  =======================
 Block                  Supply (uA)   Standby
@@ -370,18 +386,21 @@ column and its row, PCH_N and SAE drivers are extracted from their layouts
 in every whole-macro bench, and the sequencer is the flow's routed netlist
 with each routed net's capacitance; the decoder's and timer's other cells
 and the kit cells are schematics, so signoff labels the whole-macro rows
-"schematic". The run ended in SIGNOFF FAIL for ``signoff/mimro.toml`` on
-three rows: the supply current (168.2 uA, already open), the fast-mode foot
-rise at fs (1802 mV, a fault of the measurement, mended at commit 9c8dd50,
-doc/failures.rst 8.23), and the low-voltage read at sf, 1.1 V, 0 C, which
-gave no figure because three sense flops jumped state within one 5 ns time
-step of the preceding write (the deck now takes 2 ns at most and passes at
-all ten points, doc/failures.rst 8.24). ``make check`` then stopped, and
-``signoff run signoff/column.toml`` was run by hand on the same clone: it
-ended in SIGNOFF PASS (zero DRC errors and an LVS match for the column and
-its three driver cells, column_rbl_margin 579 mV on drawn cells, both
-planted layout faults caught). No whole clean-clone run has been made since
-the mend. Only SIGNOFF PASS is signed off; the macro is not signed off.
+"schematic". The kit's netlists of these cells carry no junction areas or
+cell wiring, so the access times, the supply current and the low-voltage pin
+limits, which pass through the sequencer, are optimistic. The run ended in
+SIGNOFF FAIL for ``signoff/mimro.toml`` on three rows: the supply current
+(168.2 uA, already open), the fast-mode foot rise at fs (1802 mV, a fault
+of the measurement, mended at commit 9c8dd50, doc/failures.rst 8.23), and
+the low-voltage read at sf, 1.1 V, 0 C, which gave no figure because three
+sense flops jumped state within one 5 ns time step of the preceding write
+(the deck now takes 2 ns at most and passes at all ten points,
+doc/failures.rst 8.24). ``make check`` then stopped, and ``signoff run
+signoff/column.toml`` was run by hand on the same clone: it ended in
+SIGNOFF PASS (zero DRC errors and an LVS match for the column and its three
+driver cells, column_rbl_margin 579 mV on drawn cells, both planted layout
+faults caught). No whole clean-clone run has been made since the mend. Only
+SIGNOFF PASS is signed off; the macro is not signed off.
 
 The rows and their worst figures over their corners are given below.
 

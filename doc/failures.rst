@@ -821,6 +821,24 @@ signoff/mimro.toml BENCH``).
     sf, 0 C 23.33 ns). ``write_pulse_lv`` still takes 5 ns at most and was not run
     with less.
 
+8.25 Kit cells simulated without junction areas or cell wiring
+    Every deck that holds the sequencer takes its kit cells from the kit's
+    SPICE netlists, which carry no ad, as, pd or ps and no wiring inside
+    the cells, while the specification asks for schematics simulated with
+    junction areas and estimated wire loads. Copies of the decks with these
+    cells extracted from the kit's own layouts, and nothing else changed,
+    were run outside the project's benches and are not kept. The read
+    access at ss, 1.62 V, 70 C, with inputs from kit buf_2 drivers, was
+    4.55 ns against 4.138 ns with the kit's netlists (CLK to GO 1.28
+    against 0.87 ns), and 4.75 ns at ss, 1.62 V, 0 C against the
+    datasheet's 4.270 ns. At 1.1 V the read access was 31.1 ns at ss, 0 C
+    and 28.3 ns at sf, 0 C against 25.80 and 23.33 ns, and the whole access
+    55.3 and 55.6 ns against 50.38 and 50.27 ns. The supply current at tt,
+    1.8 V was 191.0 uA against 168.3 uA. The 5 ns, 100 ns and 150 ns rows
+    still hold; the supply row's miss is larger. Not mended: the decks
+    still take the kit's netlists, and the datasheet, the README and
+    ``signoff/pending`` call these figures optimistic.
+
 9. Model and logic bench
 ========================
 
@@ -945,6 +963,43 @@ signoff/mimro.toml model --corner tt``) and from the model in Icarus.
     ff, ``input_window_lv`` none at ss, 1.1 V, 0 C, and ``input_timing`` at
     ss, 1.1 V gives every hold -0.60 ns or less at 0 and 70 C. The supply
     bench rose from 165.6 to 168.2 uA.
+
+10.12 Low-voltage setup and recovery missed at 0 C
+    A copy of the routed sequencer with each routed net's capacitance and
+    the top level's loads, at LV = 1 and 5 MHz, every input through 300 ohm
+    with 400 ps edges, held each input's value only from its setup limit to
+    the clock edge and its complement at all other times, over ten cycles
+    and a RST_N release 25 ns ahead of an edge that starts a read (run
+    outside the project's benches, not kept). At sf, 1.1 V, 0 C with the
+    kit's netlists, a read whose A1 and WEN rose 15 ns ahead registered A1
+    low and WR high, a write of the old data into another word, and the edge
+    after the release was ignored. With the kit cells' junction areas and
+    wiring (8.25), ss and sf, 1.1 V, 0 C gave 11 and 13 wrong register
+    values, and every value was registered only with setups of 17.5 to
+    20 ns (ss) and 20 to 25 ns (sf) on A, D and WEN and recoveries of 25 to
+    35 ns and 35 to 50 ns. Cause: the clkdlybuf4s50 cells (two in series on
+    RST_N) take 13.5 ns falling and 18.2 ns rising at ss, 1.1 V, 0 C with
+    their junction areas and wiring, so a 15 ns window at the pin does not
+    reach the register whole, and at sf, 0 C it fails even without them.
+    The limits came from ``input_timing`` (doc/input_timing.rst 3.1), which
+    keeps each input's new value after the edge and ran at ss and ff only;
+    ``input_window_lv`` runs sf at 70 C only, releases RST_N 150 ns ahead
+    of the first edge and takes the kit's netlists. Inputs launched by the
+    chip's own flops just after the previous edge have nearly a whole cycle
+    of setup. Not mended: the pin tables state the limits as not met there
+    (``lv_pin_limits`` in ``signoff/pending``).
+
+10.13 Go flop left high at power-up
+    The pin tables asked for no reset at power-up, so RST_N could be tied
+    high and the flops wake in any state. Read in the RTL and the decoder
+    and timer netlists: with GO high and RD and WR low, only RST_N clears
+    GO, because its other clears need SAE_RET, which needs RD, or DONE_W
+    with WR, and CEN-high cycles do not clock the go flop. GO keeps WLEN and
+    the dummy row on, so DONE is already high, and the first read fires SAE
+    (DONE and RD) as soon as RD rises, before the read bitline has
+    discharged; the first write loses GO as soon as WR rises, so its pulse
+    is cut to the go flop's reset delay. The RST_N row of the pin tables now
+    asks for RST_N low while VDD rises.
 
 11. Leaf schematics
 ===================

@@ -110,6 +110,12 @@ D[15:0]           0.8               0                15                 0
 RST_N             1.7 (recovery)    0 (removal)      25 (recovery)      0 (removal)
 ================  ================  ===============  =================  ================
 
+At ss and sf, 1.1 V, 0 C these low-voltage setup and recovery limits are not
+met: an input present only from its setup limit to the clock edge can be
+registered wrongly, a read then being taken as a write, and the first edge
+after a RST_N release 25 ns ahead is ignored. The item stands in
+``signoff/pending`` (doc/failures.rst 10.12).
+
 The earlier limits (fast mode, setup and hold: CEN 0.5 and 0.2, WEN 0.6
 and 1.15, A[3:0] 0.1 and 1.15, D[15:0] 0.1 and 1.2, RST_N recovery 0.1 and
 removal 1.9; low-voltage: CEN 6.5 and 0.5, WEN 6.5 and 2.5, A[3:0] 0.5 and
@@ -149,14 +155,16 @@ removal_rst               -13.966     -6.275    -8.600     -3.644
 
 Every hold and RST_N's removal is -0.26 ns or less (hold_cen at ff,
 70 C), so the holds are 0, and every setup and recovery is at least 3.2 ns
-inside its limit of section 3.
-The setups are long, because clkdlybuf4s50 on A, D, WEN and RST_N gives
-9 to 13 ns at ss, 1.1 V, 0 C; the low-voltage cycle is 200 ns. On attempt
-15 of doc/flow.rst 4, with dlygate4sd3_1 on every input, the same bench at
-ss, 1.1 V, 0 C registered a rising A 1.0 to 1.5 ns after the edge, and on
-attempt 17, with dlygate4sd3_1 on D only, a rising D 1.415 ns after it
-(0.526 ns at 70 C), against the 0.5 ns aim (doc/failures.rst 10.10,
-10.11).
+inside its limit of section 3. Each input keeps its new value after the
+edge in these runs, so each setup and recovery was found with unlimited
+hold; sf was not run. The setups are long, because clkdlybuf4s50 on A,
+D, WEN and RST_N gives 9 to 13 ns at ss, 1.1 V, 0 C in the kit's
+netlists, which carry no junction areas or cell wiring; the low-voltage
+cycle is 200 ns. On attempt 15 of doc/flow.rst 4, with dlygate4sd3_1 on
+every input, the same bench at ss, 1.1 V, 0 C registered a rising A 1.0
+to 1.5 ns after the edge, and on attempt 17, with dlygate4sd3_1 on D
+only, a rising D 1.415 ns after it (0.526 ns at 70 C), against the 0.5 ns
+aim (doc/failures.rst 10.10, 10.11).
 
 4. Whole-macro check
 ====================
@@ -172,10 +180,13 @@ it and its complement at all other times, so that each input's rising and
 falling change sits at its setup limit and at its hold limit around a
 write and a read. Input edges ramp over the same time as the clock, and
 the limits hold between the 50 % points. The benches print the wrong Q
-bits of the six cycles, a project row at 0 at every corner in each mode
-(the low-voltage one at 1.1 V). On commit 71455e1 both read no wrong bit
+bits of the six cycles, a project row at 0 in each mode at the five
+corners, each at its own temperature (tt at 25 C, ss and fs at 0 C, ff
+and sf at 70 C; the low-voltage one at 1.1 V), so sf runs at 70 C only.
+RST_N is released three quarters of a cycle ahead of the first edge, so
+its recovery limit is not tried. On commit 71455e1 both read no wrong bit
 at ss and ff (fast mode) and at ss, 1.1 V, 0 C, in hand runs of one
-thread each; the clean-clone run of the README covers every corner.
+thread each; the clean-clone run of the README covers the five corners.
 
 The first low-voltage limits (setup 3.0 ns for CEN and 4.0 ns for WEN, hold
 1.0 ns for WEN and 1.2 ns for A[3:0]) were the worst figures of section 2

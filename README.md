@@ -50,7 +50,9 @@ with the bit column and its row, PCH_N and SAE driver cells extracted from their
 (`signoff/column.toml` and the layout keys in `signoff/mimro.toml`), and with the sequencer as
 the flow's routed netlist, each routed net's capacitance from the flow's extraction in place
 (doc/flow.rst 5). The decoder's and timer's other cells and the sequencer's kit cells are
-schematics, so signoff labels every whole-macro row "schematic".
+schematics, so signoff labels every whole-macro row "schematic". The kit's netlists of these
+cells carry no junction areas or cell wiring, so the access times, the supply current and the
+low-voltage pin limits, which pass through the sequencer, are optimistic.
 The table lists the worst value
 over the row's corners and temperatures; the datasheet (doc/datasheet.rst) gives every point.
 
@@ -71,7 +73,7 @@ over the row's corners and temperatures; the datasheet (doc/datasheet.rst) gives
 | Flow: route violations, derate | 0, 5 % min | 0, 5 % | | flow |
 | Flow: setup and hold slack at the slow and fast corners | 0 ns min | 0.00, 0.09, 0.00, 0.04 ns | | flow |
 | RD, WR and predecoded A_Q settled before the WLEN or P-line edge they meet, routed | 0 ns min | 0.041 ns | slow corner, A_Q[3] | flow |
-| Wrong Q bits with every input changed at its setup and hold limits, fast and low-voltage mode | 0 bits | 0 bits, 0 bits | every corner | input_window benches |
+| Wrong Q bits with every input changed at its setup and hold limits, fast and low-voltage mode | 0 bits | 0 bits, 0 bits | the five corners, each at its own temperature (sf at 70 C only) | input_window benches |
 | Flop margin of the weakest cell, fast mode | 0.1 ns and 10 % min | 0.277 ns, 48.4 % | ff; ss | access_fast |
 | Flop margin of the weakest cell, low-voltage mode | 0.1 ns and 10 % min | 0.874 ns, 45.8 % (rerun, see below) | ff, 70 C; ss, 70 C | access_lv |
 | Smallest flop margin over every read, fast mode | 0.1 ns and 10 % min | 0.244 ns, 47.5 % | ff, 70 C; fs, 70 C | pattern_fast |
@@ -161,7 +163,7 @@ The macro's pins are listed below. All inputs are sampled at the rising edge of 
 | D[15:0] | input     | Write data |
 | Q[15:0] | output    | Read data, held until the next read, cleared by RST_N |
 | LV      | input     | Mode select: 0 is fast mode, 1 is low-voltage mode, changed only with CEN high |
-| RST_N   | input     | Asynchronous reset of the sequencer and the output flops, active low |
+| RST_N   | input     | Asynchronous reset of the sequencer and the output flops, active low. Must be held low while VDD rises; without a reset the first access after power-up can be lost. |
 
 Setup and hold times of the inputs are given below in ns (doc/input_timing.rst, section 3).
 Every hold and RST_N's removal is 0, so the chip's own flops can drive every input: A, D, WEN
@@ -171,9 +173,12 @@ that the routed sequencer meets at the flow's slow and fast Liberty corners with
 (`flow` bench); the low-voltage limits come from ngspice runs of the routed sequencer at ss and
 ff, 1.1 V, 0 and 70 C, with a guard band, because the kit has no Liberty at 1.1 V. LV is changed
 only while CEN is high, at least one cycle ahead of the next access. The input-window benches
-(`input_window_fast`, `input_window_lv`) put each input's rising and falling change at its
-setup and at its hold limit around writes and reads at every corner; the pattern benches change
-inputs at the falling clock edge. The limits hold from 1.1 to 1.3 V in low-voltage mode.
+(`input_window_fast`, `input_window_lv`) put the rising and falling change of CEN, WEN, A and D
+at its setup and at its hold limit around writes and reads at the five corners, each at its own
+temperature (tt at 25 C, ss and fs at 0 C, ff and sf at 70 C; the low-voltage bench at 1.1 V),
+so they run sf at 70 C only, and they release RST_N three quarters of a cycle ahead of the first
+edge, so they do not try its recovery limit; the pattern benches change inputs at the falling
+clock edge. The low-voltage limits are given for 1.1 to 1.3 V.
 
 | Input            | Fast mode setup | Fast mode hold | Low-voltage setup | Low-voltage hold |
 |------------------|-----------------|----------------|-------------------|------------------|
@@ -182,6 +187,11 @@ inputs at the falling clock edge. The limits hold from 1.1 to 1.3 V in low-volta
 | A[3:0]           | 0.7             | 0              | 15                | 0                |
 | D[15:0]          | 0.8             | 0              | 15                | 0                |
 | RST_N            | 1.7 (recovery)  | 0 (removal)    | 25 (recovery)     | 0 (removal)      |
+
+At ss and sf, 1.1 V, 0 C these low-voltage setup and recovery limits are not met: an input
+present only from its setup limit to the clock edge can be registered wrongly, a read then being
+taken as a write, and the first edge after a RST_N release 25 ns ahead is ignored. The item stands
+in `signoff/pending` (doc/failures.rst 10.12).
 
 ## 4. Building and testing
 
