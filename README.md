@@ -111,42 +111,47 @@ so `make check` stopped before `signoff/column.toml`. Three rows failed:
 - `column_rbl_margin` 579 mV, on drawn cells only;
 - both planted layout faults caught.
 
-With the supply row on the pending list, `signoff/mimro.toml` can end in `SIGNOFF OPEN` at best.
-No whole clean-clone run has been made since these changes. Only `SIGNOFF PASS` is signed off.
+The whole run of `.ci/run` on a clean clone at commit 9373663, which changes only documents
+after these mends, ended in `SIGNOFF OPEN` for `signoff/mimro.toml`, with the supply row
+(168.2 uA) its one failure, and in `SIGNOFF PASS` for `signoff/column.toml`. Each worst figure
+of the table above, read against that run's reports, is the same in it, `column_rbl_margin`
+579 mV included; the per-point tables of the datasheet were not compared. With the supply row
+on the pending list, `signoff/mimro.toml` can end in `SIGNOFF OPEN` at best. Only
+`SIGNOFF PASS` is signed off.
 
 ### Run time
 
-The clean-clone run at commit cc78e7a took 108.9 minutes on 8 cores with five sign-off jobs
-(`/usr/bin/time bash .ci/run`, which stopped at the end of `signoff/mimro.toml`), with 491.6
-minutes of user time and 4.6 minutes of system time. That is over the 420 CPU-minute budget
-and close to CI's 120-minute stop. A whole-macro ngspice run now holds 3.6 GB, so seven jobs at
-once ran out of memory and five is the most that fits (doc/failures.rst 8.22).
+The clean-clone run at commit 9373663 took 136.3 minutes on 8 cores with five sign-off jobs
+(`/usr/bin/time -v bash .ci/run`, to the end of `signoff/column.toml`), with 613.4 minutes of
+user time and 10.0 minutes of system time. That is over the 420 CPU-minute budget and over
+CI's 120-minute stop. Its largest process held 3.6 GB, so seven jobs at once would run out of
+memory and five is the most that fits (doc/failures.rst 8.22).
 Each bench's share below is the sum of its runs' lengths, taken from the start and end times of
-each run's files; every run uses one thread. These lengths add up to 491.5 minutes, as much as
-the whole user time, so they include some waiting and overstate each share a little; the
-build and the flow (a few CPU-minutes) are not separated from them:
+each run's files; every run uses one thread. These lengths add up to 624.0 minutes, as much as
+the whole user and system time, so they include some waiting and overstate each share a little;
+the build, the flow and `signoff/column.toml` (a few CPU-minutes) are not separated from them:
 
 | Bench | Runs | CPU-minutes |
 |-------|------|-------------|
-| pattern_lv (ten points at 1.1 V and the stretch point at 1.0 V) | 11 | 204.0 |
-| pattern_fast | 11 | 150.7 |
-| model (block decks, the model, and both access decks at each corner) | 5 | 25.6 |
-| readpath_mc (mismatch) | 120 | 24.6 |
-| input_window_lv, input_window_fast | 10 | 21.2 |
-| access_lv, access_fast | 16 | 30.0 |
-| planted faults (three patched whole-macro runs) | 3 | about 10.5 |
-| write_pulse_fast, write_pulse_lv | 20 | 9.8 |
-| supply, standby, rbl_margin, reset_during_write, block benches | 7 | 8.7 |
-| hold_snm, write_margin (mismatch) | 600 | 6.4 |
+| pattern_lv (ten points at 1.1 V and the stretch point at 1.0 V) | 11 | 245.9 |
+| pattern_fast | 11 | 196.3 |
+| access_lv, access_fast | 16 | 36.3 |
+| readpath_mc (mismatch) | 120 | 34.6 |
+| model (block decks, the model, and both access decks at each corner) | 5 | 32.4 |
+| input_window_lv, input_window_fast | 10 | 25.1 |
+| planted faults (six patched access_fast runs; the logic fault's runs are not timed here) | 6 | 19.4 |
+| write_pulse_fast, write_pulse_lv | 20 | 12.8 |
+| supply, standby, rbl_margin, reset_during_write, block benches | 7 | 12.3 |
+| hold_snm, write_margin (mismatch) | 600 | 8.9 |
 
-The 22 locked pattern runs take 354.7 CPU-minutes of the 420, at 13 to 20 minutes a run. The
-input-window benches, new with the routed sequencer's pin limits, cost 21.2 CPU-minutes, and no
-cut elsewhere has paid for them yet. The specification's 30-minute aim and a 2-core machine are
-out of reach: 22 locked whole-macro runs of at least 11 CPU-minutes each need about 4 hours on
-2 cores. The run time stands in `signoff/pending`. At the 2 ns step of commit 7c568f6 the ten
-`access_lv` runs take 21.2 CPU-minutes in a hand run with five jobs, against 19.3 in the
-clean-clone run; the model bench runs the same deck at five corners, so the next whole run
-will be a few CPU-minutes longer.
+The 22 locked pattern runs take 442.2 CPU-minutes, more than the whole 420, at 15.6 to 24.6
+minutes a run. The same pattern decks took 354.7 CPU-minutes in the run at commit cc78e7a (13
+to 20 minutes a run) and are unchanged since, so the difference lies in the machine and its
+load, whose cause was not measured. The input-window benches, new with the routed sequencer's
+pin limits, cost 25.1 CPU-minutes, and no cut elsewhere has paid for them yet. The
+specification's 30-minute aim and a 2-core machine are out of reach: 22 locked whole-macro runs
+of at least 11 CPU-minutes each need about 4 hours on 2 cores. The run time stands in
+`signoff/pending`.
 
 ## 3. Pins
 
