@@ -146,8 +146,8 @@ the build, the flow and `signoff/column.toml` (a few CPU-minutes) are not separa
 
 The 22 locked pattern runs take 442.2 CPU-minutes, more than the whole 420, at 15.6 to 24.6
 minutes a run. The same pattern decks took 354.7 CPU-minutes in the run at commit cc78e7a (13
-to 20 minutes a run) and are unchanged since, so the difference lies in the machine and its
-load, whose cause was not measured. The input-window benches, new with the routed sequencer's
+to 20 minutes a run) and are unchanged since; the cause of the difference was not found. The
+input-window benches, new with the routed sequencer's
 pin limits, cost 25.1 CPU-minutes, and no cut elsewhere has paid for them yet. The
 specification's 30-minute aim and a 2-core machine are out of reach: 22 locked whole-macro runs
 of at least 11 CPU-minutes each need about 4 hours on 2 cores. The run time stands in
@@ -181,8 +181,8 @@ only while CEN is high, at least one cycle ahead of the next access. The input-w
 (`input_window_fast`, `input_window_lv`) put the rising and falling change of CEN, WEN, A and D
 at its setup and at its hold limit around writes and reads at the five corners, each at its own
 temperature (tt at 25 C, ss and fs at 0 C, ff and sf at 70 C; the low-voltage bench at 1.1 V),
-so they run sf at 70 C only, and they release RST_N three quarters of a cycle ahead of the first
-edge, so they do not try its recovery limit; the pattern benches change inputs at the falling
+so they run sf at 70 C only. They release RST_N three quarters of a cycle ahead of the first
+edge, so they do not try its recovery limit. The pattern benches change inputs at the falling
 clock edge. The low-voltage limits are given for 1.1 to 1.3 V.
 
 | Input            | Fast mode setup | Fast mode hold | Low-voltage setup | Low-voltage hold |
