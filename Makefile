@@ -107,10 +107,16 @@ build/bench/mimro_split.spice: circuits/make_mimro.py
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# Five jobs at most: a whole-macro run holds 3.6 GB (pattern_fast at tt,
+# Six jobs at most: a whole-macro run holds 3.6 GB (pattern_fast at tt,
 # with the drawn drivers and the routed sequencer), so seven at once ran out
-# of the machine's 24 GB (doc/failures.rst 8.22); five hold about 18 GB.
-SIGNOFF_JOBS ?= 5
+# of the machine's 24 GB (doc/failures.rst 8.22); six leave about 2.4 GB.
+SIGNOFF_JOBS ?= 6
+
+# ngspice's heap on transparent huge pages, which the kernel gives only on
+# request: a whole-macro run spends most of its time in device loads spread
+# over 3.6 GB, and takes about 12 % less CPU with the same results
+# (doc/failures.rst 8.26).
+export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
 
 signoff: all
 	signoff lock

@@ -839,6 +839,38 @@ signoff/mimro.toml BENCH``).
     still take the kit's netlists, and the datasheet, the README and
     ``signoff/pending`` call these figures optimistic.
 
+8.26 CI past its 120-minute stop
+    The clean-clone run at commit 9373663 took 136.3 minutes with five
+    sign-off jobs, and CI stopped it at 120 minutes. ``rusage`` of
+    ``pattern_fast`` at tt, run by hand on that run's deck with two other
+    runs beside it, counted 7,974 time points (1,677 rejected), 44,490
+    iterations and 906 CPU-seconds, 642 of them in device loads: 14.4 ms an
+    iteration against 11.4 ms in 8.15, with about as many points. The drawn
+    row drivers are one cause: each extracts to 65 transistors against the
+    schematic's 16, because the 4.3 um row pitch keeps every finger at
+    1.5 um or less (the foot alone is 20 fingers), so the macro has 5,108
+    transistors. The first 330 ns of the same deck, one thread a run, gave
+    these figures.
+
+    * The extracted row driver replaced by its schematic: 161 CPU-seconds
+      and 2.99 GB against 198 s and 3.62 GB. Not a fix, since every
+      whole-macro bench must simulate the drawn driver, but it sets what a
+      redraw with fewer, wider fingers could gain.
+    * An iteration limit of 20 or 50 a time point: the same 2,129 points
+      and 11,736 iterations.
+    * ngspice's heap on transparent huge pages (``GLIBC_TUNABLES=
+      glibc.malloc.hugetlb=1``; the machine gives them only on request):
+      198 CPU-seconds against 226, with every printed line of the run the
+      same. Six such runs at once took 202 to 210 s each and left at least
+      2.45 GB of memory free.
+    * The first 5 us of ``pattern_lv`` at tt, 1.1 V, 0 C with a largest
+      step of 5 and 10 ns: 431 and 423 CPU-seconds against 480 at 2 ns.
+      Not used, since 5 ns steps let a sense flop's latch jump to its
+      other state (8.24).
+
+    The Makefile now exports that setting and runs six sign-off jobs
+    instead of five. Neither changes a simulator option or a result.
+
 9. Model and logic bench
 ========================
 
