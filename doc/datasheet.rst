@@ -399,13 +399,13 @@ doc/failures.rst 8.24). ``make check`` then stopped, and ``signoff run
 signoff/column.toml`` was run by hand on the same clone: it ended in
 SIGNOFF PASS (zero DRC errors and an LVS match for the column and its three
 driver cells, column_rbl_margin 579 mV on drawn cells, both planted layout
-faults caught). The whole clean-clone run at commit 9373663, which changes
-only documents after the mends, ended in SIGNOFF OPEN for
-``signoff/mimro.toml``, with the supply row its one failure, and in SIGNOFF
-PASS for ``signoff/column.toml``; its worst figures over each row's corners
-are those of the table below, but its per-point figures were not compared
-with the tables of sections 5 and 6. Only SIGNOFF PASS is signed off; the
-macro is not signed off.
+faults caught). The whole clean-clone run at commit f918b58, which changes
+only documents and the sign-off jobs' settings after the mends, ended in
+SIGNOFF OPEN for ``signoff/mimro.toml``, with the supply row its one
+failure, and in SIGNOFF PASS for ``signoff/column.toml``; its worst figures
+over each row's corners are those of the table below, but its per-point
+figures were not compared with the tables of sections 5 and 6. Only
+SIGNOFF PASS is signed off; the macro is not signed off.
 
 The rows and their worst figures over their corners are given below.
 

@@ -244,9 +244,9 @@ finding with its fix and the run that covers it.
        recorded in the README.
      - clean-clone run time in the README; the pattern runs on the
        extracted column alone take over 300 CPU-minutes, so the budget is
-       not met (the clean-clone run at 8fd50e1 took 421.9 user and 5.7
+       not met (the clean-clone run at f918b58 took 479.4 user and 6.0
        system CPU-minutes; ``runtime`` in the pending list, doc/failures.rst
-       8.12, 8.13 and 8.15)
+       8.12, 8.13, 8.15 and 8.26)
    * - R19
      - ``rbl_margin`` swept the whole macro in DC to find one spare
        inverter's trip point (12 minutes).
@@ -349,9 +349,10 @@ covers it.
        its hold limit around a write and a read. The ceiling is 420
        CPU-minutes. The 30-minute aim and the 2-core machine are out of
        reach with 22 locked whole-macro runs and are recorded as such.
-     - clean-clone run at commit cc78e7a: 491.6 user CPU-minutes and 108.9
-       minutes with five jobs, over the 420 CPU-minute ceiling; not met,
-       ``runtime`` in ``signoff/pending`` (README, Run time)
+     - clean-clone run at commit f918b58: 479.4 user CPU-minutes and 87.9
+       minutes with six jobs, over the 420 CPU-minute ceiling; not met,
+       ``runtime`` in ``signoff/pending`` (README, Run time; doc/failures.rst
+       8.26)
    * - R22
      - The pin limits gave holds of 1.15 ns (WEN, A), 1.2 ns (D) and a
        1.9 ns RST_N removal in fast mode and up to 4.5 ns at 1.1 V, while

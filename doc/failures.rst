@@ -774,8 +774,8 @@ signoff/mimro.toml BENCH``).
     part of the larger netlist (the drawn driver cells extracted, the
     routed sequencer with its net capacitances, the column at its new
     pitch) adds the 0.9 GB was not measured. Seven runs at once need
-    25.3 GB of the machine's 24.1 GB. ``SIGNOFF_JOBS`` in the Makefile is
-    now 5 (about 18 GB).
+    25.3 GB of the machine's 24.1 GB. ``SIGNOFF_JOBS`` in the Makefile
+    became 5 (about 18 GB), and is 6 since 8.26.
 
 8.23 Foot rise read across the foot's falling edge at fs
     In the clean-clone run at commit cc78e7a, ``access_fast`` at fs gave a
@@ -869,7 +869,10 @@ signoff/mimro.toml BENCH``).
       other state (8.24).
 
     The Makefile now exports that setting and runs six sign-off jobs
-    instead of five. Neither changes a simulator option or a result.
+    instead of five. Neither changes a simulator option or a result. The
+    clean-clone run at commit f918b58, which makes the change, took 87.9
+    minutes and 485.4 CPU-minutes, with every worst figure of the README's
+    table as before (README, Run time).
 
 9. Model and logic bench
 ========================

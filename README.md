@@ -111,46 +111,61 @@ so `make check` stopped before `signoff/column.toml`. Three rows failed:
 - `column_rbl_margin` 579 mV, on drawn cells only;
 - both planted layout faults caught.
 
-The whole run of `.ci/run` on a clean clone at commit 9373663, which changes only documents
-after these mends, ended in `SIGNOFF OPEN` for `signoff/mimro.toml`, with the supply row
-(168.2 uA) its one failure, and in `SIGNOFF PASS` for `signoff/column.toml`. Each worst figure
-of the table above, read against that run's reports, is the same in it, `column_rbl_margin`
-579 mV included; the per-point tables of the datasheet were not compared. With the supply row
+The whole run of `.ci/run` on a clean clone at commit f918b58, which changes only documents
+and the sign-off jobs' settings (Run time, below) after these mends, ended in `SIGNOFF OPEN`
+for `signoff/mimro.toml`, with the supply row (168.2 uA) its one failure, and in `SIGNOFF PASS`
+for `signoff/column.toml`. Each worst figure of the table above, read against that run's
+reports, is the same in it, `column_rbl_margin` 579 mV included; the per-point tables of the
+datasheet were not compared. With the supply row
 on the pending list, `signoff/mimro.toml` can end in `SIGNOFF OPEN` at best. Only
 `SIGNOFF PASS` is signed off.
 
 ### Run time
 
-The clean-clone run at commit 9373663 took 136.3 minutes on 8 cores with five sign-off jobs
-(`/usr/bin/time -v bash .ci/run`, to the end of `signoff/column.toml`), with 613.4 minutes of
-user time and 10.0 minutes of system time. That is over the 420 CPU-minute budget and over
-CI's 120-minute stop. Its largest process held 3.6 GB, so seven jobs at once would run out of
-memory and five is the most that fits (doc/failures.rst 8.22).
-Each bench's share below is the sum of its runs' lengths, taken from the start and end times of
-each run's files; every run uses one thread. These lengths add up to 624.0 minutes, as much as
-the whole user and system time, so they include some waiting and overstate each share a little;
-the build, the flow and `signoff/column.toml` (a few CPU-minutes) are not separated from them:
+The clean-clone run at commit f918b58 took 87.9 minutes on 8 cores with six sign-off jobs
+(`/usr/bin/time -v bash .ci/run`, to the end of `signoff/column.toml`), with 479.4 minutes of
+user time and 6.0 minutes of system time. That is within CI's 120-minute stop and over the
+420 CPU-minute budget. Two settings of the Makefile, neither a simulator option, make the
+difference from the 136.3 minutes and 623.4 CPU-minutes of the run at commit 9373663, which
+CI stopped (doc/failures.rst 8.26):
+- `GLIBC_TUNABLES=glibc.malloc.hugetlb=1` puts ngspice's heap on transparent huge pages, which
+  the machine gives only on request. A whole-macro run spends most of its time in device loads
+  spread over 3.6 GB, and takes about 12 % less CPU time with the same printed results.
+- Six sign-off jobs instead of five. A whole-macro run holds 3.6 GB, so seven would run out of
+  memory (doc/failures.rst 8.22); with six, the least free memory sampled every 10 s through the
+  run was 2.34 GB.
+
+Each bench's share below is the sum of its runs' lengths, taken from the creation and the last
+write of each run's log (for a command bench, of its folder's files); every run uses one thread.
+They add up to 488.9 minutes, a little more than the whole user and system time. The build, the
+flow and `signoff/column.toml` (a few CPU-minutes) are not separated from them, and the flow,
+logic_bench and logic_reset benches, which read the flow's reports or run Icarus, take under 0.1
+CPU-minutes each:
 
 | Bench | Runs | CPU-minutes |
 |-------|------|-------------|
-| pattern_lv (ten points at 1.1 V and the stretch point at 1.0 V) | 11 | 245.9 |
-| pattern_fast | 11 | 196.3 |
-| access_lv, access_fast | 16 | 36.3 |
-| readpath_mc (mismatch) | 120 | 34.6 |
-| model (block decks, the model, and both access decks at each corner) | 5 | 32.4 |
-| input_window_lv, input_window_fast | 10 | 25.1 |
-| planted faults (six patched access_fast runs; the logic fault's runs are not timed here) | 6 | 19.4 |
-| write_pulse_fast, write_pulse_lv | 20 | 12.8 |
-| supply, standby, rbl_margin, reset_during_write, block benches | 7 | 12.3 |
-| hold_snm, write_margin (mismatch) | 600 | 8.9 |
+| pattern_lv (ten points at 1.1 V and the stretch point at 1.0 V) | 11 | 204.9 |
+| pattern_fast | 11 | 145.1 |
+| access_lv, access_fast | 16 | 30.9 |
+| model (block decks, the model, and both access decks at each corner) | 5 | 26.6 |
+| readpath_mc (mismatch) | 120 | 23.0 |
+| input_window_lv, input_window_fast | 10 | 18.7 |
+| planted faults (six patched access_fast runs and the logic fault's bench) | 7 | 10.9 |
+| hold_snm, write_margin (mismatch) | 600 | 11.1 |
+| write_pulse_fast, write_pulse_lv | 20 | 8.6 |
+| supply, standby, rbl_margin, reset_during_write, block benches | 7 | 9.0 |
 
-The 22 locked pattern runs take 442.2 CPU-minutes, more than the whole 420, at 15.6 to 24.6
-minutes a run. The same pattern decks took 354.7 CPU-minutes in the run at commit cc78e7a (13
-to 20 minutes a run) and are unchanged since; the cause of the difference was not found. The
-input-window benches, new with the routed sequencer's
-pin limits, cost 25.1 CPU-minutes, and no cut elsewhere has paid for them yet. The
-specification's 30-minute aim and a 2-core machine are out of reach: 22 locked whole-macro runs
-of at least 11 CPU-minutes each need about 4 hours on 2 cores. The run time stands in
+The 22 locked pattern runs take 350.0 CPU-minutes, 11.7 to 14.7 minutes a fast run and 16.9 to
+20.8 minutes a low-voltage run, so they alone leave 70 of the 420 for everything else, and the
+other benches take 139. Each run costs more than in the run at commit e41f957 (about 11 and 15
+minutes, doc/failures.rst 8.15) with about as many time points, because a Newton iteration takes
+longer (14.4 ms against 11.4 ms at tt, doc/failures.rst 8.26). The drawn row drivers are one
+cause: each extracts to 65 transistors against the schematic's 16, because the 4.3 um row pitch
+keeps every finger at 1.5 um or less, so the macro has 5,108 transistors. The first 330 ns of
+the fast pattern took 19 % less CPU time and 0.6 GB less memory with the schematic row driver in
+place of the extracted one, so a row driver redrawn with fewer, wider fingers is the next cut;
+it has not been drawn. The specification's 30-minute aim and a 2-core machine are out of reach:
+the 22 locked whole-macro runs alone need about 3 hours on 2 cores. The CPU budget stands in
 `signoff/pending`.
 
 ## 3. Pins
