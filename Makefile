@@ -112,10 +112,10 @@ test: all
 # of the machine's 24 GB (doc/failures.rst 8.22); six leave about 2.4 GB.
 SIGNOFF_JOBS ?= 6
 
-# ngspice's heap on transparent huge pages, which the kernel gives only on
-# request: a whole-macro run spends most of its time in device loads spread
-# over 3.6 GB, and takes about 12 % less CPU with the same results
-# (doc/failures.rst 8.26).
+# Every tool's heap on transparent huge pages, which the kernel gives only
+# on request. It is set for ngspice: a whole-macro run spends most of its
+# time in device loads spread over 3.6 GB, and takes about 12 % less CPU
+# with the same results (doc/failures.rst 8.26).
 export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
 
 signoff: all

@@ -116,9 +116,8 @@ and the sign-off jobs' settings (Run time, below) after these mends, ended in `S
 for `signoff/mimro.toml`, with the supply row (168.2 uA) its one failure, and in `SIGNOFF PASS`
 for `signoff/column.toml`. Each worst figure of the table above, read against that run's
 reports, is the same in it, `column_rbl_margin` 579 mV included; the per-point tables of the
-datasheet were not compared. With the supply row
-on the pending list, `signoff/mimro.toml` can end in `SIGNOFF OPEN` at best. Only
-`SIGNOFF PASS` is signed off.
+datasheet were not compared. With the supply row on the pending list, `signoff/mimro.toml` can
+end in `SIGNOFF OPEN` at best. Only `SIGNOFF PASS` is signed off.
 
 ### Run time
 
@@ -159,14 +158,11 @@ The 22 locked pattern runs take 350.0 CPU-minutes, 11.7 to 14.7 minutes a fast r
 20.8 minutes a low-voltage run, so they alone leave 70 of the 420 for everything else, and the
 other benches take 139. Each run costs more than in the run at commit e41f957 (about 11 and 15
 minutes, doc/failures.rst 8.15) with about as many time points, because a Newton iteration takes
-longer (14.4 ms against 11.4 ms at tt, doc/failures.rst 8.26). The drawn row drivers are one
-cause: each extracts to 65 transistors against the schematic's 16, because the 4.3 um row pitch
-keeps every finger at 1.5 um or less, so the macro has 5,108 transistors. The first 330 ns of
-the fast pattern took 19 % less CPU time and 0.6 GB less memory with the schematic row driver in
-place of the extracted one, so a row driver redrawn with fewer, wider fingers is the next cut;
-it has not been drawn. The specification's 30-minute aim and a 2-core machine are out of reach:
-the 22 locked whole-macro runs alone need about 3 hours on 2 cores. The CPU budget stands in
-`signoff/pending`.
+longer. The drawn row drivers, whose narrow fingers extract to four times the schematic's
+transistors, are one cause, so a row driver redrawn with fewer, wider fingers is the next cut
+(doc/failures.rst 8.26 gives the measurements); it has not been drawn. The specification's
+30-minute aim and a 2-core machine are out of reach: the 22 locked whole-macro runs alone need
+about 3 hours on 2 cores. The CPU budget stands in `signoff/pending`.
 
 ## 3. Pins
 
